@@ -1,0 +1,58 @@
+"""The flash4 latch: continuously biased input stage, isolation switches, regenerating pair, SR latch."""
+
+from . import Cell, Device
+
+NAME = "flash4_latch"
+PORTS = ("vdd", "vss", "clk", "vbn", "tpa", "tna", "tpb", "tnb", "d")
+
+# name, kind, drain, gate, source; every nfet body is vss and every pfet body vdd
+TOPOLOGY = (
+    # input stage, one shared tail for both halves
+    ("mtail", "nfet", "tail", "vbn", "vss"),
+    ("mina_p", "nfet", "xp", "tpa", "tail"),
+    ("mina_n", "nfet", "xn", "tna", "tail"),
+    ("minb_p", "nfet", "xp", "tpb", "tail"),
+    ("minb_n", "nfet", "xn", "tnb", "tail"),
+    # isolation switches into the regenerating nodes while clk is low
+    ("miso_p", "nfet", "lp", "clkb", "xp"),
+    ("miso_n", "nfet", "ln", "clkb", "xn"),
+    # the same currents go to vdd while the pair regenerates
+    ("mdump_p", "nfet", "vdd", "clk", "xp"),
+    ("mdump_n", "nfet", "vdd", "clk", "xn"),
+    # track loads
+    ("mload_p", "pfet", "lp", "clk", "vdd"),
+    ("mload_n", "pfet", "ln", "clk", "vdd"),
+    # regenerating pair
+    ("mreg_np", "nfet", "lp", "ln", "foot"),
+    ("mreg_nn", "nfet", "ln", "lp", "foot"),
+    ("mreg_pp", "pfet", "lp", "ln", "vdd"),
+    ("mreg_pn", "pfet", "ln", "lp", "vdd"),
+    ("mfoot", "nfet", "foot", "clk", "vss"),
+    # sr latch, q = nand(lp, qb) and qb = nand(ln, q)
+    ("msr_pq1", "pfet", "q", "lp", "vdd"),
+    ("msr_pq2", "pfet", "q", "qb", "vdd"),
+    ("msr_nq1", "nfet", "q", "lp", "sq"),
+    ("msr_nq2", "nfet", "sq", "qb", "vss"),
+    ("msr_pb1", "pfet", "qb", "ln", "vdd"),
+    ("msr_pb2", "pfet", "qb", "q", "vdd"),
+    ("msr_nb1", "nfet", "qb", "ln", "sb"),
+    ("msr_nb2", "nfet", "sb", "q", "vss"),
+    # output driver and clock inverter
+    ("mout_p", "pfet", "d", "qb", "vdd"),
+    ("mout_n", "nfet", "d", "qb", "vss"),
+    ("mclk_p", "pfet", "clkb", "clk", "vdd"),
+    ("mclk_n", "nfet", "clkb", "clk", "vss"),
+)
+
+
+def latch_cell(sizes):
+    """The latch with the sizes of sizes[name] = {"w": um per finger, "l": um, "fingers": n}."""
+    devices = []
+    for name, kind, drain, gate, source in TOPOLOGY:
+        if name not in sizes:
+            raise ValueError(f"{NAME}: no size for device {name}")
+        size = sizes[name]
+        body = "vss" if kind == "nfet" else "vdd"
+        devices.append(Device(name, kind, drain, gate, source, body,
+                              float(size["w"]), float(size["l"]), int(size["fingers"])))
+    return Cell(NAME, PORTS, tuple(devices))

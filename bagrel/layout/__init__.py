@@ -1,0 +1,1 @@
+"""klayout.db generators for the flash4 cells."""

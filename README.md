@@ -1,0 +1,34 @@
+# bagrel
+
+bagrel is a transistor sizing tool in Python with klayout.db layout generators. Its first
+block is flash4, the 4-bit flash sub-ADC of a pipeline stage in SKY130 with the 1.8 V
+devices, after "A 10b 100MS/s 27.2mW 0.8mm² 0.18um CMOS Pipeline ADC with Various Circuit
+Sharing Schemes", section III.2.
+
+## Commands
+
+    make          # netlists into cells/, layouts and LEF abstracts into build/
+    make test     # pytest, then signoff run signoff/flash4.toml
+
+`make test` needs the tools of the chip machine on PATH: ngspice, Magic, Netgen, KLayout and
+`signoff`, with the SKY130 kit in $PDK_ROOT. `.ci/run` installs the Python packages into
+.venv and calls `make test`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it to build a release. It
+runs the kit's DRC, LVS and extraction on every cell and the benches at every corner. Only a
+run whose last line is SIGNOFF PASS is signed off. Until then, every open item stands in
+signoff/pending with its reason, and CI prints that list.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| bagrel/ | the tool: circuits, netlist writer, layout generators, command line |
+| design/flash4.sizing.json | device sizes, read by the netlist writer and the layout generators |
+| cells/ | generated SPICE netlists |
+| benches/ | ngspice decks and their post steps |
+| signoff/ | flash4.toml, the locked limits and the pending list |
+| tests/ | pytest tests, own cases, fixtures from elsewhere and fault patches |
+| doc/ | latch characterisation and the design review |
