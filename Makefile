@@ -1,8 +1,14 @@
+VENV = .venv
+ifneq ($(wildcard $(VENV)/bin/python),)
+PYTHON ?= $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+else
 PYTHON ?= python3
+endif
 BAGREL = $(PYTHON) -m bagrel.cli
 CONFIG = signoff/flash4.toml
 
-.PHONY: all netlist layout rebuilt test signoff clean
+.PHONY: all netlist layout rebuilt test check signoff venv clean
 
 all: netlist layout
 
@@ -16,7 +22,18 @@ layout:
 rebuilt:
 	$(BAGREL) netlist --out build/cells
 
-test: rebuilt layout
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+test: venv
+	$(MAKE) rebuilt layout
+	$(MAKE) check
+
+check:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

@@ -69,7 +69,7 @@ def pack_tracks(spans):
     assignment = {}
     for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
         for index, end in enumerate(tracks):
-            if end + t.MET1_SPACE <= left:
+            if end + t.MET1_SPACE <= left + 1e-9:
                 tracks[index] = right
                 assignment[net] = index
                 break
