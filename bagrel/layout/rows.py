@@ -1,8 +1,9 @@
 """Cells of one nfet row and one pfet row facing a routing channel.
 
-Every device terminal that is not tied to its row's rail rises on met2 in a column of
-its own to a met1 track of its net in the channel. Columns are never shared, so the
-tracks can be packed by the left-edge rule without vertical constraints.
+Every device terminal that is not tied to its row's rail rises on met2 to a met1 track of
+its net in the channel. Columns sit on one grid. Where an nfet column and a pfet column
+share a grid position with different nets, the nfet net's track must lie at least two
+tracks below the pfet net's, so that the two met2 ends keep their spacing.
 """
 
 from dataclasses import dataclass, field
@@ -39,44 +40,95 @@ def channel_terminals(device):
     return terminals
 
 
-def place_rows(rows):
-    """Slots for both rows, left to right, with every column on its own grid position."""
-    cursors = {kind: 0.0 for kind in rows}
-    queues = {kind: list(slots) for kind, slots in rows.items()}
-    used = set()
-    while any(queues.values()):
-        kind = min((k for k in queues if queues[k]), key=lambda k: (cursors[k], k))
-        slot = queues[kind].pop(0)
+def place_row(slots, gaps):
+    """Slots left to right, each gaps[i] after the last, columns on the shared grid."""
+    cursor = 0.0
+    for slot, gap in zip(slots, gaps):
+        cursor = snap(cursor + gap)
         width = device_width(slot.device.length, slot.device.fingers) if slot.device else 0.0
-        index = int(max(0.0, cursors[kind]) // PITCH)
-        while PITCH * index + PITCH / 2 < cursors[kind] + PITCH / 2 - 1e-9:
+        index = int(round(cursor / PITCH + 0.5 - 1e-6))
+        if PITCH * index < cursor - 1e-9:
             index += 1
+        slot.columns = {}
         for name, _ in slot.terminals:
-            while index in used:
-                index += 1
-            used.add(index)
             slot.columns[name] = snap(PITCH * index + PITCH / 2)
             index += 1
-        slot.left = cursors[kind]
+        slot.left = cursor
         last = max(slot.columns.values(), default=slot.left)
         slot.right = snap(max(slot.left + width, last + PITCH / 2))
-        cursors[kind] = snap(slot.right + GAP)
+        cursor = slot.right
 
 
-def pack_tracks(spans):
-    """Left-edge track assignment: spans[net] = (left, right) in um."""
-    tracks = []
-    assignment = {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(tracks):
-            if end + t.MET1_SPACE <= left + 1e-9:
-                tracks[index] = right
-                assignment[net] = index
-                break
-        else:
-            tracks.append(right)
-            assignment[net] = len(tracks) - 1
-    return assignment, len(tracks)
+def constraints(rows):
+    """below[net] = nets whose tracks must lie at least two tracks under it, with the pfet slot of each."""
+    lower = {}
+    for slot in rows["nfet"]:
+        for name, net in slot.terminals:
+            lower[slot.columns[name]] = net
+    below = {}
+    for slot in rows["pfet"]:
+        for name, net in slot.terminals:
+            other = lower.get(slot.columns[name])
+            if other is not None and other != net:
+                below.setdefault(net, {})[other] = slot
+    return below
+
+
+def cycle_slot(below):
+    """A pfet slot on a cycle of the constraints, or None when there is none."""
+    nets = set(below) | {net for lower in below.values() for net in lower}
+    waiting = {net: set(below.get(net, {})) for net in nets}
+    while True:
+        free = [net for net, lower in waiting.items() if not lower]
+        if not free:
+            break
+        for net in free:
+            del waiting[net]
+        for lower in waiting.values():
+            lower.difference_update(free)
+    if not waiting:
+        return None
+    net = min(waiting)
+    other = min(waiting[net])
+    return below[net][other]
+
+
+def place_rows(rows, attempts=400):
+    """Both rows packed from the left, the pfet row opened up until the constraints have no cycle."""
+    place_row(rows["nfet"], [0.0] + [GAP] * (len(rows["nfet"]) - 1))
+    gaps = [0.0] + [GAP] * (len(rows["pfet"]) - 1)
+    for _ in range(attempts):
+        place_row(rows["pfet"], gaps)
+        slot = cycle_slot(constraints(rows))
+        if slot is None:
+            return constraints(rows)
+        gaps[rows["pfet"].index(slot)] += PITCH
+    raise ValueError("no placement without a cycle of track constraints")
+
+
+def pack_tracks(spans, below=None):
+    """Tracks by the left-edge rule, level by level from the bottom; spans[net] = (left, right)."""
+    below = below or {}
+    level_of = {}
+    remaining = sorted(spans, key=lambda net: (spans[net][0], net))
+    level = 0
+    while remaining:
+        if level > 4 * len(spans) + 4:
+            raise ValueError("the track constraints have a cycle")
+        end = None
+        placed = []
+        for net in remaining:
+            lower = below.get(net, {})
+            if any(level_of.get(other, level) > level - 2 for other in lower):
+                continue
+            left, right = spans[net]
+            if end is None or end + t.MET1_SPACE <= left + 1e-9:
+                level_of[net] = level
+                placed.append(net)
+                end = right
+        remaining = [net for net in remaining if net not in placed]
+        level += 1
+    return level_of, max(level_of.values(), default=-1) + 1
 
 
 def draw_rows(cell, orders):
@@ -98,7 +150,7 @@ def draw_rows(cell, orders):
                  if any(net == rail for _, net in slot.terminals)]
         if other:
             rows[kind].append(Slot(None, [("rail", rail)]))
-    place_rows(rows)
+    below = place_rows(rows)
 
     # tracks
     spans = {}
@@ -115,7 +167,7 @@ def draw_rows(cell, orders):
         centre = (left + right) / 2
         half = max((right - left) / 2 + VIA_REACH, 0.3)
         spans[net] = (snap(centre - half), snap(centre + half))
-    assignment, count = pack_tracks(spans)
+    assignment, count = pack_tracks(spans, below)
 
     # vertical plan
     nfet_top = max(gate_bar_y(s.device.width)[0] + 0.165 + BAR / 2 for s in rows["nfet"] if s.device)
