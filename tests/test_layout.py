@@ -151,3 +151,22 @@ def test_tracks_keep_metal_spacing():
     assert count == 2
     assignment, count = pack_tracks({"a": (0.0, 1.0), "b": (1.14, 2.0)})
     assert count == 1
+
+
+def test_tracks_honour_constraints_in_both_orders():
+    spans = {"a": (0.0, 1.0), "b": (2.0, 3.0)}
+    levels, count = pack_tracks(spans, {"b": {"a": "slot"}})
+    assert levels["b"] >= levels["a"] + 2
+    levels, count = pack_tracks(spans, {"a": {"b": "slot"}})
+    assert levels["a"] >= levels["b"] + 2
+
+
+def test_track_constraint_cycle_fails():
+    with pytest.raises(ValueError, match="cycle"):
+        pack_tracks({"a": (0.0, 1.0), "b": (2.0, 3.0)}, {"a": {"b": "one"}, "b": {"a": "two"}})
+
+
+def test_cycle_slot_names_a_slot_on_the_cycle():
+    from bagrel.layout.rows import cycle_slot
+    assert cycle_slot({"b": {"a": "one"}}) is None
+    assert cycle_slot({"a": {"b": "one"}, "b": {"a": "two"}}) in ("one", "two")
