@@ -1,13 +1,23 @@
-from .rows import draw_rows
+from .mirror import draw_mirrored
 
-ORDER = {
-    "nfet": ["mina_p", "minb_p", "miso_p", "mdump_p", "mreg_np", "mfoot", "mtail", "mreg_nn",
-             "mdump_n", "miso_n", "minb_n", "mina_n", "msr_nq1", "msr_nq2", "msr_nb1", "msr_nb2",
-             "mout_n", "mclk_n"],
-    "pfet": ["mload_p", "mreg_pp", "mreg_pn", "mload_n", "msr_pq1", "msr_pq2", "msr_pb1", "msr_pb2",
-             "mout_p", "mclk_p"],
+PLAN = {
+    "left": {
+        "nfet": ["mina_p", "minb_p", "mtail", "mdump_p", "miso_p", "msr_nq1", "msr_nq2", "mreg_np", "mfoot"],
+        "pfet": ["msr_pq1", "msr_pq2", "mload_p", "mreg_pp"],
+    },
+    "mirror": {
+        "mina_p": "mina_n", "minb_p": "minb_n", "mdump_p": "mdump_n", "miso_p": "miso_n",
+        "msr_nq1": "msr_nb1", "msr_nq2": "msr_nb2", "mreg_np": "mreg_nn",
+        "msr_pq1": "msr_pb1", "msr_pq2": "msr_pb2", "mload_p": "mload_n", "mreg_pp": "mreg_pn",
+    },
+    "split": ["mtail", "mfoot"],
+    "crossing": [("lp", "ln"), ("q", "qb")],
+    "end": {
+        "nfet": ["mclk_n", "mdly_n", "mout_n"],
+        "pfet": ["mclk_p", "mdly_p", "mout_p"],
+    },
 }
 
 
 def draw_latch(cell):
-    return draw_rows(cell, ORDER)
+    return draw_mirrored(cell, PLAN)

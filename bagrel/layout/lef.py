@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from .tech import DBU, LAYERS
 
-ROUTING = (("li", "li1"), ("met1", "met1"), ("met2", "met2"))
+ROUTING = (("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"))
 LABELS = {"li.label": "li", "met1.label": "met1", "met2.label": "met2"}
 
 

@@ -6,6 +6,7 @@ share a grid position with different nets, the nfet net's track must lie at leas
 tracks below the pfet net's, so that the two met2 ends keep their spacing.
 """
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -40,17 +41,20 @@ def channel_terminals(device):
     return terminals
 
 
-def place_row(slots, gaps):
-    """Slots left to right, each gaps[i] after the last, columns on the shared grid."""
+def place_row(slots, gaps, blocked=None):
+    """Slots left to right, each gaps[i] after the last, columns on the shared grid.
+
+    blocked(index, net) says that a grid position may not carry that net's column.
+    """
     cursor = 0.0
     for slot, gap in zip(slots, gaps):
         cursor = snap(cursor + gap)
         width = device_width(slot.device.length, slot.device.fingers) if slot.device else 0.0
-        index = int(round(cursor / PITCH + 0.5 - 1e-6))
-        if PITCH * index < cursor - 1e-9:
-            index += 1
+        index = int(math.ceil(cursor / PITCH - 1e-6))
         slot.columns = {}
-        for name, _ in slot.terminals:
+        for name, net in slot.terminals:
+            while blocked is not None and blocked(index, net):
+                index += 1
             slot.columns[name] = snap(PITCH * index + PITCH / 2)
             index += 1
         slot.left = cursor
@@ -93,17 +97,39 @@ def cycle_slot(below):
     return below[net][other]
 
 
-def place_rows(rows, attempts=400):
-    """Both rows packed from the left, the pfet row opened up until the constraints have no cycle."""
+def place_rows(rows, dedicated=(), attempts=400):
+    """Both rows packed from the left, the pfet row opened up until the constraints have no cycle.
+
+    A net in dedicated keeps its columns clear of the other row, since its track level is
+    chosen apart from the others.
+    """
     place_row(rows["nfet"], [0.0] + [GAP] * (len(rows["nfet"]) - 1))
+    lower = {}
+    for slot in rows["nfet"]:
+        for name, net in slot.terminals:
+            lower[int(round(slot.columns[name] / PITCH - 0.5))] = net
+
+    def blocked(index, net):
+        other = lower.get(index)
+        return other is not None and other != net and (net in dedicated or other in dedicated)
+
     gaps = [0.0] + [GAP] * (len(rows["pfet"]) - 1)
     for _ in range(attempts):
-        place_row(rows["pfet"], gaps)
-        slot = cycle_slot(constraints(rows))
+        place_row(rows["pfet"], gaps, blocked)
+        below = constraints(rows)
+        slot = dedicated_slot(below, dedicated) or cycle_slot(below)
         if slot is None:
-            return constraints(rows)
+            return below
         gaps[rows["pfet"].index(slot)] += PITCH
     raise ValueError("no placement without a cycle of track constraints")
+
+
+def dedicated_slot(below, dedicated):
+    for net, lower in sorted(below.items()):
+        for other, slot in sorted(lower.items()):
+            if net in dedicated or other in dedicated:
+                return slot
+    return None
 
 
 def pack_tracks(spans, below=None):
@@ -131,28 +157,30 @@ def pack_tracks(spans, below=None):
     return level_of, max(level_of.values(), default=-1) + 1
 
 
-def draw_rows(cell, orders):
-    """Layout of a Cell whose devices are listed, row by row, in orders['nfet'] and orders['pfet']."""
+def row_slots(cell, orders):
+    """Slots of the devices that orders[kind] lists, checked against their rows."""
     devices = {device.name: device for device in cell.devices}
-    listed = orders["nfet"] + orders["pfet"]
-    if sorted(listed) != sorted(devices):
-        raise ValueError(f"{cell.name}: the row orders do not list every device exactly once")
     rows = {}
     for kind in ("nfet", "pfet"):
         rows[kind] = []
-        for name in orders[kind]:
+        for name in orders.get(kind, []):
+            if name not in devices:
+                raise ValueError(f"{cell.name}: no device {name}")
             device = devices[name]
             if device.kind != kind:
                 raise ValueError(f"{name} is a {device.kind}, listed in the {kind} row")
             rows[kind].append(Slot(device, channel_terminals(device)))
-    for kind, rail in RAILS.items():
-        other = [slot for slots in rows.values() for slot in slots
-                 if any(net == rail for _, net in slot.terminals)]
-        if other:
-            rows[kind].append(Slot(None, [("rail", rail)]))
-    below = place_rows(rows)
+    return rows
 
-    # tracks
+
+def add_rail_slots(rows):
+    """A column from a row's rail to the channel wherever the rail net has a channel terminal."""
+    for kind, rail in RAILS.items():
+        if any(net == rail for slots in rows.values() for slot in slots for _, net in slot.terminals):
+            rows[kind].append(Slot(None, [("rail", rail)]))
+
+
+def column_spans(rows):
     spans = {}
     for slots in rows.values():
         for slot in slots:
@@ -160,35 +188,34 @@ def draw_rows(cell, orders):
                 x = slot.columns[name]
                 left, right = spans.get(net, (x, x))
                 spans[net] = (min(left, x), max(right, x))
-    for net in cell.ports:
-        if net not in spans and net not in RAILS.values():
-            raise ValueError(f"{cell.name}: port {net} reaches no device")
-    for net, (left, right) in spans.items():
-        centre = (left + right) / 2
-        half = max((right - left) / 2 + VIA_REACH, 0.3)
-        spans[net] = (snap(centre - half), snap(centre + half))
-    assignment, count = pack_tracks(spans, below)
+    return spans
 
-    # vertical plan
-    nfet_top = max(gate_bar_y(s.device.width)[0] + 0.165 + BAR / 2 for s in rows["nfet"] if s.device)
-    pfet_top = max(gate_bar_y(s.device.width)[0] + 0.165 + BAR / 2 for s in rows["pfet"] if s.device)
-    first_track = snap(nfet_top + t.MET1_SPACE + BAR / 2 + 0.06)
-    track_y = {net: snap(first_track + PITCH * index) for net, index in assignment.items()}
-    channel_top = first_track + PITCH * (count - 1) + BAR / 2 + t.MET1_SPACE + 0.06
-    pfet_base = snap(channel_top + pfet_top)
 
-    layout = new_layout()
-    top = layout.create_cell(cell.name)
-    canvases = {"nfet": Canvas(layout, top), "pfet": Canvas(layout, top, y=pfet_base, mirror=True)}
+def track_span(left, right):
+    """A track over columns from left to right, long enough for its vias and its area."""
+    centre = (left + right) / 2
+    half = max((right - left) / 2 + VIA_REACH, 0.3)
+    return (snap(centre - half), snap(centre + half))
 
-    # devices, taps and wells
+
+def channel_plan(slots, count):
+    """Track centre y of each level and the pfet row's base, from the tallest devices."""
+    nfet_top = max((gate_bar_y(s.device.width)[0] + 0.165 + BAR / 2 for s in slots["nfet"] if s.device),
+                   default=0.0)
+    pfet_top = max((gate_bar_y(s.device.width)[0] + 0.165 + BAR / 2 for s in slots["pfet"] if s.device),
+                   default=0.0)
+    first = snap(nfet_top + t.MET1_SPACE + BAR / 2 + 0.06)
+    levels = [snap(first + PITCH * index) for index in range(count)]
+    channel_top = first + PITCH * (count - 1) + BAR / 2 + t.MET1_SPACE + 0.06
+    return levels, snap(channel_top + pfet_top)
+
+
+def draw_devices(canvases, rows):
     for kind, slots in rows.items():
         canvas = canvases[kind]
-        row_left = min(slot.left for slot in slots)
-        row_right = max(slot.right for slot in slots)
-        tallest = max(slot.device.width for slot in slots if slot.device)
         for slot in slots:
             if slot.device is None:
+                slot.bars["rail"] = canvas.rect(slot.left, RAIL[0], slot.right, RAIL[1])
                 continue
             width = device_width(slot.device.length, slot.device.fingers)
             offset = snap((slot.right - slot.left - width) / 2)
@@ -196,44 +223,82 @@ def draw_rows(cell, orders):
             geometry = draw_mos(local, kind, slot.device.width, slot.device.length, slot.device.fingers,
                                 span=(-offset, slot.right - slot.left - offset), implant=False)
             slot.bars.update(geometry.bars)
-        canvas.box("nsdm" if kind == "nfet" else "psdm", row_left - t.IMPLANT_ENCLOSURE, -t.IMPLANT_ENCLOSURE,
-                   row_right + t.IMPLANT_ENCLOSURE, tallest + t.IMPLANT_ENCLOSURE)
-        rail_box = draw_tap(canvas, kind, row_left, row_right, well=False)
-        if kind == "pfet":
-            canvas.box("nwell", row_left - t.NWELL_ENCLOSURE, TAP[0] - t.NWELL_ENCLOSURE,
-                       row_right + t.NWELL_ENCLOSURE, tallest + t.NWELL_ENCLOSURE)
-        for slot in slots:
-            if slot.device is not None and slot.device.source == RAILS[kind]:
+            if slot.device.source == RAILS[kind]:
                 canvas.box("met1", slot.left, RAIL[1] - 0.05, slot.right, -0.40)
-            if slot.device is None:
-                slot.bars["rail"] = rail_box
-        if RAILS[kind] in cell.ports:
-            middle = (RAIL[0] + RAIL[1]) / 2
-            canvas.label("met1.label", RAILS[kind], (row_left + row_right) / 2, middle)
 
-    # channel tracks and columns
-    plain = Canvas(layout, top)
-    for net, (left, right) in spans.items():
-        y = track_y[net]
-        plain.box("met1", left, y - BAR / 2, right, y + BAR / 2)
-        if net in cell.ports and net not in RAILS.values():
-            plain.label("met1.label", net, (left + right) / 2, y)
-    for kind, slots in rows.items():
+
+def draw_columns(canvas, rows, track_y):
+    for slots in rows.values():
         for slot in slots:
             for name, net in slot.terminals:
                 x = slot.columns[name]
                 bar = slot.bars[name]
                 y_bar = (bar[1] + bar[3]) / 2
-                y_track = track_y[net]
-                low, high = sorted((y_bar, y_track))
-                plain.box("met2", x - BAR / 2, low - VIA_REACH, x + BAR / 2, high + VIA_REACH)
-                for y in (y_bar, y_track):
-                    plain.box("via", snap(x - t.VIA / 2), snap(y - t.VIA / 2),
-                              snap(x + t.VIA / 2), snap(y + t.VIA / 2))
+                low, high = sorted((y_bar, track_y[net]))
+                canvas.box("met2", x - BAR / 2, low - VIA_REACH, x + BAR / 2, high + VIA_REACH)
+                for y in (y_bar, track_y[net]):
+                    draw_via(canvas, x, y)
 
-    # origin at the lower left corner
+
+def draw_via(canvas, x, y):
+    canvas.box("via", snap(x - t.VIA / 2), snap(y - t.VIA / 2), snap(x + t.VIA / 2), snap(y + t.VIA / 2))
+
+
+def draw_track(canvas, left, right, y):
+    canvas.box("met1", left, y - BAR / 2, right, y + BAR / 2)
+
+
+def draw_base(canvases, rows, left, right, ports):
+    """Taps, rails, implants and the well under both rows from left to right."""
+    for kind, slots in rows.items():
+        canvas = canvases[kind]
+        tallest = max((slot.device.width for slot in slots if slot.device), default=t.GATE_MIN_W)
+        canvas.box("nsdm" if kind == "nfet" else "psdm", left - t.IMPLANT_ENCLOSURE, -t.IMPLANT_ENCLOSURE,
+                   right + t.IMPLANT_ENCLOSURE, tallest + t.IMPLANT_ENCLOSURE)
+        draw_tap(canvas, kind, left, right, well=False)
+        if kind == "pfet":
+            canvas.box("nwell", left - t.NWELL_ENCLOSURE, TAP[0] - t.NWELL_ENCLOSURE,
+                       right + t.NWELL_ENCLOSURE, tallest + t.NWELL_ENCLOSURE)
+        if RAILS[kind] in ports:
+            canvas.label("met1.label", RAILS[kind], (left + right) / 2, (RAIL[0] + RAIL[1]) / 2)
+
+
+def origin_at_corner(layout, top):
     box = top.bbox()
     shift = kdb.Trans(-box.left, -box.bottom)
     for index in layout.layer_indexes():
         top.shapes(index).transform(shift)
+
+
+def draw_rows(cell, orders):
+    """Layout of a Cell whose devices are listed, row by row, in orders['nfet'] and orders['pfet']."""
+    listed = orders["nfet"] + orders["pfet"]
+    if sorted(listed) != sorted(device.name for device in cell.devices):
+        raise ValueError(f"{cell.name}: the row orders do not list every device exactly once")
+    rows = row_slots(cell, orders)
+    add_rail_slots(rows)
+    below = place_rows(rows)
+
+    spans = {net: track_span(*span) for net, span in column_spans(rows).items()}
+    for net in cell.ports:
+        if net not in spans and net not in RAILS.values():
+            raise ValueError(f"{cell.name}: port {net} reaches no device")
+    levels, count = pack_tracks(spans, below)
+    track_y, pfet_base = channel_plan(rows, count)
+    track_y = {net: track_y[level] for net, level in levels.items()}
+
+    layout = new_layout()
+    top = layout.create_cell(cell.name)
+    canvases = {"nfet": Canvas(layout, top), "pfet": Canvas(layout, top, y=pfet_base, mirror=True)}
+    plain = Canvas(layout, top)
+    draw_devices(canvases, rows)
+    left = min(slot.left for slots in rows.values() for slot in slots)
+    right = max(slot.right for slots in rows.values() for slot in slots)
+    draw_base(canvases, rows, left, right, cell.ports)
+    for net, (start, end) in spans.items():
+        draw_track(plain, start, end, track_y[net])
+        if net in cell.ports and net not in RAILS.values():
+            plain.label("met1.label", net, (start + end) / 2, track_y[net])
+    draw_columns(plain, rows, track_y)
+    origin_at_corner(layout, top)
     return layout, top

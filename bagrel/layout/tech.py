@@ -18,6 +18,8 @@ LAYERS = {
     "met2": (69, 20),
     "met2.label": (69, 5),
     "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -60,6 +62,11 @@ VIA_ENCLOSURE = 0.055
 VIA_END = 0.085
 MET2_WIDTH = 0.14
 MET2_SPACE = 0.14
+VIA2 = 0.2
+VIA2_MET2_ENCLOSURE = 0.04
+VIA2_MET2_END = 0.085
+VIA2_MET3_ENCLOSURE = 0.065
+MET3_WIDTH = 0.3
 
 # implants and wells
 IMPLANT_ENCLOSURE = 0.125
