@@ -2,8 +2,8 @@ from .mirror import draw_mirrored
 
 PLAN = {
     "left": {
-        "nfet": ["mina_p", "minb_p", "mtail", "mdump_p", "miso_p", "msr_nq1", "msr_nq2", "mreg_np", "mfoot"],
-        "pfet": ["msr_pq1", "msr_pq2", "mload_p", "mreg_pp"],
+        "nfet": ["mina_p", "minb_p", "mtail", "mdump_p", "msr_nq2", "msr_nq1", "miso_p", "mreg_np", "mfoot"],
+        "pfet": ["msr_pq2", "msr_pq1", "mload_p", "mreg_pp"],
     },
     "mirror": {
         "mina_p": "mina_n", "minb_p": "minb_n", "mdump_p": "mdump_n", "miso_p": "miso_n",

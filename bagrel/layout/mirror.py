@@ -19,8 +19,9 @@ from .rows import (GAP, PITCH, RAILS, VIA_REACH, add_rail_slots, channel_plan, c
                    origin_at_corner, pack_tracks, place_row, place_rows, row_slots, track_span)
 from .mos import snap
 
-CLEAR = 1.0  # no device column within this of the axis, room for the crossovers
+CLEAR = 2.0  # no device column within this of the axis, clear of the crossovers
 REACH = 0.66  # half width of a crossover
+END_GAP = 1.5  # keeps the end block's columns off the outer columns of the right half
 
 
 def pair_nets(cell, mirror):
@@ -133,7 +134,7 @@ def draw_mirrored(cell, plan):
 
     # end block placement
     end = row_slots(cell, plan["end"])
-    place_end(end, 2 * axis + GAP)
+    place_end(end, 2 * axis + END_GAP)
     end_nets = {net for slots in end.values() for slot in slots for _, net in slot.terminals}
 
     # left half tracks
@@ -149,12 +150,14 @@ def draw_mirrored(cell, plan):
     plain_spans = {net: span for net, span in spans.items() if net not in crossing}
     levels, count = pack_tracks(plain_spans, {net: lower for net, lower in below.items()
                                               if net not in crossing})
+    # each crossing pair on two levels of its own, an empty level above and below, so
+    # that no other track runs beside the unequal pieces of the crossover
     middle = count // 2
-    shift = 3 * len(plan["crossing"]) - 1 if plan["crossing"] else 0
+    shift = 3 * len(plan["crossing"]) + 1 if plan["crossing"] else 0
     levels = {net: level + shift if level >= middle else level for net, level in levels.items()}
     for index, (own, other) in enumerate(plan["crossing"]):
-        levels[own] = middle + 3 * index
-        levels[other] = middle + 3 * index + 1
+        levels[own] = middle + 1 + 3 * index
+        levels[other] = middle + 2 + 3 * index
     count += shift
 
     # end block tracks, on the level of the left net they continue
