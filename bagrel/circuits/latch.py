@@ -17,8 +17,10 @@ TOPOLOGY = (
     ("miso_p", "nfet", "lp", "clkb", "xp"),
     ("miso_n", "nfet", "ln", "clkb", "xn"),
     # the same currents go to vdd while the pair regenerates
-    ("mdump_p", "nfet", "vdd", "clk", "xp"),
-    ("mdump_n", "nfet", "vdd", "clk", "xn"),
+    # the dump switches take clkd, two inverters after clk, so that at the falling edge they
+    # hold xp and xn up until the isolation switches are on again and lp and ln have begun to rise
+    ("mdump_p", "nfet", "vdd", "clkd", "xp"),
+    ("mdump_n", "nfet", "vdd", "clkd", "xn"),
     # track loads
     ("mload_p", "pfet", "lp", "clk", "vdd"),
     ("mload_n", "pfet", "ln", "clk", "vdd"),
@@ -29,19 +31,23 @@ TOPOLOGY = (
     ("mreg_pn", "pfet", "ln", "lp", "vdd"),
     ("mfoot", "nfet", "foot", "clk", "vss"),
     # sr latch, q = nand(lp, qb) and qb = nand(ln, q)
+    # the nfet gated by lp or ln sits on vss, so its channel charge does not depend on the held state
     ("msr_pq1", "pfet", "q", "lp", "vdd"),
     ("msr_pq2", "pfet", "q", "qb", "vdd"),
-    ("msr_nq1", "nfet", "q", "lp", "sq"),
-    ("msr_nq2", "nfet", "sq", "qb", "vss"),
+    ("msr_nq1", "nfet", "sq", "lp", "vss"),
+    ("msr_nq2", "nfet", "q", "qb", "sq"),
     ("msr_pb1", "pfet", "qb", "ln", "vdd"),
     ("msr_pb2", "pfet", "qb", "q", "vdd"),
-    ("msr_nb1", "nfet", "qb", "ln", "sb"),
-    ("msr_nb2", "nfet", "sb", "q", "vss"),
+    ("msr_nb1", "nfet", "sb", "ln", "vss"),
+    ("msr_nb2", "nfet", "qb", "q", "sb"),
     # output driver and clock inverter
     ("mout_p", "pfet", "d", "qb", "vdd"),
     ("mout_n", "nfet", "d", "qb", "vss"),
     ("mclk_p", "pfet", "clkb", "clk", "vdd"),
     ("mclk_n", "nfet", "clkb", "clk", "vss"),
+    # dump switch clock
+    ("mdly_p", "pfet", "clkd", "clkb", "vdd"),
+    ("mdly_n", "nfet", "clkd", "clkb", "vss"),
 )
 
 

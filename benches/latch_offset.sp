@@ -1,0 +1,75 @@
+flash4 latch: input-referred offset by clocked bisection
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/flash4_latch.spice
+.param vdd=1.8
+.param vcm={vdd-0.6}
+
+* supply, clock and bias
+vsup vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+ibias vdd vbn 10u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
+
+* preamplifier stand-in, differential input set by the bisection
+vdiff diff 0 dc 0
+btpa src_tpa 0 v={vcm}+v(diff)/2
+btna src_tna 0 v={vcm}-v(diff)/2
+btpb src_tpb 0 v={vcm}+v(diff)/2
+btnb src_tnb 0 v={vcm}-v(diff)/2
+rtpa src_tpa tpa 17k
+rtna src_tna tna 17k
+rtpb src_tpb tpb 17k
+rtnb src_tnb tnb 17k
+ctpa tpa 0 40f
+ctna tna 0 40f
+ctpb tpb 0 40f
+ctnb tnb 0 40f
+
+xdut vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
+cd d 0 10f
+
+.control
+set num_threads=1
+
+* one step a clock period, the input changed just before each falling edge
+let steps = 11
+let window = 64m
+let vin = 0
+let step = window/2
+let ones = 0
+let zeros = 0
+let k = 1
+let pause = 9.9n
+stop when time > $&pause
+tran 10p 110n
+while k <= steps
+  let half = v(vdd)[length(v(vdd))-1]/2
+  let decision = v(d)[length(v(d))-1]
+  if decision > half
+    let vin = vin - step
+    let ones = ones + 1
+  else
+    let vin = vin + step
+    let zeros = zeros + 1
+  end
+  let step = step/2
+  alter vdiff dc = $&vin
+  let k = k + 1
+  if k <= steps
+    delete all
+    let pause = k*10n - 0.1n
+    stop when time > $&pause
+    resume
+  end
+end
+
+* a search that saw only one decision did not bracket the offset and prints no figure,
+* so that a run pinned at the window edge counts as unmeasured and not as a small spread
+if ones > 0 and zeros > 0
+  let offset_mv = vin*1000
+  print offset_mv
+else
+  echo "offset not bracketed within +-64 mV"
+end
+.endc
+.end

@@ -1,0 +1,283 @@
+flash4 latch
+============
+
+The latch cell ``flash4_latch`` decides on the rising clock edge whether the two
+preamplifier outputs it sees are above or below zero, and holds the decision until the
+next rising edge. Every one of the 15 latches of flash4 is this cell. An odd latch has
+both input halves on one preamplifier, and an even latch takes half a from one
+preamplifier and half b from the next.
+
+Circuit
+-------
+
+The input stage is biased continuously. The tail ``mtail`` mirrors about 10 uA from the
+block's bias diode on ``vbn``, and one tail feeds all four input devices. ``mina_p`` and
+``minb_p`` draw their current from ``xp``, ``mina_n`` and ``minb_n`` from ``xn``. A
+higher ``tpa`` or ``tpb`` draws more current from ``xp``.
+
+While ``clk`` is low the latch tracks. The isolation switches ``miso_p`` and ``miso_n``
+pass the input currents from the regenerating nodes ``lp`` and ``ln``, which the track
+loads ``mload_p`` and ``mload_n`` hold about 0.1 V below ``vdd`` at tt. The difference
+``ln - lp`` is the input difference times the track gain, which is the input
+transconductance of one side over the load conductance, about 2.3 at tt.
+
+On the rising edge ``mfoot`` starts the cross-coupled pair, the track loads turn off and
+``clkb`` turns the isolation switches off. The dump switches ``mdump_p`` and ``mdump_n``,
+gated by ``clkd``, take over the input currents and return them to ``vdd``. The
+isolation and dump switches are equal devices carrying the same current with their gates
+at ``vdd``, so ``xp`` and ``xn`` sit at the same voltage in both phases and the input
+devices see no clock step.
+The pair regenerates from the difference stored on ``lp`` and ``ln``, with no help from
+the inputs. The node that carried more input current falls, so a positive input pulls
+``lp`` low.
+
+The NAND latch ``q = nand(lp, qb)``, ``qb = nand(ln, q)`` holds the decision while
+``lp`` and ``ln`` are reset, and ``mout`` drives ``d`` from ``qb``. With ``lp`` low,
+``q`` goes high, ``qb`` low and ``d`` high, so ``tpa > tna`` gives ``d = 1``.
+
+``mclk_p`` and ``mclk_n`` make ``clkb`` from ``clk``, and ``mdly_p`` and ``mdly_n`` make
+``clkd`` from ``clkb``, so the dump switches follow ``clk`` two inverters late. The delay
+matters at the falling edge. One regenerating node is then near ``vss``, and when its
+isolation switch turns on it pulls ``xp`` or ``xn`` down, which the input devices pass on
+to the preamplifier outputs. With ``clkd`` the dump switches stay on until the isolation
+switches are on and the track loads have lifted the low node to about 0.44 V at tt.
+``xp`` then falls only to 0.54 V at tt, against 0.48 V with the dump switches on
+``clk``, and the charge per edge is about half. At tt ``clkb`` rises 256 ps after
+``clk`` falls and ``clkd`` falls 157 ps later. At the rising edge ``clkb`` falls 43 ps
+after ``clk`` and ``clkd`` rises 37 ps after ``clkb``, so the hand-over from the
+isolation to the dump switches takes about 40 ps.
+
+In each NAND the device gated by the regenerating node is the lower one, with its source
+on ``vss``. With that device on top, its channel charge depended on the held state,
+which loaded ``lp`` and ``ln`` unequally and made the latch repeat its previous decision
+at 15 mV input with a lower-gain track load. The two SR input pfets ``msr_pq1`` and
+``msr_pb1`` are at minimum width because their Miller coupling from ``q`` and ``qb``
+also carries the previous decision. In a trial with a lower-gain track load, 0.84 um
+gave about 1.5 mV of hysteresis at tt and 0.42 um about 0.2 mV.
+
+Ports
+-----
+
+========  =========  =====================================================
+Port      Direction  Description
+========  =========  =====================================================
+vdd, vss  supply     1.62 V to 1.98 V
+clk       input      tracks while low, regenerates and holds from the rising edge
+vbn       input      gate of the tail, from the block's 10 uA bias diode
+tpa, tna  input      half a, positive and negative preamplifier output
+tpb, tnb  input      half b, positive and negative preamplifier output
+d         output     1 when tpa - tna + tpb - tnb was above zero at the rising edge
+========  =========  =====================================================
+
+The input devices and the tail stay in saturation over the common-mode range of the
+preamplifier outputs at each corner, which ``tests/test_latch_sim.py`` checks at an
+operating point with all four inputs tied.
+
+======  ==================  ====================================
+Corner  Common mode (V)     Least margin above saturation (mV)
+======  ==================  ====================================
+ss      0.9 to 1.02         78 (tail at 0.9 V), 142 (inputs at 1.02 V)
+tt      0.9 to 1.35         85 (tail at 0.9 V), 98 (inputs at 1.35 V)
+ff      0.9 to 1.45         91 (tail at 0.9 V), 236 (inputs at 1.45 V)
+======  ==================  ====================================
+
+The long isolation switches hold ``xp`` and ``xn`` near 0.59 V at ss, so there the input
+devices leave saturation not far above the listed range.
+
+Sizes
+-----
+
+Widths are per finger. The sizes are in ``design/flash4.sizing.json``, from which
+``bagrel netlist`` writes ``cells/flash4_latch.spice``.
+
+==================================  ====  ======  ======  =======
+Devices                             Type  W (um)  L (um)  Fingers
+==================================  ====  ======  ======  =======
+mtail                               nfet  2.0     1.0     2
+mina_p, mina_n, minb_p, minb_n      nfet  2.0     0.5     2
+miso_p, miso_n                      nfet  0.42    1.0     1
+mdump_p, mdump_n                    nfet  0.42    1.0     1
+mload_p, mload_n                    pfet  0.42    0.5     1
+mreg_np, mreg_nn                    nfet  2.0     0.3     1
+mreg_pp, mreg_pn                    pfet  1.0     0.15    1
+mfoot                               nfet  1.0     0.15    4
+msr_pq1, msr_pq2, msr_pb1, msr_pb2  pfet  0.42    0.15    1
+msr_nq1, msr_nq2, msr_nb1, msr_nb2  nfet  0.64    0.15    1
+mout_p                              pfet  2.0     0.15    1
+mout_n                              nfet  1.0     0.15    1
+mclk_p                              pfet  0.42    0.5     1
+mclk_n                              nfet  0.5     0.15    1
+mdly_p                              pfet  1.0     0.15    1
+mdly_n                              nfet  0.42    0.5     1
+==================================  ====  ======  ======  =======
+
+The isolation and dump switches are 1 um long to limit the current that an isolation
+switch pulls from ``xp`` or ``xn`` into a regenerating node that is still near ``vss``
+at the start of the reset phase, and the weak ``mclk_p`` turns them on slowly for the
+same reason. ``mdly_p`` is strong so that the dump switches take over soon after the
+isolation switches open, and the long ``mdly_n`` lengthens the overlap at the falling
+edge. The track load sets both the gain and the reset time. A 1 um load doubled
+the track gain at tt, but at ss it raised the gain to 9.7 and the latch then kept its
+previous decision at 15 mV.
+
+Benches
+-------
+
+``benches/latch.sp`` drives the latch from a 17 kOhm and 40 fF stand-in on each input,
+at a common mode of ``vdd`` - 0.6 V, with 15 mV of difference on both halves, a 100 MHz
+clock and 10 fF on ``d``. The input alternates sign for the first three decisions and is
+then held for two periods of each sign. ``benches/latch_post.py`` reads the log and
+prints the larger clock-to-``d`` delay of the rising and falling decisions, the largest
+charge drawn by one input in one edge window, the largest excursion of a stand-in node
+in one edge window, and the transient time per clock period. A wrong decision voids the
+run. The charge is the peak of the running integral of the input current over the 5 ns
+window after each held edge. The net charge over a window is far smaller, because the
+charge drawn at the falling edge returns as ``xp`` and ``xn`` recover.
+
+``benches/latch_offset.sp`` finds the input-referred offset of one mismatch sample by a
+clocked bisection of the differential input over ±64 mV, one clock period a step, to
+0.0625 mV. A search that saw only one decision prints no figure, so a run pinned at the
+window edge counts as unmeasured. A run takes about 3 s on the schematic.
+
+Measured figures
+----------------
+
+All figures below are on the schematic, one command for each corner with ``--corner``
+set to ``tt``, ``ss`` or ``ff``. ``kick_mv`` is printed by the bench but has no row in
+``signoff/flash4.toml``.
+
+======================  =====  =====  =====  ==========================================================================
+Figure                  tt     ss     ff     Command
+======================  =====  =====  =====  ==========================================================================
+delay_ps                273.0  395.7  190.0  ``signoff sim signoff/flash4.toml latch --schematic --corner tt``
+charge_fc               0.301  0.352  0.282  same run
+kick_mv                 5.97   6.36   5.97   same run
+wall_s_per_period       0.15   0.18   0.15   same run
+offset_mv, no mismatch  -0.09  -0.09  0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0 --corner tt``
+offset sigma (mV)       4.91   4.74   5.27   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
+======================  =====  =====  =====  ==========================================================================
+
+The sigma is over 40 mismatch samples with signoff's fixed seeds, and every sample
+bracketed its offset.
+
+The delay meets 300 ps at tt and ff and misses it at ss. The charge per edge is within
+the 0.5 fC budget at every corner, and the largest still comes at the falling edge. The
+kick on the stand-in stays within 15 mV. At tt the 40 samples range from -7.4 mV to
+10.6 mV. The time per period is the processor time of the transient on one thread and
+varies with the load of the machine.
+
+The test ``tests/test_latch_sim.py`` compares the track gain of an ngspice operating
+point at tt with the gain computed from the printed gm of ``mina_p`` and ``minb_p`` and
+the gds of ``mload_p`` and ``mreg_pp`` less the gm of ``mreg_pp``. The two agree within
+3% (2.27 simulated, 2.21 computed).
+
+Extracted latch
+---------------
+
+``bagrel layout`` draws the latch with mirrored halves, the crossovers of ``lp``, ``ln``
+and ``q``, ``qb`` at the axis, and the clock inverters in an end block. The figures below
+are from ``signoff extract signoff/flash4.toml flash4_latch`` on that layout and the same
+bench commands without ``--schematic``.
+
+======================  ======  =====================  =====
+Figure                  tt      ss                     ff
+======================  ======  =====================  =====
+delay_ps                1196.5  wrong decision         768.7
+charge_fc               1.288   wrong decision         1.410
+kick_mv                 27.6    wrong decision         30.1
+wall_s_per_period       0.33    wrong decision         0.31
+offset_mv, no mismatch  -0.03   -48.0                  -1.16
+offset sigma (mV)       0.71    13 of 40 unbracketed   4.06
+======================  ======  =====================  =====
+
+The extracted latch misses the delay and the charge at tt and ff and decides wrongly at
+15 mV at ss, so the latch is not met after extraction. The offset at tt is not a real
+figure. In sample 5 the latch decides 1 at -4 mV and 0 at -5 mV with a steady input,
+but in the search it kept deciding 0 from -32 mV up to -0.06 mV, and the search ended
+next to zero. The extracted latch holds its previous decision over a span of input
+larger than its offset, and the search only checks that both decisions occurred.
+
+The layout now matches the clock coupling of the two sides. ``clk`` couples 1.107 fF to
+``lp`` and 1.112 fF to ``ln``, and ``clkd`` 0.942 fF and 0.915 fF. ``lp`` and ``ln``
+couple 5.21 fF to each other, and the wiring adds 15.9 fF to ``q`` and 19.2 fF to
+``qb``. With the wiring capacitance of ``q`` and ``qb`` left out of the extracted
+netlist, the delay at tt falls from 1196.5 ps to 539 ps.
+
+The first layout coupled ``clk`` to ``lp`` with 4.06 fF against 1.19 fF to ``ln``, which
+gave -28 mV to -37 mV of offset on the extracted latch.
+
+The latch regenerates from the few tens of millivolts stored on ``lp`` and ``ln``, so
+it is sensitive to any unequal capacitance on those nodes. ``python3
+benches/latch_coupling.py`` adds 0.1 fF between a regenerating node and another net in
+a copy of the netlist and measures the offset at tt.
+
+=========================  ================
+Added capacitance          Offset (mV/fF)
+=========================  ================
+lp to clk                  81.9
+ln to clk                  -80.6
+lp to clkb                 -1.9
+lp to clkd                 21.9
+lp to q                    17.5
+lp to qb                   18.1
+lp to vss                  18.1
+=========================  ================
+
+To stay within 1 mV of offset from the layout, the clock coupling of ``lp`` and ``ln``
+must match within about 0.01 fF and their total capacitance within about 0.05 fF, which
+calls for a mirror-symmetric layout of the regenerating pair, its loads and the routes
+of ``clk``, ``clkb``, ``clkd``, ``q`` and ``qb`` past it.
+
+Bridged isolation switch
+------------------------
+
+``tests/faults/isolation_switch_bridged.patch`` merges ``xp`` into ``lp`` and ``xn``
+into ``ln``, which bridges both isolation switches of the cell from drain to source. The
+patched copy was built with ``bagrel netlist`` and run with the same commands on the
+schematic. The decision row was run with ``vin`` set to 13.8 mV in a copy of
+``benches/latch.sp``, which is 3 mV at the ADC input times a preamplifier gain of 4.6.
+
+====================  ===========================  ===========================
+Figure                Clean (tt / ss / ff)         Bridged (tt / ss / ff)
+====================  ===========================  ===========================
+charge_fc             0.301 / 0.352 / 0.282        4.73 / 4.07 / 4.89
+kick_mv               5.97 / 6.36 / 5.97           81.8 / 60.1 / 104.0
+delay_ps              273.0 / 395.7 / 190.0        354.8 / 516.7 / 247.5
+decisions at 13.8 mV  correct / correct / correct  correct / correct / correct
+offset_mv             -0.09 / -0.09 / 0.03         -0.03 / -0.03 / 0.03
+offset sigma, tt      4.91                         5.18
+====================  ===========================  ===========================
+
+The bridge raises the charge per edge by a factor of 12 to 17 and the kick on the
+stand-in by a factor of 9 to 17, because the input devices then see the full swing of
+the regenerating nodes. The decisions stay correct and the offset hardly moves, so the
+bridge is not caught by a decision at the cell. A row on ``latch.charge_fc`` or
+``latch.kick_mv`` would catch it. A limit of A0 times 3 mV, about 14 mV, on the kick
+lies 7.4 mV above the clean latch at ss, its worst corner.
+
+Interpolating latch at T_2
+--------------------------
+
+``python3 benches/latch_interp.py`` runs ``benches/latch_interp.sp``, an even latch at
+T_2 with half a at +345 mV and half b at -345 mV, and finds by bisection the shift of
+both preamplifier outputs at which the decision flips. It compares one tail per half
+(each tail one finger of ``mtail``) with the shared tail, each with a 1% wider device.
+Shifts at the ADC input divide by the preamplifier gain of 4.6.
+
+===================================  ===================  ==================
+Case                                 Threshold shift      At the ADC input
+===================================  ===================  ==================
+one tail per half, tail a 1% wider   -63.5 mV             -13.8 mV
+shared tail, mina_p 1% wider         -0.56 mV             -0.12 mV
+===================================  ===================  ==================
+
+With split tails both input pairs are fully steered at T_2, so the 1% difference of the
+tails is balanced only after the outputs have moved by 64 mV and one pair starts to
+share its current. The split latch is 16.7 mV off even without mismatch. With the
+shared tail, ``mina_p`` of preamplifier 1 competes directly with ``minb_n`` of
+preamplifier 2.
+
+The same comparison makes the common-mode difference between the two preamplifiers part
+of the threshold. The threshold moves by 1.00 mV per mV of ``cm_b - cm_a`` at the
+preamplifier outputs, measured with 20 mV of difference either way, which is about
+0.22 mV per mV at the ADC input.
