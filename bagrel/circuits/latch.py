@@ -43,6 +43,9 @@ TOPOLOGY = (
     # output driver and clock inverter
     ("mout_p", "pfet", "d", "qb", "vdd"),
     ("mout_n", "nfet", "d", "qb", "vss"),
+    # twin of the output driver on q, so that q and qb carry equal loads
+    ("mdum_p", "pfet", "dn", "q", "vdd"),
+    ("mdum_n", "nfet", "dn", "q", "vss"),
     ("mclk_p", "pfet", "clkb", "clk", "vdd"),
     ("mclk_n", "nfet", "clkb", "clk", "vss"),
     # dump switch clock

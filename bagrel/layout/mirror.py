@@ -150,14 +150,15 @@ def draw_mirrored(cell, plan):
     plain_spans = {net: span for net, span in spans.items() if net not in crossing}
     levels, count = pack_tracks(plain_spans, {net: lower for net, lower in below.items()
                                               if net not in crossing})
-    # each crossing pair on two levels of its own, an empty level above and below, so
-    # that no other track runs beside the unequal pieces of the crossover
+    # each crossing pair on levels of its own with empty levels around and between them,
+    # so that no other track runs beside the unequal pieces of the crossover and the two
+    # nets of a pair do not run side by side
     middle = count // 2
-    shift = 3 * len(plan["crossing"]) + 1 if plan["crossing"] else 0
+    shift = 4 * len(plan["crossing"]) + 1 if plan["crossing"] else 0
     levels = {net: level + shift if level >= middle else level for net, level in levels.items()}
     for index, (own, other) in enumerate(plan["crossing"]):
-        levels[own] = middle + 1 + 3 * index
-        levels[other] = middle + 2 + 3 * index
+        levels[own] = middle + 1 + 4 * index
+        levels[other] = middle + 3 + 4 * index
     count += shift
 
     # end block tracks, on the level of the left net they continue
