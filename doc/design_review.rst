@@ -1,0 +1,165 @@
+Design review
+=============
+
+The flash4 plan was reviewed before design work began, in three parts: ordinary operation,
+limits and mode changes, and budgets. A second review of the plan and the specification
+followed, and one architecture change to the latch was reviewed before it was drawn. No
+limit was eased in any of them.
+
+Each row gives the failing case, the fix and the test or run that covers it. A run that has
+not been made yet is marked planned, with the step of the work that brings it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 22 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Reference source drop missing from the threshold budget
+     - serious
+     - A 24 kOhm ladder behind two 200 ohm sources loses 1.6% of its span, so T_1 and T_15
+       are off by 8.6 mV at tt and 10.3 mV at ff, 13 to 15 mV with the other terms.
+     - Thresholds are judged against the source voltages. The ladder is at least 105 kOhm
+       at its lowest corner, which holds the term within 2 mV, and the sizer carries it.
+     - Planned: ladder sizing test against 525 mV x 400/(R + 400) (ladder step), end-tap
+       error of the threshold bench against the same formula (bench step).
+   * - 2
+     - Decision bench stepped past the ideal threshold
+     - serious
+     - With up to 8 mV of static error, T_k + 3 mV can lie on the wrong side of the real
+       threshold, so a healthy design reads correct = 0.
+     - The decision bench finds each static threshold in the same run and steps 3 mV to
+       either side of it.
+     - Planned: decision bench on the schematic and the extracted block, with a bench test
+       that shifts a threshold (bench step).
+   * - 3
+     - Kickback from a clocked latch input stage
+     - serious
+     - A clocked tail steps the input sources by about 0.4 V, about 4 fC per preamplifier
+       output and 4 to 8 mV at INP against 4 mV.
+     - The latch input stage is biased continuously. Isolation switches steer its current
+       into the regenerating nodes while the clock is low and dump switches steer it to
+       VDD while it is high, so the input devices see no clock step.
+     - Charge per clock edge on the extracted latch, benches/latch.sp (doc/latch.rst).
+       Planned: kickback bench on the block (bench step).
+   * - 4
+     - A bridged isolation switch cannot push the kickback row
+     - serious
+     - Shorting one latch's switches adds about 0.5 fC at one preamplifier output, only 0.1
+       to 0.6 mV at INP.
+     - The fault's target is chosen from the patched schematic. Until the block exists its
+       entry stays pending.
+     - Patched and clean latch schematics with the preamplifier stand-in (doc/latch.rst);
+       the fault entry in signoff/flash4.toml, pending until the block's row is measured.
+   * - 5
+     - Preamplifier overload recovery at ss
+     - serious
+     - With R_L = 23.5 kOhm, recovery to the right sign for 3 mV takes 5.2 ns at ss, beyond
+       the 5 ns reset phase.
+     - The output time constant is at most 1.0 ns at ss, or TP and TN are equalised at the
+       start of reset with the injection counted as kickback.
+     - Planned: preamplifier recovery bench at ss (preamplifier step), decision bench.
+   * - 6
+     - Offset bench run time and CI budget
+     - serious
+     - 120 offset runs at 0.1 mV resolution take 50 to 150 s each by estimate, which does
+       not fit the CI budget.
+     - DC location of each threshold, then a clocked bisection of ±8 mV to 0.25 mV, at most
+       20 s a run, with the time per period measured first.
+     - Wall time of one clock period on the extracted latch, benches/latch.sp
+       (doc/latch.rst). Planned: the same on the preamplifier.
+   * - 7
+     - nfet_01v8 mismatch is not one Pelgrom coefficient
+     - serious
+     - The kit's geometry factor makes small nfets 2 to 4 times worse than one coefficient
+       predicts.
+     - sigma(W, L) is fitted per device type and evaluated per drawn finger.
+     - Planned: mismatch fit against direct runs at 1/0.15 and 12/1 (tables step).
+   * - 8
+     - Tail headroom at the outer preamplifiers
+     - minor
+     - At 0.8375 V pair common mode and ss -40 °C an 8/1 pair leaves 74 mV across its sink.
+     - A sizing constraint on pair VGS plus sink saturation voltage.
+     - Planned: sizer constraint test and operating point check (preamplifier step),
+       crossings run.
+   * - 9
+     - Planted faults that turn into crashes
+     - minor
+     - A doubled strip makes the sizer fail, and a halved input device moves its threshold
+       outside the search, so neither is caught.
+     - Fault builds run ``make netlist layout`` on the committed sizing. An unbracketed
+       search prints a value beyond the limit.
+     - ``make netlist layout`` is the build of the isolation_switch_bridged entry. Planned:
+       bench cases for an unbracketed threshold (bench step).
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Each case
+was then checked by the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Case
+     - Check
+     - Fix
+     - Status
+   * - 1
+     - The clocked threshold search clips an error at a window edge inside the limits
+     - Held by reading. A window of ±8 mV around the DC crossing need not reach past the
+       ±12 mV limit, so a 13 mV threshold can print as 11 mV, and a clipped offset
+       search underreads sigma. Not simulated, since the threshold bench is not built.
+     - A search that does not bracket its threshold widens its window until it does, and
+       prints 1000 mV when the whole input range brackets nothing. The rule stands in the
+       pending row of threshold_error. The latch's own offset bench already prints no
+       figure for an unbracketed search.
+     - Not built yet, listed in signoff/pending.
+   * - 2
+     - Even latches lose their gain at the threshold when each half has its own tail
+     - Held. ``python3 benches/latch_interp.py`` (commit c955820) drives an even latch at
+       T_2 with ±345 mV on its halves. One tail per half with a 1% wider tail moves the
+       threshold by -63.5 mV at the preamplifier outputs (-13.8 mV at the input for a
+       gain of 4.6), and the split latch sits 16.7 mV off with no mismatch. The shared
+       tail with a 1% wider input device moves it by -0.56 mV.
+     - Both halves share one tail (see below). The common-mode difference between
+       neighbouring preamplifiers now enters the threshold at 1.00 mV per mV at the
+       preamplifier outputs, about 0.22 mV per mV at the input, and is a term of the
+       threshold and offset budgets.
+     - Fixed in flash4_latch.
+   * - 3
+     - Ladder taps can neither hold nor settle after an input step
+     - Held by reading. A preamplifier going from overload to balance moves about 10 fC
+       of differential charge onto its taps, which 1 pF per tap turns into about 10 mV,
+       and recovery through tens of kOhm takes tens of ns. Not simulated, since neither
+       the ladder nor the preamplifier is built.
+     - Every tap settles within the 5 ns reset phase through a lower ladder resistance,
+       without large tap capacitors, with the end strips shortened to cancel the
+       reference source resistors. The rule stands in the pending row of flash4_ladder.
+     - Not built yet, listed in signoff/pending.
+
+Shared latch tail
+-----------------
+
+The plan split the latch input stage into two equal halves. Case 2 of the second review
+showed that two separate tails fail at the even thresholds, so the change to one tail
+for all four input devices was reviewed before the latch was drawn.
+
+With one tail, an odd latch is unchanged, since both halves take the same preamplifier.
+At an even threshold the higher output of one preamplifier competes with the higher
+output of the next, so the gain at the threshold is A0 again and only the two
+conducting input devices add offset. The cost is that a common-mode difference between
+neighbouring preamplifiers shifts the even thresholds, at 0.22 mV per mV at the input.
+The preamplifier sizing must hold that difference, from load and tail mismatch, within
+the threshold and offset budgets, and the threshold bench measures it on the block. The
+input stage still sees no clock step, so the kickback budget is unchanged.
