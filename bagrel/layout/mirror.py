@@ -15,7 +15,7 @@ import klayout.db as kdb
 from . import tech as t
 from .canvas import Canvas, new_layout, to_dbu
 from .rows import (GAP, PITCH, RAILS, VIA_REACH, add_rail_slots, channel_plan, column_spans,
-                   constraints, draw_base, draw_columns, draw_devices, draw_track, draw_via,
+                   draw_base, draw_columns, draw_devices, draw_track, draw_via,
                    origin_at_corner, pack_tracks, place_row, place_rows, row_slots, track_span)
 from .mos import snap
 
@@ -89,7 +89,6 @@ def mirror_shapes(layout, top, axis):
 
 def draw_crossover(canvas, axis, low, high):
     """The net on the lower track at the left leaves on the upper track at the right, and the other way round."""
-    half = t.MET2_WIDTH / 2 + 0.06
     # lower left to upper right on met2 at the axis
     draw_track(canvas, axis - REACH, axis + VIA_REACH, low)
     draw_via(canvas, axis, low)
@@ -111,13 +110,15 @@ def draw_crossover(canvas, axis, low, high):
     canvas.box("met3", axis - side - cover, high - cover, axis + side + cover, high + cover)
     draw_via(canvas, axis + side, low)
     draw_track(canvas, axis + side - VIA_REACH, axis + REACH, low)
-    del half
 
 
 def draw_mirrored(cell, plan):
     check_plan(cell, plan)
     partner = pair_nets(cell, plan["mirror"])
-    mirrored = lambda net: partner.get(net, net)
+
+    def mirrored(net):
+        return partner.get(net, net)
+
     half_cell = left_cell(cell, plan)
     crossing = [net for pair in plan["crossing"] for net in pair]
     for own, other in plan["crossing"]:

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import tech as t
-from .canvas import Canvas, new_layout, to_dbu
+from .canvas import Canvas, new_layout
 from .mos import BAR, RAIL, TAP, device_width, draw_mos, draw_tap, gate_bar_y, snap
 
 PITCH = 2 * t.VIA_ENCLOSURE + t.VIA + t.MET2_SPACE
