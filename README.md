@@ -31,4 +31,4 @@ signoff/pending with its reason, and CI prints that list.
 | benches/ | ngspice decks and their post steps |
 | signoff/ | flash4.toml, the locked limits and the pending list |
 | tests/ | pytest tests, own cases, fixtures from elsewhere and fault patches |
-| doc/ | latch characterisation and the design review |
+| doc/ | the layout generators, the latch and its figures, the design review |
