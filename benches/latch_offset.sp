@@ -41,7 +41,7 @@ let zeros = 0
 let k = 1
 let pause = 9.9n
 stop when time > $&pause
-tran 10p 110n
+tran 10p 150n
 while k <= steps
   let half = v(vdd)[length(v(vdd))-1]/2
   let decision = v(d)[length(v(d))-1]
@@ -63,10 +63,42 @@ while k <= steps
   end
 end
 
+* confirm at the margin either side, each entered from the opposite decision
+let margin = 3m
+let confirmed = 1
+foreach side -1 1
+  let level = vin + $side*window/2
+  alter vdiff dc = $&level
+  delete all
+  let pause = k*10n - 0.1n
+  stop when time > $&pause
+  resume
+  let k = k + 1
+  let level = vin - $side*margin
+  alter vdiff dc = $&level
+  delete all
+  let pause = k*10n - 0.1n
+  stop when time > $&pause
+  resume
+  let k = k + 1
+  let half = v(vdd)[length(v(vdd))-1]/2
+  let said = v(d)[length(v(d))-1] gt half
+  let wanted = $side lt 0
+  if said ne wanted
+    let confirmed = 0
+  end
+end
+
 * a search that saw only one decision did not bracket the offset and prints no figure,
 * so that a run pinned at the window edge counts as unmeasured and not as a small spread
+* a latch that keeps its previous decision past the margin prints 1000 mV, beyond every limit
 if ones > 0 and zeros > 0
-  let offset_mv = vin*1000
+  if confirmed > 0
+    let offset_mv = vin*1000
+  else
+    echo "previous decision held at the confirmation margin"
+    let offset_mv = 1000
+  end
   print offset_mv
 else
   echo "offset not bracketed within +-64 mV"

@@ -17,9 +17,17 @@ higher ``tpa`` or ``tpb`` draws more current from ``xp``.
 
 While ``clk`` is low the latch tracks. The isolation switches ``miso_p`` and ``miso_n``
 pass the input currents from the regenerating nodes ``lp`` and ``ln``, which the track
-loads ``mload_p`` and ``mload_n`` hold about 0.1 V below ``vdd`` at tt. The difference
-``ln - lp`` is the input difference times the track gain, which is the input
-transconductance of one side over the load conductance, about 2.3 at tt.
+loads ``mload_p`` and ``mload_n`` hold below ``vdd``. The difference ``ln - lp`` is the
+input difference times the track gain, which is the input transconductance of one side
+over the load conductance.
+
+The cross-coupled pfets ``mreg_pp`` and ``mreg_pn`` take their sources from the headers
+``mhead_p`` and ``mhead_n``, gated by ``clkb``, so they are cut off while the latch tracks
+and add no positive feedback to the track loads. The reset devices ``mreset_p`` and
+``mreset_n``, gated by ``clk``, join ``lp`` to ``hp`` and ``ln`` to ``hn``. Between the
+falling edge of ``clk`` and the rise of ``clkb`` the headers and the reset devices are
+both on and pull the node that was low back to ``vdd``, so each track phase starts from
+two equal nodes and not from the previous decision.
 
 On the rising edge ``mfoot`` starts the cross-coupled pair, the track loads turn off and
 ``clkb`` turns the isolation switches off. The dump switches ``mdump_p`` and ``mdump_n``,
@@ -97,9 +105,11 @@ mtail                               nfet  2.0     1.0     2
 mina_p, mina_n, minb_p, minb_n      nfet  2.0     0.5     2
 miso_p, miso_n                      nfet  0.42    1.0     1
 mdump_p, mdump_n                    nfet  0.42    1.0     1
-mload_p, mload_n                    pfet  0.42    0.5     1
+mload_p, mload_n                    pfet  0.42    0.3     1
 mreg_np, mreg_nn                    nfet  2.0     0.3     1
 mreg_pp, mreg_pn                    pfet  1.0     0.15    1
+mhead_p, mhead_n                    pfet  2.0     0.15    1
+mreset_p, mreset_n                  pfet  1.0     0.15    1
 mfoot                               nfet  1.0     0.15    4
 msr_pq1, msr_pq2, msr_pb1, msr_pb2  pfet  0.42    0.15    1
 msr_nq1, msr_nq2, msr_nb1, msr_nb2  nfet  0.64    0.15    1
@@ -116,9 +126,9 @@ switch pulls from ``xp`` or ``xn`` into a regenerating node that is still near `
 at the start of the reset phase, and the weak ``mclk_p`` turns them on slowly for the
 same reason. ``mdly_p`` is strong so that the dump switches take over soon after the
 isolation switches open, and the long ``mdly_n`` lengthens the overlap at the falling
-edge. The track load sets both the gain and the reset time. A 1 um load doubled
-the track gain at tt, but at ss it raised the gain to 9.7 and the latch then kept its
-previous decision at 15 mV.
+edge. The track load sets both the gain and the settling of ``lp`` and ``ln``
+within the track phase. The 0.3 um load settles faster than the former 0.5 um load and
+halves the hysteresis at ss, at the cost of track gain.
 
 Benches
 -------
@@ -137,71 +147,93 @@ charge drawn at the falling edge returns as ``xp`` and ``xn`` recover.
 ``benches/latch_offset.sp`` finds the input-referred offset of one mismatch sample by a
 clocked bisection of the differential input over ±64 mV, one clock period a step, to
 0.0625 mV. A search that saw only one decision prints no figure, so a run pinned at the
-window edge counts as unmeasured. A run takes about 3 s on the schematic.
+window edge counts as unmeasured. The result is then confirmed at 3 mV either side,
+each point entered from a period at 32 mV the other way, so that the previous decision
+is the opposite one. If either confirmation decides wrongly, the bench prints 1000 mV,
+since a latch that holds its previous decision over more than the margin makes the
+bisection end anywhere inside that span. ``tests/test_latch_offset.py`` runs the bench
+on the stand-in ``tests/cases/sticky_latch.spice``, which holds its decision within a
+set span of zero input.
 
 Measured figures
 ----------------
 
-All figures below are on the schematic, one command for each corner with ``--corner``
-set to ``tt``, ``ss`` or ``ff``. ``kick_mv`` is printed by the bench but has no row in
-``signoff/flash4.toml``.
+Every figure below comes from one command for each corner, with ``--corner`` set to
+``tt``, ``ss`` or ``ff``, or from the listed command with all three corners at once.
+``kick_mv`` is printed by the bench but has no row in ``signoff/flash4.toml``.
 
-======================  =====  =====  =====  ==========================================================================
+On the schematic:
+
+======================  =====  =====  =====  ==============================================================================
 Figure                  tt     ss     ff     Command
-======================  =====  =====  =====  ==========================================================================
-delay_ps                273.0  395.7  190.0  ``signoff sim signoff/flash4.toml latch --schematic --corner tt``
-charge_fc               0.301  0.352  0.282  same run
-kick_mv                 5.97   6.36   5.97   same run
-wall_s_per_period       0.15   0.18   0.15   same run
-offset_mv, no mismatch  -0.09  -0.09  0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0 --corner tt``
-offset sigma (mV)       4.91   4.74   5.27   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
-======================  =====  =====  =====  ==========================================================================
+======================  =====  =====  =====  ==============================================================================
+delay_ps                366.8  535.1  252.8  ``signoff sim signoff/flash4.toml latch --schematic``
+charge_fc               0.289  0.347  0.259  same run
+kick_mv                 5.42   5.99   5.15   same run
+wall_s_per_period       0.20   0.34   0.25   same run
+offset_mv, no mismatch  0.03   0.16   0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0``
+offset sigma (mV)       6.11                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
+hysteresis (mV)         0.44   0.44   0.69   probe deck, see below
+======================  =====  =====  =====  ==============================================================================
 
-The sigma is over 40 mismatch samples with signoff's fixed seeds, and every sample
-bracketed its offset.
+On the extracted latch, after ``signoff extract signoff/flash4.toml flash4_latch``:
 
-The delay meets 300 ps at tt and ff and misses it at ss. The charge per edge is within
-the 0.5 fC budget at every corner, and the largest still comes at the falling edge. The
-kick on the stand-in stays within 15 mV. At tt the 40 samples range from -7.4 mV to
-10.6 mV. The time per period is the processor time of the transient on one thread and
-varies with the load of the machine.
+======================  ======  ======  =====  ==================================================================
+Figure                  tt      ss      ff     Command
+======================  ======  ======  =====  ==================================================================
+delay_ps                1242.6  1962.8  843.6  ``signoff sim signoff/flash4.toml latch``
+charge_fc               1.593   1.340   1.815  same run
+kick_mv                 36.9    22.4    39.0   same run
+wall_s_per_period       0.49    0.31    0.29   same run
+offset_mv, no mismatch  -2.66   -10.66  -2.66  ``signoff sim signoff/flash4.toml latch_offset --samples 0``
+offset sigma (mV)       5.79                   ``signoff sim signoff/flash4.toml latch_offset --samples 40 --corner tt``
+hysteresis (mV)         0.75    1.81    0.37   probe deck, see below
+======================  ======  ======  =====  ==================================================================
 
-The test ``tests/test_latch_sim.py`` compares the track gain of an ngspice operating
-point at tt with the gain computed from the printed gm of ``mina_p`` and ``minb_p`` and
-the gds of ``mload_p`` and ``mreg_pp`` less the gm of ``mreg_pp``. The two agree within
-3% (2.27 simulated, 2.21 computed).
+The sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
+bracketed its offset and passed the confirmation, and the samples range from -9.2 mV
+to 14.7 mV on the schematic and from -21.3 mV to 9.3 mV extracted. The time per period
+is the processor time of the transient on one thread and varies with the load of the
+machine.
+
+The extracted latch decides right at 15 mV at every corner. It misses the 300 ps delay
+row at every corner and the 0.5 fC charge row at every corner. On the schematic the
+delay misses its row at tt and ss, since the headers add series resistance to the
+cross-coupled pfets and turn on only after ``clkb`` falls. The offset sigma row is met
+on both views.
+
+The hysteresis is the difference between the thresholds found from a previous 1 and
+from a previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
+follows a period at 32 mV of the given sign. It comes from a probe deck run outside the
+repository on the netlists of this sizing, with signoff's corner settings and the stand-in
+of ``benches/latch_offset.sp``, and the deck is not kept in the repository. Extracted, it
+is under 1 mV at tt and ff and 1.81 mV at ss, so the ss figure misses the aim of well
+under 1 mV. The extracted offset without mismatch grows at ss because the track phase
+settles least there, so the small capacitance difference between ``lp`` and ``ln``
+(18.23 fF against 18.36 fF in the extraction) weighs more against the stored input.
+
+Before the headers, the extracted latch kept its previous decision. At ss the load
+lifted the low node from 0.07 V to only 1.36 V within the 5 ns track phase while the
+cross-coupled pfets held the other node, so ``lp`` ended below ``ln`` whatever the sign
+of the input. The probe deck found a hysteresis of 12.3 mV at tt and 1.5 mV at ff, and at
+ss the latch decided 1 over the whole window.
+
+Three variants were run with the probe deck and dropped. Wider reset devices (2 um)
+changed the hysteresis by less than 0.2 mV. A 0.15 um load brought the extracted
+hysteresis at tt to 0.44 mV, but the offset at ss went beyond 16 mV. A tail of four
+fingers (20 uA) with 0.84 um isolation and dump switches raised the hysteresis at ss to
+8.2 mV. A weaker ``mclk_p`` (1 um long) lengthened the reset but left the extracted latch
+deciding 1 over the whole window at tt and ss.
 
 Extracted latch
 ---------------
 
 ``bagrel layout`` draws the latch with mirrored halves, the crossovers of ``lp``, ``ln``
-and ``q``, ``qb`` at the axis, and the clock inverters in an end block. The figures below
-are from ``signoff extract signoff/flash4.toml flash4_latch`` on that layout and the same
-bench commands without ``--schematic``.
-
-======================  ======  =====================  =====
-Figure                  tt      ss                     ff
-======================  ======  =====================  =====
-delay_ps                1196.5  wrong decision         768.7
-charge_fc               1.288   wrong decision         1.410
-kick_mv                 27.6    wrong decision         30.1
-wall_s_per_period       0.33    wrong decision         0.31
-offset_mv, no mismatch  -0.03   -48.0                  -1.16
-offset sigma (mV)       0.71    13 of 40 unbracketed   4.06
-======================  ======  =====================  =====
-
-The extracted latch misses the delay and the charge at tt and ff and decides wrongly at
-15 mV at ss, so the latch is not met after extraction. The offset at tt is not a real
-figure. In sample 5 the latch decides 1 at -4 mV and 0 at -5 mV with a steady input,
-but in the search it kept deciding 0 from -32 mV up to -0.06 mV, and the search ended
-next to zero. The extracted latch holds its previous decision over a span of input
-larger than its offset, and the search only checks that both decisions occurred.
-
-The layout now matches the clock coupling of the two sides. ``clk`` couples 1.107 fF to
-``lp`` and 1.112 fF to ``ln``, and ``clkd`` 0.942 fF and 0.915 fF. ``lp`` and ``ln``
-couple 5.21 fF to each other, and the wiring adds 15.9 fF to ``q`` and 19.2 fF to
-``qb``. With the wiring capacitance of ``q`` and ``qb`` left out of the extracted
-netlist, the delay at tt falls from 1196.5 ps to 539 ps.
+and ``q``, ``qb`` at the axis, and the clock inverters in an end block. The headers and
+reset devices stand as mirrored pairs beside the track loads. In the extraction ``clk``
+couples 1.398 fF to ``lp`` and 1.420 fF to ``ln``, ``clkb`` 1.263 fF and 1.266 fF, and
+``clkd`` 0.189 fF and 0.193 fF. ``lp`` and ``ln`` couple 3.25 fF to each other. The
+extracted capacitance on ``q`` is 16.8 fF and on ``qb`` 16.9 fF.
 
 The first layout coupled ``clk`` to ``lp`` with 4.06 fF against 1.19 fF to ``ln``, which
 gave -28 mV to -37 mV of offset on the extracted latch.
@@ -209,7 +241,8 @@ gave -28 mV to -37 mV of offset on the extracted latch.
 The latch regenerates from the few tens of millivolts stored on ``lp`` and ``ln``, so
 it is sensitive to any unequal capacitance on those nodes. ``python3
 benches/latch_coupling.py`` adds 0.1 fF between a regenerating node and another net in
-a copy of the netlist and measures the offset at tt.
+a copy of the netlist and measures the offset at tt. The table was measured before the
+headers and reset devices were added.
 
 =========================  ================
 Added capacitance          Offset (mV/fF)
@@ -231,6 +264,8 @@ of ``clk``, ``clkb``, ``clkd``, ``q`` and ``qb`` past it.
 Bridged isolation switch
 ------------------------
 
+The figures in this section were measured before the headers and reset devices were
+added, with the 0.5 um load, and have not been run again.
 ``tests/faults/isolation_switch_bridged.patch`` merges ``xp`` into ``lp`` and ``xn``
 into ``ln``, which bridges both isolation switches of the cell from drain to source. The
 patched copy was built with ``bagrel netlist`` and run with the same commands on the

@@ -61,7 +61,7 @@ def test_track_gain_matches_the_operating_point(tmp_path):
         high=1.2 + INPUT / 2, low=1.2 - INPUT / 2, quantities="\n".join(f"print {p}" for p in probes)))
     gm_in_a, gm_in_b, gds_load, gds_cross, gm_cross = (values[p] for p in probes)
 
-    # lp sees the load and the cross-coupled pfet, whose gate swings opposite to lp
+    # lp sees the load, and the cross-coupled pfet only through its header, which is off
     expected = (gm_in_a + gm_in_b) / (gds_load + gds_cross - gm_cross)
     measured = (values["v(xdut.ln)"] - values["v(xdut.lp)"]) / INPUT
     assert measured == pytest.approx(expected, rel=0.1)

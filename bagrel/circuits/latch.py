@@ -27,8 +27,14 @@ TOPOLOGY = (
     # regenerating pair
     ("mreg_np", "nfet", "lp", "ln", "foot"),
     ("mreg_nn", "nfet", "ln", "lp", "foot"),
-    ("mreg_pp", "pfet", "lp", "ln", "vdd"),
-    ("mreg_pn", "pfet", "ln", "lp", "vdd"),
+    ("mreg_pp", "pfet", "lp", "ln", "hp"),
+    ("mreg_pn", "pfet", "ln", "lp", "hn"),
+    # the headers cut the cross-coupled pfets off while the latch tracks, and with the reset
+    # devices they pull both nodes to vdd in the short gap between clk falling and clkb rising
+    ("mhead_p", "pfet", "hp", "clkb", "vdd"),
+    ("mhead_n", "pfet", "hn", "clkb", "vdd"),
+    ("mreset_p", "pfet", "lp", "clk", "hp"),
+    ("mreset_n", "pfet", "ln", "clk", "hn"),
     ("mfoot", "nfet", "foot", "clk", "vss"),
     # sr latch, q = nand(lp, qb) and qb = nand(ln, q)
     # the nfet gated by lp or ln sits on vss, so its channel charge does not depend on the held state
