@@ -158,9 +158,24 @@ set span of zero input.
 Measured figures
 ----------------
 
-Every figure below comes from one command for each corner, with ``--corner`` set to
-``tt``, ``ss`` or ``ff``, or from the listed command with all three corners at once.
-``kick_mv`` is printed by the bench but has no row in ``signoff/flash4.toml``.
+The figures below are from commit b43e2cd. The extracted ones come from one run of
+``signoff run signoff/flash4.toml`` (the signoff step of ``make test``), which extracts
+the layout and runs the benches at tt, ss and ff and the offset bench over 40 mismatch
+samples at tt. The schematic ones come from ``signoff sim`` with ``--schematic``.
+``kick_mv`` is printed by the post step of the bench in the same run but has no row in
+``signoff/flash4.toml``.
+
+======================  ======  ======  =====  =========  =====
+Figure                  tt      ss      ff     Row limit  Met
+======================  ======  ======  =====  =========  =====
+delay_ps                1242.6  1962.8  843.6  300        no
+charge_fc               1.593   1.340   1.815  0.5        no
+kick_mv                 36.9    22.4    39.0
+wall_s_per_period       0.42    0.52    0.46   1.0        yes
+hysteresis_mv           0.75    1.81    0.38   1.0        no
+offset sigma (mV)       5.79                   12         yes
+offset_mv, no mismatch  -2.66   -10.66  -2.66
+======================  ======  ======  =====  =========  =====
 
 On the schematic:
 
@@ -170,60 +185,56 @@ Figure                  tt     ss     ff     Command
 delay_ps                366.8  535.1  252.8  ``signoff sim signoff/flash4.toml latch --schematic``
 charge_fc               0.289  0.347  0.259  same run
 kick_mv                 5.42   5.99   5.15   same run
-wall_s_per_period       0.20   0.34   0.25   same run
+hysteresis_mv           0.44   0.44   0.69   ``signoff sim signoff/flash4.toml latch_hysteresis --schematic``
 offset_mv, no mismatch  0.03   0.16   0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0``
 offset sigma (mV)       6.11                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
-hysteresis (mV)         0.44   0.44   0.69   probe deck, see below
 ======================  =====  =====  =====  ==============================================================================
-
-On the extracted latch, after ``signoff extract signoff/flash4.toml flash4_latch``:
-
-======================  ======  ======  =====  ==================================================================
-Figure                  tt      ss      ff     Command
-======================  ======  ======  =====  ==================================================================
-delay_ps                1242.6  1962.8  843.6  ``signoff sim signoff/flash4.toml latch``
-charge_fc               1.593   1.340   1.815  same run
-kick_mv                 36.9    22.4    39.0   same run
-wall_s_per_period       0.49    0.31    0.29   same run
-offset_mv, no mismatch  -2.66   -10.66  -2.66  ``signoff sim signoff/flash4.toml latch_offset --samples 0``
-offset sigma (mV)       5.79                   ``signoff sim signoff/flash4.toml latch_offset --samples 40 --corner tt``
-hysteresis (mV)         0.75    1.81    0.37   probe deck, see below
-======================  ======  ======  =====  ==================================================================
 
 The sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
 bracketed its offset and passed the confirmation, and the samples range from -9.2 mV
 to 14.7 mV on the schematic and from -21.3 mV to 9.3 mV extracted. The time per period
-is the processor time of the transient on one thread and varies with the load of the
-machine.
+is the processor time of the transient on one thread. signoff runs the benches side by
+side, so it varies with the load of the machine.
 
-The extracted latch decides right at 15 mV at every corner. It misses the 300 ps delay
-row at every corner and the 0.5 fC charge row at every corner. On the schematic the
-delay misses its row at tt and ss, since the headers add series resistance to the
-cross-coupled pfets and turn on only after ``clkb`` falls. The offset sigma row is met
-on both views.
+The extracted latch decides right at 15 mV at every corner and meets its offset sigma
+row. It misses the 300 ps delay row and the 0.5 fC charge row at every corner, and the
+1 mV hysteresis row at ss. On the schematic the delay misses its row at tt and ss, since
+the headers add series resistance to the cross-coupled pfets and turn on only after
+``clkb`` falls. The wiring of the channel adds about 16 fF to each of ``lp``, ``ln``,
+``q`` and ``qb``, which is most of the difference between the two views.
 
-The hysteresis is the difference between the thresholds found from a previous 1 and
-from a previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
-follows a period at 32 mV of the given sign. It comes from a probe deck run outside the
-repository on the netlists of this sizing, with signoff's corner settings and the stand-in
-of ``benches/latch_offset.sp``, and the deck is not kept in the repository. Extracted, it
-is under 1 mV at tt and ff and 1.81 mV at ss, so the ss figure misses the aim of well
-under 1 mV. The extracted offset without mismatch grows at ss because the track phase
-settles least there, so the small capacitance difference between ``lp`` and ``ln``
-(18.23 fF against 18.36 fF in the extraction) weighs more against the stored input.
+``benches/latch_hysteresis.sp`` finds the threshold twice, from a previous 1 and from a
+previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
+follows a period at 32 mV of the given sign. The hysteresis is the difference of the
+two. The extracted offset without mismatch grows at ss because the track phase settles
+least there, so the small capacitance difference between ``lp`` and ``ln`` (18.23 fF
+against 18.36 fF in the extraction) weighs more against the stored input. Behind a
+preamplifier gain of 4 to 6 the -10.7 mV at ss is about 2 mV at the ADC input.
 
 Before the headers, the extracted latch kept its previous decision. At ss the load
 lifted the low node from 0.07 V to only 1.36 V within the 5 ns track phase while the
 cross-coupled pfets held the other node, so ``lp`` ended below ``ln`` whatever the sign
-of the input. The probe deck found a hysteresis of 12.3 mV at tt and 1.5 mV at ff, and at
-ss the latch decided 1 over the whole window.
-
-Three variants were run with the probe deck and dropped. Wider reset devices (2 um)
-changed the hysteresis by less than 0.2 mV. A 0.15 um load brought the extracted
+of the input. A deck of the same method as the hysteresis bench, run outside the
+repository, found 12.3 mV at tt and 1.5 mV at ff, and at ss the latch decided 1 over the
+whole window. Three variants were run with that deck and dropped. Wider reset devices
+(2 um) changed the hysteresis by less than 0.2 mV. A 0.15 um load brought the extracted
 hysteresis at tt to 0.44 mV, but the offset at ss went beyond 16 mV. A tail of four
 fingers (20 uA) with 0.84 um isolation and dump switches raised the hysteresis at ss to
-8.2 mV. A weaker ``mclk_p`` (1 um long) lengthened the reset but left the extracted latch
-deciding 1 over the whole window at tt and ss.
+8.2 mV.
+
+Time per period and the offset bench
+------------------------------------
+
+One clock period of the extracted latch takes 0.42 s to 0.52 s of one core in the signoff
+run. The block holds 15 latches, 8 preamplifiers and the ladder, about 20 times the
+devices of one latch, so one period of the extracted block will take several seconds.
+Within the 20 s that one offset run may take, the block can be clocked for only a few
+periods. Every latch sees the same input, so a clocked bisection of each threshold in
+turn would need about 15 x 6 periods, which does not fit. The offset bench of the block
+must therefore locate each threshold by the DC sweep of the continuously biased stages
+with the clock held in reset, and spend its few clocked periods on a check of all 15
+decisions at once on either side of the located thresholds. The time of one period on
+the extracted preamplifier and on the block will fix the count.
 
 Extracted latch
 ---------------
@@ -242,7 +253,7 @@ The latch regenerates from the few tens of millivolts stored on ``lp`` and ``ln`
 it is sensitive to any unequal capacitance on those nodes. ``python3
 benches/latch_coupling.py`` adds 0.1 fF between a regenerating node and another net in
 a copy of the netlist and measures the offset at tt. The table was measured before the
-headers and reset devices were added.
+headers and reset devices were added and has not been run again.
 
 =========================  ================
 Added capacitance          Offset (mV/fF)
@@ -264,31 +275,31 @@ of ``clk``, ``clkb``, ``clkd``, ``q`` and ``qb`` past it.
 Bridged isolation switch
 ------------------------
 
-The figures in this section were measured before the headers and reset devices were
-added, with the 0.5 um load, and have not been run again.
 ``tests/faults/isolation_switch_bridged.patch`` merges ``xp`` into ``lp`` and ``xn``
-into ``ln``, which bridges both isolation switches of the cell from drain to source. The
-patched copy was built with ``bagrel netlist`` and run with the same commands on the
-schematic. The decision row was run with ``vin`` set to 13.8 mV in a copy of
-``benches/latch.sp``, which is 3 mV at the ADC input times a preamplifier gain of 4.6.
+into ``ln``, which bridges both isolation switches of the cell from drain to source. A
+clean and a patched clone of commit b43e2cd were built with ``bagrel netlist`` and run
+with ``signoff sim signoff/flash4.toml latch --schematic`` and ``signoff sim
+signoff/flash4.toml latch_offset --schematic --samples 0``. The decisions at 13.8 mV,
+which is 3 mV at the ADC input times a preamplifier gain of 4.6, come from the same
+decks with ``vin`` set to 13.8 mV and run with ngspice in the run folders.
 
 ====================  ===========================  ===========================
 Figure                Clean (tt / ss / ff)         Bridged (tt / ss / ff)
 ====================  ===========================  ===========================
-charge_fc             0.301 / 0.352 / 0.282        4.73 / 4.07 / 4.89
-kick_mv               5.97 / 6.36 / 5.97           81.8 / 60.1 / 104.0
-delay_ps              273.0 / 395.7 / 190.0        354.8 / 516.7 / 247.5
+charge_fc             0.289 / 0.347 / 0.259        4.26 / 3.97 / 4.68
+kick_mv               5.42 / 5.99 / 5.15           78.6 / 59.1 / 98.9
+delay_ps              366.8 / 535.1 / 252.8        465.8 / 659.3 / 337.3
 decisions at 13.8 mV  correct / correct / correct  correct / correct / correct
-offset_mv             -0.09 / -0.09 / 0.03         -0.03 / -0.03 / 0.03
-offset sigma, tt      4.91                         5.18
+offset_mv             0.03 / 0.16 / 0.03           0.03 / 0.03 / -0.03
 ====================  ===========================  ===========================
 
-The bridge raises the charge per edge by a factor of 12 to 17 and the kick on the
-stand-in by a factor of 9 to 17, because the input devices then see the full swing of
-the regenerating nodes. The decisions stay correct and the offset hardly moves, so the
-bridge is not caught by a decision at the cell. A row on ``latch.charge_fc`` or
-``latch.kick_mv`` would catch it. A limit of A0 times 3 mV, about 14 mV, on the kick
-lies 7.4 mV above the clean latch at ss, its worst corner.
+The bridge raises the charge per edge by a factor of 11 to 18 and the kick on the
+stand-in by a factor of 10 to 19, because the input devices then see the full swing of
+the regenerating nodes. The decisions stay correct and the offset does not move, so a
+decision of the cell does not catch the bridge. A row on ``latch.charge_fc`` or
+``latch.kick_mv`` would catch it at the cell. On the block the kick reaches the
+neighbouring latches through the shared preamplifier outputs, which is where the fault's
+target row is decided.
 
 Interpolating latch at T_2
 --------------------------
