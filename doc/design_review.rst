@@ -1,10 +1,10 @@
 Design review
 =============
 
-The flash4 plan was reviewed before design work began, in three parts: ordinary operation,
-limits and mode changes, and budgets. A second review of the plan and the specification
-followed, and one architecture change to the latch was reviewed before it was drawn. No
-limit was eased in any of them.
+The findings of the first review of the flash4 plan, in three parts (ordinary operation,
+limits and mode changes, and budgets), come from the plan's own design review. A second
+review of the plan and the specification followed, and one architecture change to the
+latch follows from it. No limit was eased in any of them.
 
 Each row gives the failing case, the fix and the test or run that covers it. A run that has
 not been made yet is marked planned, with the step of the work that brings it.
@@ -152,8 +152,9 @@ Shared latch tail
 -----------------
 
 The plan split the latch input stage into two equal halves. Case 2 of the second review
-showed that two separate tails fail at the even thresholds, so the change to one tail
-for all four input devices was reviewed before the latch was drawn.
+showed that two separate tails fail at the even thresholds, so the latch was drawn from
+the start with one tail for all four input devices. The consequences of that change are
+set out here, and the simulation of case 2 above confirms it.
 
 With one tail, an odd latch is unchanged, since both halves take the same preamplifier.
 At an even threshold the higher output of one preamplifier competes with the higher
