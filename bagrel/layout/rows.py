@@ -41,10 +41,12 @@ def channel_terminals(device):
     return terminals
 
 
-def place_row(slots, gaps, blocked=None):
+def place_row(slots, gaps, blocked=None, apart=()):
     """Slots left to right, each gaps[i] after the last, columns on the shared grid.
 
-    blocked(index, net) says that a grid position may not carry that net's column.
+    blocked(index, net) says that a grid position may not carry that net's column. Two
+    columns of one slot whose nets are both in apart keep an empty grid position between
+    them, which cuts the coupling of their long parallel runs.
     """
     cursor = 0.0
     for slot, gap in zip(slots, gaps):
@@ -52,11 +54,15 @@ def place_row(slots, gaps, blocked=None):
         width = device_width(slot.device.length, slot.device.fingers) if slot.device else 0.0
         index = int(math.ceil(cursor / PITCH - 1e-6))
         slot.columns = {}
+        previous = None
         for name, net in slot.terminals:
+            if previous in apart and net in apart and net != previous:
+                index += 1
             while blocked is not None and blocked(index, net):
                 index += 1
             slot.columns[name] = snap(PITCH * index + PITCH / 2)
             index += 1
+            previous = net
         slot.left = cursor
         last = max(slot.columns.values(), default=slot.left)
         slot.right = snap(max(slot.left + width, last + PITCH / 2))
@@ -103,7 +109,7 @@ def place_rows(rows, dedicated=(), attempts=400):
     A net in dedicated keeps its columns clear of the other row, since its track level is
     chosen apart from the others.
     """
-    place_row(rows["nfet"], [0.0] + [GAP] * (len(rows["nfet"]) - 1))
+    place_row(rows["nfet"], [0.0] + [GAP] * (len(rows["nfet"]) - 1), apart=dedicated)
     lower = {}
     for slot in rows["nfet"]:
         for name, net in slot.terminals:
@@ -115,7 +121,7 @@ def place_rows(rows, dedicated=(), attempts=400):
 
     gaps = [0.0] + [GAP] * (len(rows["pfet"]) - 1)
     for _ in range(attempts):
-        place_row(rows["pfet"], gaps, blocked)
+        place_row(rows["pfet"], gaps, blocked, apart=dedicated)
         below = constraints(rows)
         slot = dedicated_slot(below, dedicated) or cycle_slot(below)
         if slot is None:
