@@ -41,7 +41,9 @@ the inputs. The node that carried more input current falls, so a positive input 
 
 The NAND latch ``q = nand(lp, qb)``, ``qb = nand(ln, q)`` holds the decision while
 ``lp`` and ``ln`` are reset, and ``mout`` drives ``d`` from ``qb``. With ``lp`` low,
-``q`` goes high, ``qb`` low and ``d`` high, so ``tpa > tna`` gives ``d = 1``.
+``q`` goes high, ``qb`` low and ``d`` high, so ``tpa > tna`` gives ``d = 1``. An equal
+inverter ``mdum`` on ``q``, with its output ``dn`` left unloaded, gives ``q`` the load of
+``qb`` and stands as the mirror image of ``mout`` in the layout.
 
 ``mclk_p`` and ``mclk_n`` make ``clkb`` from ``clk``, and ``mdly_p`` and ``mdly_n`` make
 ``clkd`` from ``clkb``, so the dump switches follow ``clk`` two inverters late. The delay
@@ -113,8 +115,8 @@ mreset_p, mreset_n                  pfet  1.0     0.15    1
 mfoot                               nfet  1.0     0.15    4
 msr_pq1, msr_pq2, msr_pb1, msr_pb2  pfet  0.42    0.15    1
 msr_nq1, msr_nq2, msr_nb1, msr_nb2  nfet  0.64    0.15    1
-mout_p                              pfet  2.0     0.15    1
-mout_n                              nfet  1.0     0.15    1
+mout_p, mdum_p                      pfet  2.0     0.15    1
+mout_n, mdum_n                      nfet  1.0     0.15    1
 mclk_p                              pfet  0.42    0.5     1
 mclk_n                              nfet  0.5     0.15    1
 mdly_p                              pfet  1.0     0.15    1
