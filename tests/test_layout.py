@@ -170,3 +170,23 @@ def test_cycle_slot_names_a_slot_on_the_cycle():
     from bagrel.layout.rows import cycle_slot
     assert cycle_slot({"b": {"a": "one"}}) is None
     assert cycle_slot({"a": {"b": "one"}, "b": {"a": "two"}}) in ("one", "two")
+
+
+@pytest.mark.parametrize("quiet, noisy", [("a", "b"), ("b", "a")])
+def test_quiet_track_never_beside_a_noisy_one(quiet, noisy):
+    spans = {"a": (0.0, 2.0), "b": (1.0, 3.0)}
+    levels, count = pack_tracks(spans, quiet={quiet}, noisy={noisy})
+    assert abs(levels["a"] - levels["b"]) == 2
+    levels, count = pack_tracks(spans)
+    assert abs(levels["a"] - levels["b"]) == 1
+
+
+def test_quiet_and_noisy_tracks_apart_in_x_share_a_level():
+    levels, count = pack_tracks({"a": (0.0, 1.0), "b": (1.2, 3.0)}, quiet={"b"}, noisy={"a"})
+    assert levels == {"a": 0, "b": 0}
+
+
+def test_quiet_track_sits_beside_a_noisy_one_that_ends_before_it():
+    spans = {"a": (0.0, 1.0), "w": (1.2, 3.0), "b": (1.5, 3.0)}
+    levels, count = pack_tracks(spans, quiet={"b"}, noisy={"a"})
+    assert levels == {"a": 0, "w": 0, "b": 1}

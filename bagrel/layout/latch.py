@@ -15,6 +15,8 @@ PLAN = {
     },
     "split": ["mtail", "mfoot"],
     "crossing": [("lp", "ln"), ("q", "qb")],
+    "quiet": ["xp", "tpa", "tpb"],
+    "noisy": ["clk", "clkb", "clkd", "foot"],
     "end": {
         "nfet": ["mclk_n", "mdly_n"],
         "pfet": ["mclk_p", "mdly_p"],

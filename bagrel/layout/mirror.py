@@ -149,8 +149,10 @@ def draw_mirrored(cell, plan):
             start = 0.0
         spans[net] = (start, stop)
     plain_spans = {net: span for net, span in spans.items() if net not in crossing}
+    quiet = set(plan.get("quiet", ())) | {mirrored(net) for net in plan.get("quiet", ())}
     levels, count = pack_tracks(plain_spans, {net: lower for net, lower in below.items()
-                                              if net not in crossing})
+                                              if net not in crossing},
+                                quiet=quiet, noisy=set(plan.get("noisy", ())))
     # each crossing pair on levels of its own with empty levels around and between them,
     # so that no other track runs beside the unequal pieces of the crossover and the two
     # nets of a pair do not run side by side

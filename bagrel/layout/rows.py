@@ -138,12 +138,23 @@ def dedicated_slot(below, dedicated):
     return None
 
 
-def pack_tracks(spans, below=None):
-    """Tracks by the left-edge rule, level by level from the bottom; spans[net] = (left, right)."""
+def pack_tracks(spans, below=None, quiet=(), noisy=()):
+    """Tracks by the left-edge rule, level by level from the bottom; spans[net] = (left, right).
+
+    A quiet net never runs on the level next to a noisy net where their spans overlap.
+    """
     below = below or {}
     level_of = {}
     remaining = sorted(spans, key=lambda net: (spans[net][0], net))
     level = 0
+
+    def beside_noise(net):
+        kinds = (noisy,) if net in quiet else (quiet,) if net in noisy else ()
+        left, right = spans[net]
+        return any(level_of.get(other) == level - 1 and other in kind
+                   and spans[other][0] < right and left < spans[other][1]
+                   for kind in kinds for other in spans)
+
     while remaining:
         if level > 4 * len(spans) + 4:
             raise ValueError("the track constraints have a cycle")
@@ -152,6 +163,8 @@ def pack_tracks(spans, below=None):
         for net in remaining:
             lower = below.get(net, {})
             if any(level_of.get(other, level) > level - 2 for other in lower):
+                continue
+            if beside_noise(net):
                 continue
             left, right = spans[net]
             if end is None or end + t.MET1_SPACE <= left + 1e-9:
