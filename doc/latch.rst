@@ -160,7 +160,7 @@ set span of zero input.
 Measured figures
 ----------------
 
-The figures below are from commit 0a35541. The extracted ones come from one run of
+The figures below are from commit 5323108. The extracted ones come from one run of
 ``signoff run signoff/flash4.toml`` (the signoff step of ``make test``), which extracts
 the layout and runs the benches at tt, ss and ff and the offset bench over 40 mismatch
 samples at tt. The offset without mismatch comes from ``signoff sim signoff/flash4.toml
@@ -173,13 +173,13 @@ only the layout differs.
 ======================  ======  ======  =====  =========  =====
 Figure                  tt      ss      ff     Row limit  Met
 ======================  ======  ======  =====  =========  =====
-delay_ps                1211.4  1910.5  825.0  300        no
-charge_fc               1.679   1.617   1.597  0.5        no
-kick_mv                 24.9    18.3    30.3
-wall_s_per_period       0.39    0.41    0.44   1.0        yes
-hysteresis_mv           1.00    1.75    0.75   1.0        no, at ss
-offset sigma (mV)       6.98                   12         yes
-offset_mv, no mismatch  -2.16   -5.09   -2.34
+delay_ps                1196.4  1853.4  816.1  300        no
+charge_fc               1.027   1.081   0.887  0.5        no
+kick_mv                 20.8    15.2    20.2
+wall_s_per_period       0.26    0.24    0.23   1.0        yes
+hysteresis_mv           1.56    2.69    1.13   1.0        no
+offset sigma (mV)       6.76                   12         yes
+offset_mv, no mismatch  -1.41   -3.53   -1.66
 ======================  ======  ======  =====  =========  =====
 
 On the schematic:
@@ -197,13 +197,13 @@ offset sigma (mV)       6.11                 ``signoff sim signoff/flash4.toml l
 
 The sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
 bracketed its offset and passed the confirmation, and the samples range from -9.2 mV
-to 14.7 mV on the schematic and from -19.3 mV to 15.3 mV extracted. The time per period
+to 14.7 mV on the schematic and from -18.5 mV to 15.0 mV extracted. The time per period
 is the processor time of the transient on one thread. signoff runs the benches side by
 side, so it varies with the load of the machine.
 
 The extracted latch decides right at 15 mV at every corner and meets its offset sigma
-row. It misses the 300 ps delay row and the 0.5 fC charge row at every corner, and the
-1 mV hysteresis row at ss, where it reads 1.75 mV. On the schematic the delay misses its row at tt and ss, since
+row. It misses the 300 ps delay row, the 0.5 fC charge row and the 1 mV hysteresis row
+at every corner. On the schematic the delay misses its row at tt and ss, since
 the headers add series resistance to the cross-coupled pfets and turn on only after
 ``clkb`` falls. The wiring of the channel adds about 16 fF to each of ``lp``, ``ln``,
 ``q`` and ``qb``, which is most of the difference between the two views.
@@ -212,9 +212,16 @@ the headers add series resistance to the cross-coupled pfets and turn on only af
 previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
 follows a period at 32 mV of the given sign. The hysteresis is the difference of the
 two. The extracted offset without mismatch grows at ss because the track phase settles
-least there, so the small capacitance difference between ``lp`` and ``ln`` (17.14 fF
-against 17.26 fF of wiring in the extraction) weighs more against the stored input.
-Behind a preamplifier gain of 4 to 6 the -5.1 mV at ss is about 1 mV at the ADC input.
+least there, so the small capacitance difference between ``lp`` and ``ln`` (17.28 fF
+against 17.40 fF of wiring in the extraction) weighs more against the stored input.
+Behind a preamplifier gain of 4 to 6 the -3.5 mV at ss is under 1 mV at the ADC input.
+
+Two layout changes moved these figures. Keeping the tracks of ``xp``, ``tpa`` and
+``tpb`` (and their mirror images) off the levels beside ``clk``, ``clkb``, ``clkd`` and
+``foot`` took the coupling of ``xp`` to ``clkd`` from 1.81 fF to none, and the charge
+per edge from 1.68 fC to 1.03 fC at tt (commit 0a35541 against 5323108, same command).
+The same change raised the hysteresis from 1.00, 1.75 and 0.75 mV to the figures above,
+by a cause not yet found.
 
 Before the headers, the extracted latch kept its previous decision. At ss the load
 lifted the low node from 0.07 V to only 1.36 V within the 5 ns track phase while the
@@ -230,8 +237,8 @@ fingers (20 uA) with 0.84 um isolation and dump switches raised the hysteresis a
 Time per period and the offset bench
 ------------------------------------
 
-One clock period of the extracted latch takes 0.39 s to 0.44 s of one core in the signoff
-run. The block holds 15 latches, 8 preamplifiers and the ladder, about 20 times the
+One clock period of the extracted latch takes 0.23 s to 0.26 s of one core in the signoff
+run, and 0.39 s to 0.52 s in earlier runs with more load on the machine. The block holds 15 latches, 8 preamplifiers and the ladder, about 20 times the
 devices of one latch, so one period of the extracted block will take several seconds.
 Within the 20 s that one offset run may take, the block can be clocked for only a few
 periods. Every latch sees the same input, so a clocked bisection of each threshold in
@@ -247,9 +254,10 @@ Extracted latch
 ``bagrel layout`` draws the latch with mirrored halves, the crossovers of ``lp``, ``ln``
 and ``q``, ``qb`` at the axis, and the clock inverters in an end block. The headers and
 reset devices stand as mirrored pairs beside the track loads. In the extraction of
-commit 0a35541 ``clk`` couples 1.648 fF to ``lp`` and 1.663 fF to ``ln``, ``clkb``
-1.407 fF to each, and ``clkd`` 0.199 fF and 0.202 fF. ``lp`` and ``ln`` couple 3.10 fF
-to each other. The wiring capacitance on ``q`` is 16.2 fF and on ``qb`` 16.3 fF.
+commit 5323108 ``clk`` couples 1.755 fF to ``lp`` and 1.770 fF to ``ln``, ``clkb``
+1.356 fF and 1.357 fF, and ``clkd`` 1.019 fF and 0.992 fF. ``lp`` and ``ln`` couple
+3.14 fF to each other, and the wiring capacitance on ``q`` is 16.2 fF and on ``qb``
+16.2 fF.
 
 The first layout coupled ``clk`` to ``lp`` with 4.06 fF against 1.19 fF to ``ln``, which
 gave -28 mV to -37 mV of offset on the extracted latch.
