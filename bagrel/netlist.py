@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-KITS = ("sky130",)
+from .kit import check_kit
 
 # contacted diffusion beyond the gate on each side of a finger, um
 DIFFUSION = 0.29
@@ -28,8 +28,7 @@ def netlist_text(cell, source="design/flash4.sizing.json"):
 
 
 def write_netlist(cell, path, kit="sky130", source="design/flash4.sizing.json"):
-    if kit not in KITS:
-        raise ValueError(f"kit {kit}: no device models for it, only {', '.join(KITS)}")
+    check_kit(kit)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist_text(cell, source))

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from .latch import draw_latch
 from .lef import write_lef
-from .tech import check_kit
+from ..kit import check_kit
 
 DRAWERS = {"flash4_latch": draw_latch}
 DIRECTIONS = {"flash4_latch": {"d": "OUTPUT", "vdd": "INOUT", "vss": "INOUT"}}

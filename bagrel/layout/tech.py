@@ -74,10 +74,3 @@ IMPLANT_MIN = 0.38
 NWELL_ENCLOSURE = 0.18
 NWELL_TO_NDIFF = 0.34
 NWELL_MIN = 0.84
-
-KITS = ("sky130",)
-
-
-def check_kit(kit):
-    if kit not in KITS:
-        raise ValueError(f"unknown kit {kit!r}: the generators draw for {', '.join(KITS)}")
