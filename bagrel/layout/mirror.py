@@ -155,13 +155,17 @@ def draw_mirrored(cell, plan):
                                 quiet=quiet, noisy=set(plan.get("noisy", ())))
     # each crossing pair on levels of its own with empty levels around and between them,
     # so that no other track runs beside the unequal pieces of the crossover and the two
-    # nets of a pair do not run side by side
+    # nets of a pair do not run side by side; a noisy track next to the block gets a
+    # second empty level between them
     middle = count // 2
-    shift = 4 * len(plan["crossing"]) + 1 if plan["crossing"] else 0
+    noisy = set(plan.get("noisy", ()))
+    below_block = 1 + any(net in noisy for net, level in levels.items() if level == middle - 1)
+    above_block = 1 + any(net in noisy for net, level in levels.items() if level == middle)
+    shift = 4 * len(plan["crossing"]) - 1 + below_block + above_block if plan["crossing"] else 0
     levels = {net: level + shift if level >= middle else level for net, level in levels.items()}
     for index, (own, other) in enumerate(plan["crossing"]):
-        levels[own] = middle + 1 + 4 * index
-        levels[other] = middle + 3 + 4 * index
+        levels[own] = middle + below_block + 4 * index
+        levels[other] = middle + below_block + 2 + 4 * index
     count += shift
 
     # end block tracks, on the level of the left net they continue
