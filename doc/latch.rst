@@ -114,7 +114,8 @@ mhead_p, mhead_n                    pfet  2.0     0.15    1
 mreset_p, mreset_n                  pfet  1.0     0.15    1
 mfoot                               nfet  1.0     0.15    4
 msr_pq1, msr_pq2, msr_pb1, msr_pb2  pfet  0.42    0.15    1
-msr_nq1, msr_nq2, msr_nb1, msr_nb2  nfet  0.64    0.15    1
+msr_nq1, msr_nb1                    nfet  1.0     0.15    1
+msr_nq2, msr_nb2                    nfet  0.64    0.15    1
 mout_p, mdum_p                      pfet  2.0     0.15    1
 mout_n, mdum_n                      nfet  1.0     0.15    1
 mclk_p                              pfet  0.42    0.5     1
@@ -160,68 +161,61 @@ set span of zero input.
 Measured figures
 ----------------
 
-The figures below are from commit 5323108. The extracted ones come from one run of
+The figures below are from commit 262cc03. The extracted ones come from one run of
 ``signoff run signoff/flash4.toml`` (the signoff step of ``make test``), which extracts
 the layout and runs the benches at tt, ss and ff and the offset bench over 40 mismatch
-samples at tt. The offset without mismatch comes from ``signoff sim signoff/flash4.toml
-latch_offset --samples 0`` on the same extraction. The schematic ones come from
-``signoff sim`` with ``--schematic``, and the circuit is that of commit b43e2cd, where
-only the layout differs.
-``kick_mv`` is printed by the post step of the bench in the same run but has no row in
-``signoff/flash4.toml``.
+samples at tt. ``kick_mv`` is printed by the post step of the bench in the same run but
+has no row in ``signoff/flash4.toml``. The offset without mismatch comes from ``signoff
+sim signoff/flash4.toml latch_offset --samples 0`` on the same extraction.
 
 ======================  ======  ======  =====  =========  =====
 Figure                  tt      ss      ff     Row limit  Met
 ======================  ======  ======  =====  =========  =====
-delay_ps                1196.4  1853.4  816.1  300        no
-charge_fc               1.027   1.081   0.887  0.5        no
-kick_mv                 20.8    15.2    20.2
-wall_s_per_period       0.26    0.24    0.23   1.0        yes
-hysteresis_mv           1.56    2.69    1.13   1.0        no
-offset sigma (mV)       6.76                   12         yes
-offset_mv, no mismatch  -1.41   -3.53   -1.66
+delay_ps                1170.0  1812.2  799.4  300        no
+charge_fc               1.038   1.093   0.880  0.5        no
+kick_mv                 20.7    14.9    20.1
+wall_s_per_period       0.27    0.49    0.33   1.0        yes
+hysteresis_mv           0.81    0.69    0.63   1.0        yes
+offset sigma (mV)       6.25                   12         yes
+offset_mv, no mismatch  -1.34   -2.91   0.03
 ======================  ======  ======  =====  =========  =====
 
-On the schematic:
+On the schematic, from ``signoff sim`` with ``--schematic`` in a clone of the same commit:
 
 ======================  =====  =====  =====  ==============================================================================
 Figure                  tt     ss     ff     Command
 ======================  =====  =====  =====  ==============================================================================
-delay_ps                366.8  535.1  252.8  ``signoff sim signoff/flash4.toml latch --schematic``
+delay_ps                363.4  527.8  251.2  ``signoff sim signoff/flash4.toml latch --schematic``
 charge_fc               0.289  0.347  0.259  same run
 kick_mv                 5.42   5.99   5.15   same run
 hysteresis_mv           0.44   0.44   0.69   ``signoff sim signoff/flash4.toml latch_hysteresis --schematic``
-offset_mv, no mismatch  0.03   0.16   0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0``
-offset sigma (mV)       6.11                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
+offset_mv, no mismatch  0.03   0.16   -0.03  ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0``
+offset sigma (mV)       6.15                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
 ======================  =====  =====  =====  ==============================================================================
 
 The sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
-bracketed its offset and passed the confirmation, and the samples range from -9.2 mV
-to 14.7 mV on the schematic and from -18.5 mV to 15.0 mV extracted. The time per period
+bracketed its offset and passed the confirmation, and the samples range from -9.3 mV
+to 14.7 mV on the schematic and from -15.3 mV to 13.3 mV extracted. The time per period
 is the processor time of the transient on one thread. signoff runs the benches side by
 side, so it varies with the load of the machine.
 
 The extracted latch decides right at 15 mV at every corner and meets its offset sigma
-row. It misses the 300 ps delay row, the 0.5 fC charge row and the 1 mV hysteresis row
-at every corner. On the schematic the delay misses its row at tt and ss, since
-the headers add series resistance to the cross-coupled pfets and turn on only after
-``clkb`` falls. The wiring of the channel adds about 16 fF to each of ``lp``, ``ln``,
-``q`` and ``qb``, which is most of the difference between the two views.
+and hysteresis rows. It misses the 300 ps delay row and the 0.5 fC charge row at every
+corner. On the schematic the delay misses its row at tt and ss, since the headers add
+series resistance to the cross-coupled pfets and turn on only after ``clkb`` falls. The
+wiring of the channel adds about 16 fF to each of ``lp``, ``ln``, ``q`` and ``qb``,
+which is most of the difference between the two views.
 
 ``benches/latch_hysteresis.sp`` finds the threshold twice, from a previous 1 and from a
 previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
 follows a period at 32 mV of the given sign. The hysteresis is the difference of the
-two. The extracted offset without mismatch grows at ss because the track phase settles
-least there, so the small capacitance difference between ``lp`` and ``ln`` (17.28 fF
-against 17.40 fF of wiring in the extraction) weighs more against the stored input.
-Behind a preamplifier gain of 4 to 6 the -3.5 mV at ss is under 1 mV at the ADC input.
+two. The extracted offset without mismatch is largest at ss because the track phase
+settles least there, so small capacitance differences between ``lp`` and ``ln`` weigh
+more against the stored input. Behind a preamplifier gain of 4 to 6 the -2.9 mV at ss is
+under 1 mV at the ADC input.
 
-Two layout changes moved these figures. Keeping the tracks of ``xp``, ``tpa`` and
-``tpb`` (and their mirror images) off the levels beside ``clk``, ``clkb``, ``clkd`` and
-``foot`` took the coupling of ``xp`` to ``clkd`` from 1.81 fF to none, and the charge
-per edge from 1.68 fC to 1.03 fC at tt (commit 0a35541 against 5323108, same command).
-The same change raised the hysteresis from 1.00, 1.75 and 0.75 mV to the figures above,
-by a cause not yet found.
+Memory of the previous decision
+-------------------------------
 
 Before the headers, the extracted latch kept its previous decision. At ss the load
 lifted the low node from 0.07 V to only 1.36 V within the 5 ns track phase while the
@@ -234,11 +228,25 @@ hysteresis at tt to 0.44 mV, but the offset at ss went beyond 16 mV. A tail of f
 fingers (20 uA) with 0.84 um isolation and dump switches raised the hysteresis at ss to
 8.2 mV.
 
+A second path runs through the SR latch. Every clock edge couples a small, equal step
+into ``q`` and ``qb``. The step reaches the node between the two nfets of a NAND, ``sq``
+or ``sb``, only through the upper nfet that the held state turns on, and that node
+couples to ``lp`` or ``ln``, so the regenerating pair gets a push that depends on the
+previous decision. The lower nfets ``msr_nq1`` and ``msr_nb1`` are therefore 1.0 um wide,
+which holds ``sq`` and ``sb`` at ``vss`` more firmly. With 0.64 um nfets and a layout that
+put ``clk`` on the level just above the crossing block (1.5 fF to each of ``q`` and
+``qb``), the extracted hysteresis was 1.56, 2.69 and 1.13 mV at tt, ss and ff (commit
+5323108, ``signoff run signoff/flash4.toml``). The generator now leaves two empty levels
+between that block and a clock track. Keeping the tracks of ``xp``, ``tpa`` and ``tpb``
+off the levels beside the clock tracks took the coupling of ``xp`` to ``clkd`` from
+1.81 fF to none, and the charge per edge from 1.68 fC to 1.03 fC at tt (commit 0a35541
+against 5323108, same command).
+
 Time per period and the offset bench
 ------------------------------------
 
-One clock period of the extracted latch takes 0.23 s to 0.26 s of one core in the signoff
-run, and 0.39 s to 0.52 s in earlier runs with more load on the machine. The block holds 15 latches, 8 preamplifiers and the ladder, about 20 times the
+One clock period of the extracted latch takes 0.27 s to 0.49 s of one core in the signoff
+run, depending on the load of the machine. The block holds 15 latches, 8 preamplifiers and the ladder, about 20 times the
 devices of one latch, so one period of the extracted block will take several seconds.
 Within the 20 s that one offset run may take, the block can be clocked for only a few
 periods. Every latch sees the same input, so a clocked bisection of each threshold in
@@ -254,10 +262,11 @@ Extracted latch
 ``bagrel layout`` draws the latch with mirrored halves, the crossovers of ``lp``, ``ln``
 and ``q``, ``qb`` at the axis, and the clock inverters in an end block. The headers and
 reset devices stand as mirrored pairs beside the track loads. In the extraction of
-commit 5323108 ``clk`` couples 1.755 fF to ``lp`` and 1.770 fF to ``ln``, ``clkb``
-1.356 fF and 1.357 fF, and ``clkd`` 1.019 fF and 0.992 fF. ``lp`` and ``ln`` couple
-3.14 fF to each other, and the wiring capacitance on ``q`` is 16.2 fF and on ``qb``
-16.2 fF.
+commit 262cc03 (``signoff extract signoff/flash4.toml flash4_latch``) ``clk`` couples
+1.798 fF to ``lp`` and 1.813 fF to ``ln``, ``clkb`` 1.439 fF to each, and ``clkd``
+0.746 fF and 0.728 fF. ``lp`` and ``ln`` couple 3.24 fF to each other. The wiring
+capacitance is 17.4 fF on ``lp``, 17.5 fF on ``ln``, 16.3 fF on ``q`` and 16.4 fF on
+``qb``.
 
 The first layout coupled ``clk`` to ``lp`` with 4.06 fF against 1.19 fF to ``ln``, which
 gave -28 mV to -37 mV of offset on the extracted latch.
@@ -290,9 +299,10 @@ Bridged isolation switch
 
 ``tests/faults/isolation_switch_bridged.patch`` merges ``xp`` into ``lp`` and ``xn``
 into ``ln``, which bridges both isolation switches of the cell from drain to source. A
-clean and a patched clone of commit b43e2cd were built with ``bagrel netlist`` and run
-with ``signoff sim signoff/flash4.toml latch --schematic`` and ``signoff sim
-signoff/flash4.toml latch_offset --schematic --samples 0``. The decisions at 13.8 mV,
+clean and a patched clone of commit 262cc03 were built with ``bagrel netlist`` and run
+with ``signoff sim signoff/flash4.toml latch --schematic``, ``signoff sim
+signoff/flash4.toml latch_offset --schematic --samples 0`` and ``signoff sim
+signoff/flash4.toml latch_hysteresis --schematic``. The decisions at 13.8 mV,
 which is 3 mV at the ADC input times a preamplifier gain of 4.6, come from the same
 decks with ``vin`` set to 13.8 mV and run with ngspice in the run folders.
 
@@ -300,16 +310,18 @@ decks with ``vin`` set to 13.8 mV and run with ngspice in the run folders.
 Figure                Clean (tt / ss / ff)         Bridged (tt / ss / ff)
 ====================  ===========================  ===========================
 charge_fc             0.289 / 0.347 / 0.259        4.26 / 3.97 / 4.68
-kick_mv               5.42 / 5.99 / 5.15           78.6 / 59.1 / 98.9
-delay_ps              366.8 / 535.1 / 252.8        465.8 / 659.3 / 337.3
+kick_mv               5.42 / 5.99 / 5.15           78.4 / 58.8 / 98.6
+delay_ps              363.4 / 527.8 / 251.2        458.2 / 650.1 / 323.6
 decisions at 13.8 mV  correct / correct / correct  correct / correct / correct
-offset_mv             0.03 / 0.16 / 0.03           0.03 / 0.03 / -0.03
+offset_mv             0.03 / 0.16 / -0.03          0.03 / 0.03 / -0.03
+hysteresis_mv         0.44 / 0.44 / 0.69           0.81 / 1.06 / 0.94
 ====================  ===========================  ===========================
 
 The bridge raises the charge per edge by a factor of 11 to 18 and the kick on the
 stand-in by a factor of 10 to 19, because the input devices then see the full swing of
 the regenerating nodes. The decisions stay correct and the offset does not move, so a
-decision of the cell does not catch the bridge. A row on ``latch.charge_fc`` or
+decision of the cell does not catch the bridge. The hysteresis about doubles but stays
+near the 1 mV row. A row on ``latch.charge_fc`` or
 ``latch.kick_mv`` would catch it at the cell. On the block the kick reaches the
 neighbouring latches through the shared preamplifier outputs, which is where the fault's
 target row is decided.
