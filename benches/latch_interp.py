@@ -1,7 +1,5 @@
 """Threshold of an interpolating latch at T_2, with one tail per half or one shared tail."""
 
-import re
-import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -13,10 +11,9 @@ from bagrel.circuits import Cell  # noqa: E402
 from bagrel.circuits.latch import latch_cell  # noqa: E402
 from bagrel.netlist import write_netlist  # noqa: E402
 from bagrel.sizing import load_sizing  # noqa: E402
+from bagrel.spice import bench_text, figure, run_deck  # noqa: E402
 
-DECK = ROOT / "benches" / "latch_interp.sp"
 GAIN = 345 / 75
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def split_tail(cell, mismatch):
@@ -45,25 +42,17 @@ def wider(cell, name, mismatch):
 
 def threshold_mv(cell, folder, tag, cm_difference=0.0):
     """Shift of both preamplifier outputs at which the decision flips, mV."""
-    netlist = folder / f"{tag}.spice"
-    write_netlist(cell, netlist)
-    text = DECK.read_text()
-    text = text.replace(".include ../cells/flash4_latch.spice", f".include {netlist}")
+    run = folder / tag
+    run.mkdir(parents=True, exist_ok=True)
+    netlist = write_netlist(cell, run / "flash4_latch.spice")
+    text = bench_text("latch_interp.sp", netlist)
     text = text.replace(".param cm_a={vdd-0.6} cm_b={vdd-0.6}",
                         f".param cm_a={{vdd-0.6-{cm_difference / 2}}} cm_b={{vdd-0.6+{cm_difference / 2}}}")
-    deck = folder / f"{tag}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    match = re.search(r"^threshold_mv = (\S+)", run.stdout, re.M)
-    if run.returncode != 0 or not match:
-        raise RuntimeError(f"{deck}: no threshold\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return float(match.group(1))
+    return figure(run_deck(run, text), "threshold_mv", run)
 
 
 def main():
     folder = ROOT / "build" / "interp"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     shared = latch_cell(load_sizing(ROOT / "design" / "flash4.sizing.json")["latch"])
 
     cases = {

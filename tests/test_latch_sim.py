@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -10,25 +9,28 @@ import pytest
 from bagrel.circuits.latch import latch_cell
 from bagrel.netlist import write_netlist
 from bagrel.sizing import load_sizing
+from bagrel.spice import MODELS, bench_text, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/flash4.sizing.json"
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 INPUT = 1e-3
 
-TRACK = """track gain of the latch
-.lib {models} tt
-.include {netlist}
-vsup vdd 0 1.8
+# the latch held in its track phase, with static inputs
+STATIC = """.include {netlist}
+vsup vdd 0 {vdd}
 vclk clk 0 0
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L={l} W={w} m={m} mult={m}
-vtpa tpa 0 {high}
-vtna tna 0 {low}
-vtpb tpb 0 {high}
-vtnb tnb 0 {low}
+vtpa tpa 0 {positive}
+vtna tna 0 {negative}
+vtpb tpb 0 {positive}
+vtnb tnb 0 {negative}
 xdut vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
-.control
+"""
+
+TRACK = """track gain of the latch
+.lib {models} tt
+""" + STATIC + """.control
 set num_threads=1
 op
 print v(xdut.lp) v(xdut.ln)
@@ -40,25 +42,15 @@ QUANTITIES = [("mina_p", "nfet", "gm"), ("minb_p", "nfet", "gm"), ("mload_p", "p
               ("mreg_pp", "pfet", "gds"), ("mreg_pp", "pfet", "gm")]
 
 
-def ngspice(folder, text):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert MODELS.is_file(), f"{MODELS} is missing"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    (folder / "run.log").write_text(run.stdout)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return {name: float(value) for name, value in re.findall(r"^(\S+)\s+=\s+(\S+)", run.stdout, re.M)}
-
-
 def test_track_gain_matches_the_operating_point(tmp_path):
     sizes = load_sizing(SIZING)["latch"]
     netlist = write_netlist(latch_cell(sizes), tmp_path / "flash4_latch.spice")
     probes = [f"@m.xdut.x{name}.msky130_fd_pr__{kind}_01v8[{key}]" for name, kind, key in QUANTITIES]
     tail = sizes["mtail"]
-    values = ngspice(tmp_path, TRACK.format(
-        models=MODELS, netlist=netlist, l=tail["l"], w=tail["w"], m=tail["fingers"],
-        high=1.2 + INPUT / 2, low=1.2 - INPUT / 2, quantities="\n".join(f"print {p}" for p in probes)))
+    values = run_deck(tmp_path, TRACK.format(
+        models=MODELS, netlist=netlist, vdd=1.8, l=tail["l"], w=tail["w"], m=tail["fingers"],
+        positive=1.2 + INPUT / 2, negative=1.2 - INPUT / 2,
+        quantities="\n".join(f"print {p}" for p in probes)))
     gm_in_a, gm_in_b, gds_load, gds_cross, gm_cross = (values[p] for p in probes)
 
     # lp sees the load, and the cross-coupled pfet only through its header, which is off
@@ -97,13 +89,11 @@ def test_bridge_patch_merges_switch_drain_and_source(tmp_path):
 
 def bench(tmp_path, deck, changes=()):
     netlist = write_netlist(latch_cell(load_sizing(SIZING)["latch"]), tmp_path / "flash4_latch.spice")
-    text = (ROOT / "benches" / deck).read_text()
-    text = re.sub(r"(?m)^\.lib \S+ tt$", f".lib {MODELS} tt", text)
-    text = text.replace(".include ../cells/flash4_latch.spice", f".include {netlist}")
+    text = bench_text(deck, netlist)
     for old, new in changes:
         assert old in text
         text = text.replace(old, new)
-    return ngspice(tmp_path, text)
+    return run_deck(tmp_path, text)
 
 
 def test_latch_bench_gives_its_figures(tmp_path):
@@ -134,17 +124,7 @@ def test_offset_search_brackets_only_inside_its_window(tmp_path, planted, bracke
 HEADROOM = """input stage headroom of the latch
 .lib {models} {corner}
 .temp {temp}
-.include {netlist}
-vsup vdd 0 {vdd}
-vclk clk 0 0
-ibias vdd vbn 10u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L={l} W={w} m={m} mult={m}
-vtpa tpa 0 {low}
-vtna tna 0 {low}
-vtpb tpb 0 {low}
-vtnb tnb 0 {low}
-xdut vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
-.control
+""" + STATIC + """.control
 set num_threads=1
 foreach level {low} {high}
   foreach source vtpa vtna vtpb vtnb
@@ -171,9 +151,9 @@ def test_input_stage_stays_in_saturation(tmp_path, corner, vdd, temp, low, high)
     margins = "\n".join(
         f"  let margin = @m.xdut.x{device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x{device}.msky130_fd_pr__nfet_01v8[vdsat]\n"
         f"  echo \"margin {device} $level $&margin\"" for device in ("mtail", "mina_p", "minb_n"))
-    ngspice(tmp_path, HEADROOM.format(models=MODELS, corner=corner, temp=temp, netlist=netlist, vdd=vdd,
-                                      l=tail["l"], w=tail["w"], m=tail["fingers"], low=low, high=high,
-                                      margins=margins))
+    run_deck(tmp_path, HEADROOM.format(models=MODELS, corner=corner, temp=temp, netlist=netlist, vdd=vdd,
+                                       l=tail["l"], w=tail["w"], m=tail["fingers"], positive=low, negative=low,
+                                       low=low, high=high, margins=margins))
     margins = re.findall(r"^margin (\S+) (\S+) (\S+)$", (tmp_path / "run.log").read_text(), re.M)
     assert len(margins) == 6
     for device, level, margin in margins:
