@@ -127,10 +127,10 @@ was then checked by the shortest run that shows it, where the part exists.
      - Not built yet, listed in signoff/pending.
    * - 2
      - Even latches lose their gain at the threshold when each half has its own tail
-     - Held. ``python3 benches/latch_interp.py`` (commit c955820) drives an even latch at
+     - Held. ``python3 benches/latch_interp.py`` (commit 19f7b1d) drives an even latch at
        T_2 with ±345 mV on its halves. One tail per half with a 1% wider tail moves the
-       threshold by -63.5 mV at the preamplifier outputs (-13.8 mV at the input for a
-       gain of 4.6), and the split latch sits 16.7 mV off with no mismatch. The shared
+       threshold by -65.1 mV at the preamplifier outputs (-14.2 mV at the input for a
+       gain of 4.6), and the split latch sits 8.0 mV off with no mismatch. The shared
        tail with a 1% wider input device moves it by -0.56 mV.
      - Both halves share one tail (see below). The common-mode difference between
        neighbouring preamplifiers now enters the threshold at 1.00 mV per mV at the

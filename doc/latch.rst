@@ -274,19 +274,18 @@ gave -28 mV to -37 mV of offset on the extracted latch.
 The latch regenerates from the few tens of millivolts stored on ``lp`` and ``ln``, so
 it is sensitive to any unequal capacitance on those nodes. ``python3
 benches/latch_coupling.py`` adds 0.1 fF between a regenerating node and another net in
-a copy of the netlist and measures the offset at tt. The table was measured before the
-headers and reset devices were added and has not been run again.
+a copy of the netlist and measures the offset at tt. The figures are from commit 19f7b1d.
 
 =========================  ================
 Added capacitance          Offset (mV/fF)
 =========================  ================
-lp to clk                  81.9
-ln to clk                  -80.6
-lp to clkb                 -1.9
-lp to clkd                 21.9
-lp to q                    17.5
-lp to qb                   18.1
-lp to vss                  18.1
+lp to clk                  93.1
+ln to clk                  -93.8
+lp to clkb                 2.5
+lp to clkd                 23.1
+lp to q                    21.2
+lp to qb                   21.2
+lp to vss                  21.2
 =========================  ================
 
 To stay within 1 mV of offset from the layout, the clock coupling of ``lp`` and ``ln``
@@ -333,18 +332,19 @@ Interpolating latch at T_2
 T_2 with half a at +345 mV and half b at -345 mV, and finds by bisection the shift of
 both preamplifier outputs at which the decision flips. It compares one tail per half
 (each tail one finger of ``mtail``) with the shared tail, each with a 1% wider device.
-Shifts at the ADC input divide by the preamplifier gain of 4.6.
+Shifts at the ADC input divide by the preamplifier gain of 4.6. The figures are from
+commit 19f7b1d.
 
 ===================================  ===================  ==================
 Case                                 Threshold shift      At the ADC input
 ===================================  ===================  ==================
-one tail per half, tail a 1% wider   -63.5 mV             -13.8 mV
+one tail per half, tail a 1% wider   -65.1 mV             -14.2 mV
 shared tail, mina_p 1% wider         -0.56 mV             -0.12 mV
 ===================================  ===================  ==================
 
 With split tails both input pairs are fully steered at T_2, so the 1% difference of the
-tails is balanced only after the outputs have moved by 64 mV and one pair starts to
-share its current. The split latch is 16.7 mV off even without mismatch. With the
+tails is balanced only after the outputs have moved by 65 mV and one pair starts to
+share its current. The split latch is 8.0 mV off even without mismatch. With the
 shared tail, ``mina_p`` of preamplifier 1 competes directly with ``minb_n`` of
 preamplifier 2.
 
