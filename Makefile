@@ -7,16 +7,36 @@ PYTHON ?= python3
 endif
 BAGREL = $(PYTHON) -m bagrel.cli
 CONFIG = signoff/flash4.toml
+TABLES = build/tables/tables.json
+MISMATCH = build/tables/mismatch.json
 
-.PHONY: all netlist layout rebuilt test check signoff venv clean
+.PHONY: all tables mismatch netlist layout opcheck figures rebuilt test check signoff venv clean
 
-all: netlist layout
+all: tables mismatch netlist layout
+
+tables: $(TABLES)
+
+$(TABLES): bagrel/gmid.py signoff/flash4.limits.toml
+	$(BAGREL) tables --out build/tables
+
+mismatch: $(MISMATCH)
+
+$(MISMATCH): bagrel/mismatch.py
+	$(BAGREL) mismatch --out build/tables
 
 netlist:
 	$(BAGREL) netlist --out cells
 
 layout:
 	$(BAGREL) layout --gds build/gds --lef build/lef
+
+opcheck: $(TABLES)
+	$(BAGREL) opcheck cells/flash4_latch.spice
+
+# the plots need matplotlib, which only this target installs
+figures: $(TABLES) $(MISMATCH)
+	$(PYTHON) -m pip install --quiet -e '.[plot]'
+	$(BAGREL) figures --out doc/figures
 
 # fresh views for signoff's [[rebuilt]], leaving the committed ones alone
 rebuilt:
@@ -30,11 +50,12 @@ $(VENV)/bin/pytest: pyproject.toml
 	touch $@
 
 test: venv
-	$(MAKE) rebuilt layout
+	$(MAKE) rebuilt layout tables mismatch
 	$(MAKE) check
 
 check:
 	$(PYTHON) -m pytest -q tests
+	$(BAGREL) opcheck cells/flash4_latch.spice
 	signoff run $(CONFIG)
 
 signoff: rebuilt layout

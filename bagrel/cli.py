@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -26,6 +27,26 @@ def run_layout(args):
         print(f"wrote {gds} and {lef}")
 
 
+def run_tables(args):
+    from .gmid import command
+    return command(args)
+
+
+def run_mismatch(args):
+    from .mismatch import command
+    return command(args)
+
+
+def run_opcheck(args):
+    from .opcheck import command
+    return command(args)
+
+
+def run_figures(args):
+    from .figures import command
+    return command(args)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bagrel")
     parser.add_argument("--sizing", default="design/flash4.sizing.json")
@@ -41,13 +62,37 @@ def main(argv=None):
     layout.add_argument("--lef", default="build/lef")
     layout.set_defaults(run=run_layout)
 
+    tables = commands.add_parser("tables", help="gm/ID tables of nfet_01v8 and pfet_01v8 at every corner")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--limits", default="signoff/flash4.limits.toml")
+    tables.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    tables.set_defaults(run=run_tables)
+
+    mismatch = commands.add_parser("mismatch", help="threshold and current factor mismatch fitted over W and L")
+    mismatch.add_argument("--out", default="build/tables")
+    mismatch.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    mismatch.set_defaults(run=run_mismatch)
+
+    opcheck = commands.add_parser("opcheck", help="predicted gm and drain current against the ngspice operating point")
+    opcheck.add_argument("netlist")
+    opcheck.add_argument("--bench", help="operating point deck; default benches/CELL_op.sp")
+    opcheck.add_argument("--tables", default="build/tables")
+    opcheck.add_argument("--limits", default="signoff/flash4.limits.toml")
+    opcheck.add_argument("--corner", action="append", help="corner name, repeatable; default every corner")
+    opcheck.set_defaults(run=run_opcheck)
+
+    figures = commands.add_parser("figures", help="gm/ID and mismatch plots as PNG")
+    figures.add_argument("--tables", default="build/tables")
+    figures.add_argument("--out", default="doc/figures")
+    figures.set_defaults(run=run_figures)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (ValueError, FileNotFoundError) as error:
+        code = args.run(args)
+    except (ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"bagrel: {error}", file=sys.stderr)
         return 1
-    return 0
+    return code or 0
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combi
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 INCLUDE = ".include ../cells/flash4_latch.spice"
 FIGURE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
+# ngspice writes device quantities of current or voltage type as i(@...) and v(@...)
+WRAPPED = re.compile(r"^[iv]\((@.*)\)$")
 
 
 def bench_text(bench, netlist, extra=""):
@@ -22,27 +24,75 @@ def bench_text(bench, netlist, extra=""):
     return text.replace(INCLUDE, f".include {netlist}" + (f"\n{extra}" if extra else ""))
 
 
-def run_deck(folder, text, timeout=300):
-    """Run one deck on one thread in folder, keep its log, and return its printed figures."""
+def run_ngspice(folder, text, seed=None, timeout=300):
+    """Run one deck in batch mode on one thread in folder, keep its log, and return what it printed."""
     if not shutil.which("ngspice"):
         raise RuntimeError("ngspice is not on PATH")
     if not MODELS.is_file():
         raise RuntimeError(f"{MODELS} is missing")
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # the seed must be set before the deck is read, because AGAUSS is drawn while parsing
+    spiceinit = SPICEINIT + (f"set rndseed={int(seed)}\n" if seed is not None else "")
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=timeout)
-    (folder / "run.log").write_text(run.stdout)
-    if run.returncode != 0:
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{folder / 'deck.sp'}: ngspice did not finish within {timeout} s") from None
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "simulation(s) aborted" in run.stdout:
         raise RuntimeError(f"{folder / 'deck.sp'}: ngspice failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return run.stdout
+
+
+def run_deck(folder, text, timeout=300):
+    """Run one deck on one thread in folder and return its printed figures."""
     found = {}
-    for name, value in FIGURE.findall(run.stdout):
+    for name, value in FIGURE.findall(run_ngspice(folder, text, timeout=timeout)):
         try:
             found.setdefault(name, float(value))
         except ValueError:
             continue
     return found
+
+
+def read_raw(path):
+    """The vectors of a binary ngspice raw file holding one real plot, by name."""
+    import numpy
+
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: raw file not found")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise RuntimeError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1] for row in header[number + 1:] if row.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise RuntimeError(f"{path}: complex plots are not read")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise RuntimeError(f"{path}: header without variable and point counts") from None
+    if len(names) != count:
+        raise RuntimeError(f"{path}: {len(names)} variable names for {count} variables")
+    values = numpy.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if values.size != count * points:
+        raise RuntimeError(f"{path}: {values.size} values where {count} x {points} were expected")
+    table = values.reshape(points, count)
+    return {WRAPPED.sub(r"\1", name): table[:, index].copy() for index, name in enumerate(names)}
 
 
 def figure(found, name, deck):

@@ -1,0 +1,49 @@
+"""Process corners of the specification, read from the locked limits file."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/flash4.limits.toml"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def load_corners(path=LIMITS):
+    """The [[corner]] tables of a limits file, in the order given there."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: limits file not found")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: not valid TOML ({error})") from None
+
+    corners = []
+    for entry in limits.get("corner", []):
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
+                            float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"{path}: corner {entry.get('name', '?')} lacks name, process, vdd or temp") from None
+        if corner.process not in PROCESSES:
+            raise ValueError(f"{path}: corner {corner.name} has unknown process {corner.process!r}")
+        corners.append(corner)
+    if not corners:
+        raise ValueError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def corner_named(name, path=LIMITS):
+    for corner in load_corners(path):
+        if corner.name == name:
+            return corner
+    raise ValueError(f"no corner {name!r} in {path}")

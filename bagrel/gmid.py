@@ -1,0 +1,291 @@
+"""gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps, and lookups in them."""
+
+import json
+import shutil
+import time
+import zipfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from .circuits import MODELS
+from .corners import load_corners
+from .kit import check_kit
+from .spice import MODELS as LIBRARY, read_raw, run_ngspice
+
+# finger widths and lengths in um, with every bin edge of the kit's models on the grid and
+# closer steps where the threshold moves fastest with W and L
+WIDTHS = (0.42, 0.5, 0.55, 0.64, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0)
+LENGTHS = (0.15, 0.16, 0.18, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+VGS = numpy.round(numpy.arange(0, 81) * 0.025, 4)
+VDS = numpy.round(numpy.arange(0, 41) * 0.05, 4)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+
+# ngspice names of the operating point quantities, stored as positive magnitudes in the
+# sense of the device (an nfet's gate-source voltage, a pfet's source-gate voltage) and,
+# but for vth, per um of width
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth")
+LOGARITHMIC = ("id", "gm", "gds", "gmbs")
+PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd")
+TINY = 1e-30
+INDEX = "tables.json"
+
+
+def instance(kind, width, length):
+    return f"xw{WIDTHS.index(width)}l{LENGTHS.index(length)}"
+
+
+def probe(kind, width, length, quantity):
+    return f"@m.{instance(kind, width, length)}.m{MODELS[kind]}[{quantity}]"
+
+
+def sweep_deck(kind, corner):
+    """One deck that sweeps every width and length of one device kind at one corner."""
+    sign = 1 if kind == "nfet" else -1
+    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}",
+             f".lib {LIBRARY} {corner.process}",
+             f".temp {corner.temp:g}",
+             "vg g 0 0", "vd d 0 0", "vb b 0 0"]
+    for width in WIDTHS:
+        for length in LENGTHS:
+            lines.append(f"{instance(kind, width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}")
+
+    probes = [probe(kind, width, length, quantity)
+              for width in WIDTHS for length in LENGTHS for quantity in QUANTITIES]
+    lines += [".control", "set filetype=binary"]
+    lines += [f"save {' '.join(probes[start:start + 40])}" for start in range(0, len(probes), 40)]
+    for number, vsb in enumerate(VSB):
+        lines += [f"alter vb dc = {-sign * vsb:g}",
+                  f"dc vg 0 {sign * VGS[-1]:g} {sign * (VGS[1] - VGS[0]):g}"
+                  f" vd 0 {sign * VDS[-1]:g} {sign * (VDS[1] - VDS[0]):g}",
+                  f"write vsb{number}.raw",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def build_table(kind, corner, folder):
+    """Run the sweep of one kind at one corner in folder and return its arrays."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    run_ngspice(folder, sweep_deck(kind, corner), timeout=900)
+
+    shape = (len(WIDTHS), len(LENGTHS), len(VSB), len(VDS), len(VGS))
+    arrays = {quantity: numpy.zeros(shape, dtype=numpy.float32) for quantity in QUANTITIES}
+    for number in range(len(VSB)):
+        raw = folder / f"vsb{number}.raw"
+        vectors = read_raw(raw)
+        for quantity in QUANTITIES:
+            for i, width in enumerate(WIDTHS):
+                for j, length in enumerate(LENGTHS):
+                    name = probe(kind, width, length, quantity)
+                    if name not in vectors:
+                        raise RuntimeError(f"{raw}: no vector {name}")
+                    values = vectors[name]
+                    if values.size != len(VDS) * len(VGS):
+                        raise RuntimeError(f"{raw}: {name} has {values.size} points")
+                    values = values.reshape(len(VDS), len(VGS))
+                    if quantity in ("cgs", "cgd"):
+                        values = -values
+                    elif quantity in ("id", "vth"):
+                        values = numpy.abs(values)
+                    if quantity in PER_WIDTH:
+                        values = values / width
+                    arrays[quantity][i, j, number] = values
+        raw.unlink()
+    return arrays
+
+
+def table_name(kind, corner_name):
+    return f"{kind}_{corner_name}.npz"
+
+
+def build_tables(out, corners, workers):
+    """Every kind at every corner, one run folder and one ngspice thread a job."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    jobs = [(kind, corner) for corner in corners for kind in MODELS]
+    start = time.monotonic()
+
+    def job(entry):
+        kind, corner = entry
+        arrays = build_table(kind, corner, out / "runs" / f"{kind}_{corner.name}")
+        numpy.savez(out / table_name(kind, corner.name), **arrays)
+        return kind, corner.name
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        done = list(pool.map(job, jobs))
+
+    index = {
+        "generator": "bagrel tables",
+        "models": str(LIBRARY),
+        "widths_um": list(WIDTHS),
+        "lengths_um": list(LENGTHS),
+        "vsb": list(VSB),
+        "vds": VDS.tolist(),
+        "vgs": VGS.tolist(),
+        "quantities": list(QUANTITIES),
+        "corners": {corner.name: {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd}
+                    for corner in corners},
+        "tables": {f"{kind}_{name}": table_name(kind, name) for kind, name in done},
+        "seconds": round(time.monotonic() - start, 1),
+        "workers": workers,
+    }
+    (out / INDEX).write_text(json.dumps(index, indent=1) + "\n")
+    return index
+
+
+def command(args):
+    check_kit(args.kit)
+    if args.workers < 1:
+        raise ValueError("--workers must be at least 1")
+    index = build_tables(args.out, load_corners(args.limits), args.workers)
+    print(f"wrote {len(index['tables'])} tables to {args.out} in {index['seconds']} s "
+          f"with {args.workers} workers")
+    return 0
+
+
+def bracket(axis, value, name):
+    """Index and weight of value between two neighbours on a rising axis."""
+    axis = numpy.asarray(axis, dtype=float)
+    span = 1e-9 * (axis[-1] - axis[0])
+    if not axis[0] - span <= value <= axis[-1] + span:
+        raise ValueError(f"{name} = {value:g} is outside the table, {axis[0]:g} to {axis[-1]:g}")
+    index = int(numpy.clip(numpy.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+    return index, float(numpy.clip(weight, 0.0, 1.0))
+
+
+class Table:
+    """One device kind at one corner. Widths are per finger, voltages are device magnitudes."""
+
+    def __init__(self, kind, corner, arrays):
+        self.kind = kind
+        self.corner = corner
+        self.arrays = arrays
+
+    def curve(self, w, l, vds, vsb=0.0):
+        """Every quantity of one finger over the gate voltage grid at one W, L, VDS and VSB."""
+        # W and L are interpolated in 1/W and 1/L, as the models' bin terms run
+        axes = [(1 / numpy.asarray(WIDTHS), 1 / w, "W", w),
+                (1 / numpy.asarray(LENGTHS), 1 / l, "L", l),
+                (numpy.asarray(VSB), vsb, "VSB", vsb),
+                (VDS, vds, "VDS", vds)]
+        picks = []
+        for axis, value, name, shown in axes:
+            falling = axis[0] > axis[-1]
+            try:
+                index, weight = bracket(axis[::-1] if falling else axis, value, name)
+            except ValueError:
+                raise ValueError(f"{self.kind} at {self.corner}: {name} = {shown:g} is outside the table") from None
+            if falling:
+                index, weight = len(axis) - 2 - index, 1.0 - weight
+            picks.append((index, weight))
+        corner = tuple(slice(index, index + 2) for index, _ in picks)
+
+        result = {}
+        for quantity, data in self.arrays.items():
+            block = numpy.asarray(data[corner], dtype=float)
+            logarithmic = quantity in LOGARITHMIC
+            if logarithmic:
+                block = numpy.log(numpy.maximum(block, 0) + TINY)
+            for axis, (_, weight) in enumerate(picks):
+                # the current runs linearly with VDS in triode and falls to zero with it, so VDS
+                # is interpolated linearly and W, L and VSB in the logarithm
+                if logarithmic and axis == 3:
+                    block = numpy.exp(block) - TINY
+                    logarithmic = False
+                block = (1 - weight) * block[0] + weight * block[1]
+            if logarithmic:
+                block = numpy.exp(block) - TINY
+            result[quantity] = block * w if quantity in PER_WIDTH else block
+        return result
+
+    def at(self, w, l, vds, vsb=0.0, vgs=None, gm_id=None):
+        """The quantities of one finger of width w at one bias, set by VGS or by gm/ID."""
+        if (vgs is None) == (gm_id is None):
+            raise ValueError("give exactly one of vgs and gm_id")
+        curve = self.curve(w, l, vds, vsb)
+        if gm_id is not None:
+            vgs = self.vgs_for(curve, gm_id)
+        index, weight = bracket(VGS, vgs, "VGS")
+
+        point = {}
+        for quantity, values in curve.items():
+            low, high = values[index], values[index + 1]
+            if quantity in LOGARITHMIC:
+                low, high = numpy.log(max(low, 0) + TINY), numpy.log(max(high, 0) + TINY)
+                point[quantity] = float(numpy.exp((1 - weight) * low + weight * high) - TINY)
+            else:
+                point[quantity] = float((1 - weight) * low + weight * high)
+        point["gmb"] = point.pop("gmbs")
+        point["vgs"] = float(vgs)
+        point["id_w"] = point["id"] / w
+        point["gm_id"] = point["gm"] / point["id"] if point["id"] > 0 else float("nan")
+        return point
+
+    def vgs_for(self, curve, gm_id):
+        """VGS at which gm/ID falls to gm_id, on the side of the curve above its weak-inversion peak."""
+        current = curve["id"]
+        ratio = numpy.where(current > 1e-15, curve["gm"] / numpy.maximum(current, 1e-30), 0.0)
+        peak = int(numpy.argmax(ratio))
+        if not 0 < gm_id <= ratio[peak]:
+            raise ValueError(f"{self.kind} at {self.corner}: gm/ID = {gm_id:g} is outside 0 to {ratio[peak]:.1f}")
+        for index in range(peak, len(VGS) - 1):
+            if ratio[index] >= gm_id >= ratio[index + 1]:
+                share = (ratio[index] - gm_id) / (ratio[index] - ratio[index + 1])
+                return float(VGS[index] + share * (VGS[index + 1] - VGS[index]))
+        raise ValueError(f"{self.kind} at {self.corner}: gm/ID = {gm_id:g} is not reached below VGS = {VGS[-1]:g} V")
+
+    def width(self, current, l, vds, vsb=0.0, vgs=None, gm_id=None, finger=1.0):
+        """Total width in um that carries current at this bias, with fingers of width finger."""
+        if current <= 0:
+            raise ValueError(f"drain current {current:g} A is not positive")
+        density = self.at(finger, l, vds, vsb, vgs=vgs, gm_id=gm_id)["id_w"]
+        if density <= 0:
+            raise ValueError(f"{self.kind} at {self.corner}: no current at this bias")
+        return current / density
+
+
+class Tables:
+    """The tables of build/tables, loaded on first use of each kind and corner."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        path = self.folder / INDEX
+        if not path.is_file():
+            raise FileNotFoundError(f"{path}: no gm/ID tables; run bagrel tables")
+        try:
+            self.index = json.loads(path.read_text())
+            self.files = dict(self.index["tables"])
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ValueError(f"{path}: not a table index ({error})") from None
+        if self.index.get("widths_um") != list(WIDTHS) or self.index.get("lengths_um") != list(LENGTHS):
+            raise ValueError(f"{path}: built on another grid; run bagrel tables again")
+        self.loaded = {}
+
+    @property
+    def corners(self):
+        return list(self.index["corners"])
+
+    def table(self, kind, corner):
+        key = f"{kind}_{corner}"
+        if key not in self.loaded:
+            if key not in self.files:
+                raise ValueError(f"{self.folder}: no table for {kind} at corner {corner}")
+            path = self.folder / self.files[key]
+            if not path.is_file():
+                raise FileNotFoundError(f"{path}: table file missing; run bagrel tables")
+            try:
+                with numpy.load(path) as stored:
+                    arrays = {quantity: stored[quantity] for quantity in QUANTITIES}
+            except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
+                raise ValueError(f"{path}: unreadable table ({error})") from None
+            self.loaded[key] = Table(kind, corner, arrays)
+        return self.loaded[key]
+
+
+def load_tables(folder="build/tables"):
+    return Tables(folder)
