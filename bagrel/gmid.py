@@ -227,17 +227,21 @@ class Table:
         return point
 
     def vgs_for(self, curve, gm_id):
-        """VGS at which gm/ID falls to gm_id, on the side of the curve above its weak-inversion peak."""
+        """The highest VGS at which gm/ID still reaches gm_id."""
+        # the pfet's gm/ID is not monotonic in weak inversion, so the crossing is searched
+        # from strong inversion down, which also gives the most current for the target
         current = curve["id"]
         ratio = numpy.where(current > 1e-15, curve["gm"] / numpy.maximum(current, 1e-30), 0.0)
-        peak = int(numpy.argmax(ratio))
-        if not 0 < gm_id <= ratio[peak]:
-            raise ValueError(f"{self.kind} at {self.corner}: gm/ID = {gm_id:g} is outside 0 to {ratio[peak]:.1f}")
-        for index in range(peak, len(VGS) - 1):
-            if ratio[index] >= gm_id >= ratio[index + 1]:
-                share = (ratio[index] - gm_id) / (ratio[index] - ratio[index + 1])
-                return float(VGS[index] + share * (VGS[index + 1] - VGS[index]))
-        raise ValueError(f"{self.kind} at {self.corner}: gm/ID = {gm_id:g} is not reached below VGS = {VGS[-1]:g} V")
+        if gm_id <= 0:
+            raise ValueError(f"gm/ID = {gm_id:g} is not positive")
+        reached = numpy.nonzero(ratio >= gm_id)[0]
+        if reached.size == 0:
+            raise ValueError(f"{self.kind} at {self.corner}: gm/ID = {gm_id:g} is above the largest, {ratio.max():.1f}")
+        index = int(reached[-1])
+        if index == len(VGS) - 1:
+            raise ValueError(f"{self.kind} at {self.corner}: gm/ID = {gm_id:g} is not reached below VGS = {VGS[-1]:g} V")
+        share = (ratio[index] - gm_id) / (ratio[index] - ratio[index + 1])
+        return float(VGS[index] + share * (VGS[index + 1] - VGS[index]))
 
     def width(self, current, l, vds, vsb=0.0, vgs=None, gm_id=None, finger=1.0):
         """Total width in um that carries current at this bias, with fingers of width finger."""

@@ -24,7 +24,7 @@ def bench_text(bench, netlist, extra=""):
     return text.replace(INCLUDE, f".include {netlist}" + (f"\n{extra}" if extra else ""))
 
 
-def run_ngspice(folder, text, seed=None, timeout=300):
+def run_ngspice(folder, text, timeout=300):
     """Run one deck in batch mode on one thread in folder, keep its log, and return what it printed."""
     if not shutil.which("ngspice"):
         raise RuntimeError("ngspice is not on PATH")
@@ -32,10 +32,7 @@ def run_ngspice(folder, text, seed=None, timeout=300):
         raise RuntimeError(f"{MODELS} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-
-    # the seed must be set before the deck is read, because AGAUSS is drawn while parsing
-    spiceinit = SPICEINIT + (f"set rndseed={int(seed)}\n" if seed is not None else "")
-    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
     try:
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

@@ -1,11 +1,12 @@
 import json
 import shutil
 
+import numpy
 import pytest
 
 from bagrel.circuits import MODELS
 from bagrel.cli import main
-from bagrel.gmid import load_tables
+from bagrel.gmid import VGS, load_tables
 from bagrel.spice import ROOT, MODELS as LIBRARY, run_ngspice
 
 TABLES = ROOT / "build/tables"
@@ -161,3 +162,23 @@ def test_tables_command_refuses_nokit(tmp_path, capsys):
     assert main(["--kit", "nokit", "tables", "--out", str(tmp_path)]) == 1
     assert "nokit" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def synthetic_curve(ratios):
+    """A curve over the VGS grid whose gm/ID follows ratios, spread evenly over the grid."""
+    ratio = numpy.interp(numpy.linspace(0, 1, len(VGS)), numpy.linspace(0, 1, len(ratios)), ratios)
+    return {"id": numpy.full(len(VGS), 1e-6), "gm": 1e-6 * ratio}
+
+
+@pytest.mark.parametrize("ratios", [(30, 18, 22, 2), (22, 18, 30, 2)])
+def test_gm_id_target_is_met_at_the_highest_crossing(tables, ratios):
+    curve = synthetic_curve(ratios)
+    vgs = tables.table("pfet", "tt").vgs_for(curve, 20)
+    ratio = numpy.interp(vgs, VGS, curve["gm"] / curve["id"])
+    assert ratio == pytest.approx(20, rel=1e-3)
+    assert vgs > VGS[len(VGS) // 2]
+
+
+def test_gm_id_never_reached_is_refused(tables):
+    with pytest.raises(ValueError, match="above the largest"):
+        tables.table("pfet", "tt").vgs_for(synthetic_curve((10, 5, 2)), 20)

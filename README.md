@@ -7,8 +7,10 @@ Sharing Schemes", section III.2.
 
 ## Commands
 
-    make          # netlists into cells/, layouts and LEF abstracts into build/
-    make test     # pytest, then signoff run signoff/flash4.toml
+    make          # gm/ID tables and mismatch fit, netlists into cells/, layouts and LEF abstracts into build/
+    make test     # the same, then pytest, the operating point check and signoff run signoff/flash4.toml
+
+`make figures` redraws the plots in doc/figures and installs matplotlib into .venv for them.
 
 `make test` needs the tools of the chip machine on PATH: ngspice, Magic, Netgen, KLayout and
 `signoff`, with the SKY130 kit in $PDK_ROOT. `.ci/run` installs the Python packages into
@@ -25,10 +27,10 @@ signoff/pending with its reason, and CI prints that list.
 
 | Path | Holds |
 |---|---|
-| bagrel/ | the tool: circuits, netlist writer, layout generators, command line |
+| bagrel/ | the tool: gm/ID tables, mismatch fit, operating point check, circuits, netlist writer, layout generators, command line |
 | design/flash4.sizing.json | device sizes, read by the netlist writer and the layout generators |
 | cells/ | generated SPICE netlists |
 | benches/ | ngspice decks and their post steps |
 | signoff/ | flash4.toml, the locked limits and the pending list |
 | tests/ | pytest tests, own cases, fixtures from elsewhere and fault patches |
-| doc/ | the layout generators, the latch and its figures, the design review |
+| doc/ | the sizing tool, the layout generators, the latch and its figures, the design review |
