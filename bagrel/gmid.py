@@ -10,17 +10,34 @@ from pathlib import Path
 import numpy
 
 from .circuits import MODELS
-from .corners import load_corners
+from .corners import Corner, load_corners
 from .kit import check_kit
 from .spice import MODELS as LIBRARY, read_raw, run_ngspice
 
-# finger widths and lengths in um, with every bin edge of the kit's models on the grid and
-# closer steps where the threshold moves fastest with W and L
-WIDTHS = (0.42, 0.5, 0.55, 0.64, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0)
-LENGTHS = (0.15, 0.16, 0.18, 0.2, 0.25, 0.3, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
-VGS = numpy.round(numpy.arange(0, 81) * 0.025, 4)
-VDS = numpy.round(numpy.arange(0, 41) * 0.05, 4)
-VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+# finger widths and lengths in um. The kit's binned models jump at their bin edges (by 37%
+# of drain current between L = 0.1799 and 0.18 um in one case), so every edge is on the grid
+# twice, at the edge and just below it, and no interpolation spans two bins.
+EDGE = 1e-4
+WIDTH_EDGES = (0.55, 1.0, 3.0, 5.0)
+LENGTH_EDGES = (0.18, 0.25, 0.5, 1.0, 2.0, 4.0)
+WIDTHS = tuple(sorted({0.42, 0.5, 0.64, 0.75, 1.5, 2.0}
+                      | set(WIDTH_EDGES) | {round(edge - EDGE, 6) for edge in WIDTH_EDGES}))
+LENGTHS = tuple(sorted({0.15, 0.16, 0.2, 0.3, 0.35, 0.75, 1.5, 3.0}
+                       | set(LENGTH_EDGES) | {round(edge - EDGE, 6) for edge in LENGTH_EDGES}))
+
+
+def sweep_points(sweeps):
+    return numpy.concatenate([numpy.round(numpy.arange(start, stop + step / 2, step), 4)
+                              for start, stop, step in sweeps])
+
+
+# each voltage in sweeps of (start, stop, step): VGS finer where the current is exponential,
+# VDS finer near zero, where a device near threshold saturates within a few kT/q
+VGS_SWEEPS = ((0.0, 1.0, 0.025), (1.05, 2.0, 0.05))
+VDS_SWEEPS = ((0.0, 0.05, 0.01), (0.1, 1.0, 0.05), (1.1, 2.0, 0.1))
+VGS = sweep_points(VGS_SWEEPS)
+VDS = sweep_points(VDS_SWEEPS)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
 
 # ngspice names of the operating point quantities, stored as positive magnitudes in the
 # sense of the device (an nfet's gate-source voltage, a pfet's source-gate voltage) and,
@@ -40,13 +57,13 @@ def probe(kind, width, length, quantity):
     return f"@m.{instance(kind, width, length)}.m{MODELS[kind]}[{quantity}]"
 
 
-def sweep_deck(kind, corner):
-    """One deck that sweeps every width and length of one device kind at one corner."""
+def sweep_deck(kind, corner, number):
+    """One deck that sweeps every width and length of one device kind at one corner and one VSB."""
     sign = 1 if kind == "nfet" else -1
-    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}",
+    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}, VSB = {VSB[number]:g} V",
              f".lib {LIBRARY} {corner.process}",
              f".temp {corner.temp:g}",
-             "vg g 0 0", "vd d 0 0", "vb b 0 0"]
+             "vg g 0 0", "vd d 0 0", f"vb b 0 {-sign * VSB[number]:g}"]
     for width in WIDTHS:
         for length in LENGTHS:
             lines.append(f"{instance(kind, width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}")
@@ -55,46 +72,55 @@ def sweep_deck(kind, corner):
               for width in WIDTHS for length in LENGTHS for quantity in QUANTITIES]
     lines += [".control", "set filetype=binary"]
     lines += [f"save {' '.join(probes[start:start + 40])}" for start in range(0, len(probes), 40)]
-    for number, vsb in enumerate(VSB):
-        lines += [f"alter vb dc = {-sign * vsb:g}",
-                  f"dc vg 0 {sign * VGS[-1]:g} {sign * (VGS[1] - VGS[0]):g}"
-                  f" vd 0 {sign * VDS[-1]:g} {sign * (VDS[1] - VDS[0]):g}",
-                  f"write vsb{number}.raw",
-                  "destroy all"]
+    for gate, (gate_start, gate_stop, gate_step) in enumerate(VGS_SWEEPS):
+        for drain, (drain_start, drain_stop, drain_step) in enumerate(VDS_SWEEPS):
+            lines += [f"dc vg {sign * gate_start:g} {sign * gate_stop:g} {sign * gate_step:g}"
+                      f" vd {sign * drain_start:g} {sign * drain_stop:g} {sign * drain_step:g}",
+                      f"write part_{gate}_{drain}.raw",
+                      "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def build_table(kind, corner, folder):
-    """Run the sweep of one kind at one corner in folder and return its arrays."""
+def build_slice(kind, corner, number, folder):
+    """Run the sweep of one kind at one corner and one VSB in folder, and return its arrays."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    run_ngspice(folder, sweep_deck(kind, corner), timeout=900)
+    run_ngspice(folder, sweep_deck(kind, corner, number), timeout=1800)
 
-    shape = (len(WIDTHS), len(LENGTHS), len(VSB), len(VDS), len(VGS))
-    arrays = {quantity: numpy.zeros(shape, dtype=numpy.float32) for quantity in QUANTITIES}
-    for number in range(len(VSB)):
-        raw = folder / f"vsb{number}.raw"
-        vectors = read_raw(raw)
-        for quantity in QUANTITIES:
-            for i, width in enumerate(WIDTHS):
-                for j, length in enumerate(LENGTHS):
-                    name = probe(kind, width, length, quantity)
-                    if name not in vectors:
-                        raise RuntimeError(f"{raw}: no vector {name}")
-                    values = vectors[name]
-                    if values.size != len(VDS) * len(VGS):
-                        raise RuntimeError(f"{raw}: {name} has {values.size} points")
-                    values = values.reshape(len(VDS), len(VGS))
-                    if quantity in ("cgs", "cgd"):
-                        values = -values
-                    elif quantity in ("id", "vth"):
-                        values = numpy.abs(values)
-                    if quantity in PER_WIDTH:
-                        values = values / width
-                    arrays[quantity][i, j, number] = values
-        raw.unlink()
+    shape = (len(WIDTHS), len(LENGTHS), len(VDS), len(VGS))
+    arrays = {quantity: numpy.full(shape, numpy.nan, dtype=numpy.float32) for quantity in QUANTITIES}
+    gate_offset = 0
+    for gate, gate_sweep in enumerate(VGS_SWEEPS):
+        gate_points = len(sweep_points([gate_sweep]))
+        drain_offset = 0
+        for drain, drain_sweep in enumerate(VDS_SWEEPS):
+            drain_points = len(sweep_points([drain_sweep]))
+            raw = folder / f"part_{gate}_{drain}.raw"
+            vectors = read_raw(raw)
+            for quantity in QUANTITIES:
+                for i, width in enumerate(WIDTHS):
+                    for j, length in enumerate(LENGTHS):
+                        name = probe(kind, width, length, quantity)
+                        if name not in vectors:
+                            raise RuntimeError(f"{raw}: no vector {name}")
+                        values = vectors[name]
+                        if values.size != drain_points * gate_points:
+                            raise RuntimeError(f"{raw}: {name} has {values.size} points, "
+                                               f"not {drain_points} x {gate_points}")
+                        values = values.reshape(drain_points, gate_points)
+                        if quantity in ("cgs", "cgd"):
+                            values = -values
+                        elif quantity in ("id", "vth"):
+                            values = numpy.abs(values)
+                        if quantity in PER_WIDTH:
+                            values = values / width
+                        arrays[quantity][i, j, drain_offset:drain_offset + drain_points,
+                                         gate_offset:gate_offset + gate_points] = values
+            raw.unlink()
+            drain_offset += drain_points
+        gate_offset += gate_points
     return arrays
 
 
@@ -103,20 +129,30 @@ def table_name(kind, corner_name):
 
 
 def build_tables(out, corners, workers):
-    """Every kind at every corner, one run folder and one ngspice thread a job."""
+    """Every kind at every corner, one run folder and one ngspice thread for each VSB."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(kind, corner) for corner in corners for kind in MODELS]
+    jobs = [(kind, corner, number) for corner, kinds in corners for kind in kinds for number in range(len(VSB))]
     start = time.monotonic()
 
     def job(entry):
-        kind, corner = entry
-        arrays = build_table(kind, corner, out / "runs" / f"{kind}_{corner.name}")
-        numpy.savez(out / table_name(kind, corner.name), **arrays)
-        return kind, corner.name
+        kind, corner, number = entry
+        folder = out / "runs" / f"{kind}_{corner.name}_vsb{number}"
+        return kind, corner.name, number, build_slice(kind, corner, number, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
-        done = list(pool.map(job, jobs))
+        slices = list(pool.map(job, jobs))
+
+    done = []
+    for kind, name in dict.fromkeys((kind, name) for kind, name, _, _ in slices):
+        parts = {number: arrays for part_kind, part_name, number, arrays in slices
+                 if (part_kind, part_name) == (kind, name)}
+        arrays = {quantity: numpy.stack([parts[number][quantity] for number in range(len(VSB))], axis=2)
+                  for quantity in QUANTITIES}
+        if any(numpy.isnan(values).any() for values in arrays.values()):
+            raise RuntimeError(f"{kind} at {name}: the sweeps left part of the table empty")
+        numpy.savez(out / table_name(kind, name), **arrays)
+        done.append((kind, name))
 
     index = {
         "generator": "bagrel tables",
@@ -127,8 +163,9 @@ def build_tables(out, corners, workers):
         "vds": VDS.tolist(),
         "vgs": VGS.tolist(),
         "quantities": list(QUANTITIES),
-        "corners": {corner.name: {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd}
-                    for corner in corners},
+        "corners": {corner.name: {"process": corner.process, "temp": corner.temp, "vdd": corner.vdd,
+                                  "kinds": list(kinds)}
+                    for corner, kinds in corners},
         "tables": {f"{kind}_{name}": table_name(kind, name) for kind, name in done},
         "seconds": round(time.monotonic() - start, 1),
         "workers": workers,
@@ -137,11 +174,21 @@ def build_tables(out, corners, workers):
     return index
 
 
+def table_corners(limits):
+    """Every kind at each corner of the limits file, and the nfet at ss and -40 C, where the
+    outer input pairs have the least headroom."""
+    corners = load_corners(limits)
+    slow = next((corner for corner in corners if corner.process == "ss"), None)
+    if slow is None:
+        raise ValueError(f"{limits}: no ss corner, which the cold slow table is taken from")
+    return [(corner, tuple(MODELS)) for corner in corners] + [(Corner("ss_cold", "ss", slow.vdd, -40.0), ("nfet",))]
+
+
 def command(args):
     check_kit(args.kit)
     if args.workers < 1:
         raise ValueError("--workers must be at least 1")
-    index = build_tables(args.out, load_corners(args.limits), args.workers)
+    index = build_tables(args.out, table_corners(args.limits), args.workers)
     print(f"wrote {len(index['tables'])} tables to {args.out} in {index['seconds']} s "
           f"with {args.workers} workers")
     return 0
@@ -266,7 +313,9 @@ class Tables:
             self.files = dict(self.index["tables"])
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ValueError(f"{path}: not a table index ({error})") from None
-        if self.index.get("widths_um") != list(WIDTHS) or self.index.get("lengths_um") != list(LENGTHS):
+        grid = {"widths_um": list(WIDTHS), "lengths_um": list(LENGTHS), "vsb": list(VSB), "vds": VDS.tolist(),
+                "vgs": VGS.tolist()}
+        if any(self.index.get(key) != value for key, value in grid.items()):
             raise ValueError(f"{path}: built on another grid; run bagrel tables again")
         self.loaded = {}
 
