@@ -4,12 +4,13 @@ import sys
 from pathlib import Path
 
 from .circuits.latch import latch_cell
+from .circuits.preamp import preamp_cell
 from .sizing import load_sizing
 
 
 def cells_from(sizing_path):
     sizing = load_sizing(sizing_path)
-    return [latch_cell(sizing["latch"])]
+    return [latch_cell(sizing["latch"]), preamp_cell(sizing["preamp"])]
 
 
 def run_netlist(args):
@@ -21,8 +22,11 @@ def run_netlist(args):
 
 
 def run_layout(args):
-    from .layout.build import write_layout
+    from .layout.build import DRAWERS, write_layout
     for cell in cells_from(args.sizing):
+        if cell.name not in DRAWERS:
+            print(f"no layout generator for {cell.name} yet; not drawn")
+            continue
         gds, lef = write_layout(cell, Path(args.gds), Path(args.lef), kit=args.kit)
         print(f"wrote {gds} and {lef}")
 

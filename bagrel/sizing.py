@@ -3,10 +3,10 @@
 import json
 from pathlib import Path
 
+from .circuits import preamp
 from .circuits.latch import TOPOLOGY
 
-MINIMUM = {"nfet": {"w": 0.42, "l": 0.15}, "pfet": {"w": 0.42, "l": 0.15}}
-SECTIONS = {"latch": TOPOLOGY}
+MINIMUM = {"nfet": {"w": 0.42, "l": 0.15}, "pfet": {"w": 0.42, "l": 0.15}, "high_po": {"w": 0.35, "l": 0.5}}
 
 
 def load_sizing(path):
@@ -21,27 +21,36 @@ def load_sizing(path):
     if not isinstance(sizing, dict):
         raise ValueError(f"{path}: expected an object at the top level")
 
-    for section, topology in SECTIONS.items():
-        sizes = sizing.get(section)
-        if not isinstance(sizes, dict):
+    for section in ("latch", "preamp"):
+        if not isinstance(sizing.get(section), dict):
             raise ValueError(f"{path}: no section {section}")
-        for name, kind, *_ in topology:
-            checked_size(path, section, name, kind, sizes.get(name))
+    for name, kind, *_ in TOPOLOGY:
+        checked_size(path, "latch", name, kind, sizing["latch"].get(name))
+
+    sizes = sizing["preamp"]
+    try:
+        devices = preamp.topology(sizes.get("way"))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    for name, kind, *_ in devices:
+        checked_size(path, "preamp", name, kind, sizes.get(name))
+    for name, kind, *_ in preamp.LOADS:
+        checked_size(path, "preamp", name, kind, sizes.get(name), keys=("w", "l"))
     return sizing
 
 
-def checked_size(path, section, name, kind, size):
+def checked_size(path, section, name, kind, size, keys=("w", "l", "fingers")):
     where = f"{path}: {section}.{name}"
     if not isinstance(size, dict):
         raise ValueError(f"{where}: device missing")
 
-    for key in ("w", "l", "fingers"):
+    for key in keys:
         value = size.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ValueError(f"{where}: {key} missing or not a number")
         if value <= 0:
             raise ValueError(f"{where}: {key} = {value} is not positive")
-    if int(size["fingers"]) != size["fingers"]:
+    if "fingers" in keys and int(size["fingers"]) != size["fingers"]:
         raise ValueError(f"{where}: fingers = {size['fingers']} is not a whole number")
 
     for key in ("w", "l"):

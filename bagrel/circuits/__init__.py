@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+RESISTORS = {"high_po": "sky130_fd_pr__res_high_po"}
 
 
 @dataclass(frozen=True)
@@ -25,6 +26,29 @@ class Device:
     def total_width(self):
         return self.width * self.fingers
 
+    @property
+    def terminals(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    kind: str
+    first: str
+    second: str
+    body: str
+    width: float
+    length: float
+
+    @property
+    def model(self):
+        return RESISTORS[self.kind]
+
+    @property
+    def terminals(self):
+        return (self.first, self.second, self.body)
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -35,7 +59,10 @@ class Cell:
     def nets(self):
         found = []
         for device in self.devices:
-            for net in (device.drain, device.gate, device.source, device.body):
+            for net in device.terminals:
                 if net not in found:
                     found.append(net)
         return found
+
+    def transistors(self):
+        return tuple(device for device in self.devices if isinstance(device, Device))
