@@ -46,6 +46,11 @@ def run_opcheck(args):
     return command(args)
 
 
+def run_size(args):
+    from .preamp import command
+    return command(args)
+
+
 def run_figures(args):
     from .figures import command
     return command(args)
@@ -84,6 +89,15 @@ def main(argv=None):
     opcheck.add_argument("--limits", default="signoff/flash4.limits.toml")
     opcheck.add_argument("--corner", action="append", help="corner name, repeatable; default every corner")
     opcheck.set_defaults(run=run_opcheck)
+
+    size = commands.add_parser("size", help="the preamplifier sized for least area from the tables")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--latch", default="build/extracted/flash4_latch.spice",
+                      help="latch netlist whose inputs load the preamplifier; default the extracted one")
+    size.add_argument("--limits", default="signoff/flash4.limits.toml")
+    size.add_argument("--folder", default="build/size")
+    size.add_argument("--report", default="doc/sizing_preamp.rst")
+    size.set_defaults(run=run_size)
 
     figures = commands.add_parser("figures", help="gm/ID and mismatch plots as PNG")
     figures.add_argument("--tables", default="build/tables")

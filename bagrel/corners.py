@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/flash4.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("low", "nominal", "high")
 
 
 @dataclass(frozen=True)
@@ -15,6 +16,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "nominal"
+    cap: str = "nominal"
 
 
 def load_corners(path=LIMITS):
@@ -31,11 +34,14 @@ def load_corners(path=LIMITS):
     for entry in limits.get("corner", []):
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]),
-                            float(entry["temp"]))
+                            float(entry["temp"]), str(entry.get("res", "nominal")), str(entry.get("cap", "nominal")))
         except (KeyError, TypeError, ValueError):
             raise ValueError(f"{path}: corner {entry.get('name', '?')} lacks name, process, vdd or temp") from None
         if corner.process not in PROCESSES:
             raise ValueError(f"{path}: corner {corner.name} has unknown process {corner.process!r}")
+        for passive in (corner.res, corner.cap):
+            if passive not in PASSIVES:
+                raise ValueError(f"{path}: corner {corner.name} has unknown passive corner {passive!r}")
         corners.append(corner)
     if not corners:
         raise ValueError(f"{path}: no [[corner]] entries")

@@ -34,15 +34,16 @@ def sweep_points(sweeps):
 # each voltage in sweeps of (start, stop, step): VGS finer where the current is exponential,
 # VDS finer near zero, where a device near threshold saturates within a few kT/q
 VGS_SWEEPS = ((0.0, 1.0, 0.025), (1.05, 2.0, 0.05))
-VDS_SWEEPS = ((0.0, 0.05, 0.01), (0.1, 1.0, 0.05), (1.1, 2.0, 0.1))
+VDS_SWEEPS = ((0.0, 0.1, 0.01), (0.15, 1.0, 0.05), (1.2, 2.0, 0.2))
 VGS = sweep_points(VGS_SWEEPS)
 VDS = sweep_points(VDS_SWEEPS)
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
+LINEAR_VDS = 0.1
 
 # ngspice names of the operating point quantities, stored as positive magnitudes in the
 # sense of the device (an nfet's gate-source voltage, a pfet's source-gate voltage) and,
-# but for vth, per um of width
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth")
+# but for vth and vdsat, per um of width
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 LOGARITHMIC = ("id", "gm", "gds", "gmbs")
 PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd")
 TINY = 1e-30
@@ -112,7 +113,7 @@ def build_slice(kind, corner, number, folder):
                         values = values.reshape(drain_points, gate_points)
                         if quantity in ("cgs", "cgd"):
                             values = -values
-                        elif quantity in ("id", "vth"):
+                        elif quantity in ("id", "vth", "vdsat"):
                             values = numpy.abs(values)
                         if quantity in PER_WIDTH:
                             values = values / width
@@ -231,6 +232,7 @@ class Table:
                 index, weight = len(axis) - 2 - index, 1.0 - weight
             picks.append((index, weight))
         corner = tuple(slice(index, index + 2) for index, _ in picks)
+        near_zero = VDS[picks[3][0] + 1] <= LINEAR_VDS
 
         result = {}
         for quantity, data in self.arrays.items():
@@ -239,9 +241,10 @@ class Table:
             if logarithmic:
                 block = numpy.log(numpy.maximum(block, 0) + TINY)
             for axis, (_, weight) in enumerate(picks):
-                # the current runs linearly with VDS in triode and falls to zero with it, so VDS
-                # is interpolated linearly and W, L and VSB in the logarithm
-                if logarithmic and axis == 3:
+                # near zero VDS the current runs linearly with VDS and falls to zero with it, so
+                # that stretch is interpolated linearly; above it the logarithm follows the
+                # exponential pull of VDS on a short device in weak inversion
+                if logarithmic and axis == 3 and near_zero:
                     block = numpy.exp(block) - TINY
                     logarithmic = False
                 block = (1 - weight) * block[0] + weight * block[1]

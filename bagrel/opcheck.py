@@ -5,16 +5,18 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .circuits import MODELS
+from .circuits import MODELS, RESISTORS
 from .corners import corner_named, load_corners
 from .gmid import LENGTHS, VDS, VGS, VSB, WIDTHS, load_tables
 from .kit import check_kit
 from .spice import FIGURE, MODELS as LIBRARY, ROOT, run_ngspice
 
-TOLERANCE = {"id": 0.08, "gm": 0.08}
+# largest lookup error on table W and L in benches/table_accuracy.py, bar triode near threshold below 50 mV, rounded up
+TOLERANCE = {"id": 0.05, "gm": 0.08}
 FLOOR = 1e-9
 VNTOL = 1e-6
 KINDS = {model: kind for kind, model in MODELS.items()}
+PASSIVES = tuple(RESISTORS.values())
 PARAMETERS = ("l", "w", "m", "mult", "ad", "as", "pd", "ps")
 GROUND = ("0", "gnd")
 TOP = {"vgs": float(VGS[-1]), "vds": float(VDS[-1]), "vsb": VSB[-1]}
@@ -42,6 +44,7 @@ class Cell:
     name: str
     ports: tuple
     devices: tuple
+    passives: tuple = ()
 
 
 def logical_lines(path):
@@ -80,13 +83,31 @@ def device_from(tokens, where):
     return Transistor(tokens[0], KINDS[model], drain, gate, source, body, values["w"], values["l"], int(fingers))
 
 
+def passive_from(tokens, where):
+    """A resistor line, checked but not compared: name, three nets, model and W, L and mult."""
+    if len(tokens) < 5:
+        raise ValueError(f"{where}: resistor line with fewer than three nets and a model")
+    values = {}
+    for token in tokens[5:]:
+        key, equals, value = token.partition("=")
+        if not equals or key.lower() not in ("w", "l", "mult"):
+            raise ValueError(f"{where}: unexpected {token!r}; resistor parameters are w, l and mult")
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"{where}: {key} = {value!r} is not a number") from None
+    if "w" not in values or "l" not in values:
+        raise ValueError(f"{where}: resistor {tokens[0]} has no W or no L")
+    return tokens[0]
+
+
 def load_cell(path):
     """The one .subckt of a netlist and its nfet_01v8 and pfet_01v8 devices."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: netlist not found")
     name = ports = None
-    devices = []
+    devices, passives = [], []
     closed = False
     for number, line in logical_lines(path):
         tokens = line.split()
@@ -102,6 +123,9 @@ def load_cell(path):
             name, ports = tokens[1].lower(), tuple(token.lower() for token in tokens[2:])
         elif keyword == ".ends" and name is not None and not closed:
             closed = True
+        elif keyword.startswith("x") and name is not None and not closed and len(tokens) > 4 \
+                and tokens[4].lower() in PASSIVES:
+            passives.append(passive_from(tokens, where))
         elif keyword.startswith("x") and name is not None and not closed:
             devices.append(device_from(tokens, where))
         else:
@@ -112,7 +136,7 @@ def load_cell(path):
         raise ValueError(f"{path}: .subckt {name} has no .ends")
     if not devices:
         raise ValueError(f"{path}: .subckt {name} holds no devices")
-    return Cell(name, ports, tuple(devices))
+    return Cell(name, ports, tuple(devices), tuple(passives))
 
 
 def bench_deck(bench, netlist, cell, corner):
@@ -326,6 +350,8 @@ def command(args, folder="build/opcheck"):
     rows = []
     for corner in corners:
         rows += check_corner(tables, cell, args.netlist, bench, corner, Path(folder) / f"{cell.name}_{corner.name}")
+    if cell.passives:
+        print(f"not compared: {', '.join(cell.passives)}, which the tables do not hold")
     for line in report_lines(rows):
         print(line)
     return 0 if passed(rows) else 1

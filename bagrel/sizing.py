@@ -58,3 +58,36 @@ def checked_size(path, section, name, kind, size, keys=("w", "l", "fingers")):
         if size[key] < least - 1e-9:
             raise ValueError(f"{where}: {key} = {size[key]} um is below the {kind} minimum of {least} um")
     return size
+
+
+def sizing_text(sizing):
+    """The sizing file with one device to a line, as the generators and reviewers read it."""
+    lines = ["{"]
+    sections = list(sizing.items())
+    for number, (key, value) in enumerate(sections):
+        comma = "," if number < len(sections) - 1 else ""
+        if not isinstance(value, dict):
+            lines.append(f"  {json.dumps(key)}: {json.dumps(value)}{comma}")
+            continue
+        lines.append(f"  {json.dumps(key)}: {{")
+        entries = list(value.items())
+        for index, (name, entry) in enumerate(entries):
+            inner = "," if index < len(entries) - 1 else ""
+            lines.append(f"    {json.dumps(name)}: {json.dumps(entry)}{inner}")
+        lines.append(f"  }}{comma}")
+    return "\n".join(lines + ["}", ""])
+
+
+def update_section(path, section, sizes):
+    """Replace one section of the sizing file, and check the result before it is written."""
+    path = Path(path)
+    sizing = json.loads(path.read_text())
+    sizing[section] = sizes
+    text = sizing_text(sizing)
+    check = path.with_name(path.name + ".new")
+    check.write_text(text)
+    try:
+        load_sizing(check)
+    finally:
+        check.unlink()
+    path.write_text(text)

@@ -15,6 +15,26 @@ FIGURE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
 WRAPPED = re.compile(r"^[iv]\((@.*)\)$")
 
 
+def corner_header(corner):
+    """The kit's model files for a corner, with resistors and capacitors at their own corner."""
+    kit = MODELS.parent
+    passive = {"low": "low", "nominal": "nom", "high": "high"}
+    rescap = {"low": "low", "nominal": "typical", "high": "high"}
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {kit}/continuous/parameters_fet_{corner.process}.spice",
+             f".include {kit}/continuous/parameters_res_{passive[corner.res]}.spice",
+             f".include {kit}/continuous/parameters_cap_{passive[corner.cap]}.spice"]
+    lines += [f".include {kit}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {kit}/corners/{corner.process}.spice",
+              f".include {kit}/corners/{corner.process}/specialized_cells.spice",
+              f".include {kit}/rescap/res_{rescap[corner.res]}__cap_{rescap[corner.cap]}.spice",
+              f".include {kit}/rescap/res_{rescap[corner.res]}__cap_{rescap[corner.cap]}__lin.spice",
+              f".temp {corner.temp:g}"]
+    return "\n".join(lines)
+
+
 def bench_text(bench, netlist, extra=""):
     """A deck of benches/ with the kit's models and the cell from netlist, extra lines after it."""
     text = (ROOT / "benches" / bench).read_text()

@@ -82,7 +82,10 @@ First review
      - The kit's geometry factor makes small nfets 2 to 4 times worse than one coefficient
        predicts.
      - sigma(W, L) is fitted per device type and evaluated per drawn finger.
-     - Planned: mismatch fit against direct runs at 1/0.15 and 12/1 (tables step).
+     - ``tests/test_mismatch.py`` holds the fit of ``bagrel mismatch`` to fresh 400-sample
+       runs at 1/0.15 and 12/1 and to the kit's formula at 1/0.15 (``doc/tool.rst``).
+       The predicted block offset against an extracted mismatch run is planned (bench
+       step).
    * - 8
      - Tail headroom at the outer preamplifiers
      - minor
@@ -147,6 +150,79 @@ was then checked by the shortest run that shows it, where the part exists.
        without large tap capacitors, with the end strips shortened to cancel the
        reference source resistors. The rule stands in the pending row of flash4_ladder.
      - Not built yet, listed in signoff/pending.
+
+Third review
+------------
+
+The third review read the changed plan and ran short schematic runs of the drawn latch with
+a stand-in DDA. Its findings and their status in this project:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - 10
+     - The track phase does not close at ss
+     - The drawn latch needs the preamplifier output to cross zero about 0.9 ns before the
+       edge, and a 1.0 ns output pole crosses 4.9 to 5.3 ns after the step.
+     - One serial budget at ss, the output right in sign 1.2 ns before the rising edge,
+       met by an equaliser, a faster pole or a clamp.
+     - ``bagrel size`` holds the crossing as a constraint and compares the three ways
+       (``doc/sizing_preamp.rst``). ``benches/preamp.sp`` measures the crossing with drawn
+       latches as load. Planned: the front-end bench with the ladder (ladder step) and the
+       decision bench (bench step).
+   * - 11
+     - The single-tap settling rule neither holds nor bounds the decision error
+     - The ladder's slowest mode is 3.1 ns, and the DDAs keep pulling charge while they
+       recover, which costs about 0.7 mV of overdrive at ss.
+     - The ladder is judged at the preamplifier output at the decision instant, within
+       0.5 mV input-referred at ss, with all eight preamplifiers switching.
+     - Planned: the front-end bench (ladder step).
+   * - 12
+     - Two terms missing from the offset budget at the even thresholds
+     - The latch term grows to about 8.8 mV with its halves 170 mV apart, and strip
+       mismatch adds about 0.9 mV.
+     - Both terms are in the offset budget.
+     - ``bagrel size`` carries 8.8 mV over the gain at 37.5 mV from balance and the
+       common-mode difference of neighbours. Planned: the latch offset measured with its
+       halves 170 mV apart, and the ladder term in the offset bench (bench step).
+
+Preamplifier bias
+-----------------
+
+A fourth review came from the first run of the preamplifier sizer and changes the plan,
+so it is recorded here before the change is made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - 13
+     - Tails mirrored at the bias density of the drawn latch leave the outer pairs no
+       headroom
+     - The latch mirrors its tail 1:1 from a bias diode of two 2/1 um fingers at 10 uA
+       (2.5 uA/um). A preamplifier tail of the same fingers saturates at 177 mV at ss and
+       112 mV at ss and -40 C (BSIM ``vdsat``), above the source of any pair at 0.8375 V
+       that also meets the output pole. With that diode, the closest candidate of
+       ``bagrel size`` misses the 1.0 ns pole (2.56 ns) and the crossing before the edge.
+       With a diode of 16 fingers (0.31 uA/um) the tails saturate at 88 and 54 mV, and
+       candidates of the pole and clamp ways meet every constraint at 594 um2 and
+       1.12 mA for eight preamplifiers.
+     - The block's one bias diode becomes 16 fingers of 2/1 um at 10 uA, and every mirror
+       of it counts fingers at 0.625 uA each. The latch tail goes from 2 to 16 fingers for
+       its 10 uA.
+     - Recorded before the change. Planned with the preamplifier sizing; until then
+       ``bagrel size`` refuses candidates whose diode differs from the drawn latch's.
 
 Shared latch tail
 -----------------

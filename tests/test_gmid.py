@@ -182,3 +182,33 @@ def test_gm_id_target_is_met_at_the_highest_crossing(tables, ratios):
 def test_gm_id_never_reached_is_refused(tables):
     with pytest.raises(ValueError, match="above the largest"):
         tables.table("pfet", "tt").vgs_for(synthetic_curve((10, 5, 2)), 20)
+
+
+BIN_EDGE = """nfet across the length bin edge at 0.18 um
+.lib {library} ss
+.temp 125
+{devices}
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def test_lookup_keeps_to_one_bin_where_the_model_jumps(tables, tmp_path):
+    lengths = (0.175, 0.1799, 0.18)
+    devices = [f"x{number} d g 0 b {MODELS['nfet']} L={length} W=5" for number, length in enumerate(lengths)]
+    devices = ["vg g 0 0.817", "vd d 0 1.234", "vb b 0 -0.954"] + devices
+    prints = [f"print @m.x{number}.m{MODELS['nfet']}[id]" for number in range(len(lengths))]
+    output = run_ngspice(tmp_path, BIN_EDGE.format(library=LIBRARY, devices="\n".join(devices),
+                                                   prints="\n".join(prints)))
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("@m."):
+            found[name.strip()] = abs(float(value))
+    simulated = [found[f"@m.x{number}.m{MODELS['nfet']}[id]"] for number in range(len(lengths))]
+    assert simulated[2] / simulated[1] > 1.2
+    looked = tables.table("nfet", "ss").at(5.0, 0.175, 1.234, 0.954, vgs=0.817)["id"]
+    assert looked == pytest.approx(simulated[0], rel=0.05)

@@ -7,7 +7,7 @@ import pytest
 
 from bagrel.cli import main
 from bagrel.gmid import LENGTHS, VDS, VGS, VSB, WIDTHS
-from bagrel.opcheck import FLOOR, TOLERANCE, Row, Transistor, command, load_cell, report_lines, worst
+from bagrel.opcheck import FLOOR, TOLERANCE, Row, Transistor, command, load_cell, report_lines, summary, worst
 from bagrel.sizing import load_sizing
 from bagrel.spice import ROOT
 
@@ -49,12 +49,20 @@ def test_prediction_above_the_floor_is_compared():
 
 
 def test_worst_device_in_either_order():
-    small, large = row(id_factor=1.02, name="Xsmall"), row(gm_factor=0.97, name="Xlarge")
+    small = row(id_factor=1 + 0.2 * TOLERANCE["id"], name="Xsmall")
+    large = row(gm_factor=1 - 0.6 * TOLERANCE["gm"], name="Xlarge")
     assert worst([small, large]).device.name == "Xlarge"
     assert worst([large, small]).device.name == "Xlarge"
     outside = row(current=1e-6, name="Xoutside", outside=True)
     assert worst([large, outside]).device.name == worst([outside, large]).device.name == "Xoutside"
     assert worst([row(current=FLOOR / 10)]) is None
+
+
+def test_worst_quantity_is_the_larger_share_of_its_tolerance():
+    named = summary(row(id_factor=1 + 0.95 * TOLERANCE["id"], gm_factor=1 + 0.9 * TOLERANCE["gm"]))
+    assert " id error " in named
+    named = summary(row(id_factor=1 + 0.9 * TOLERANCE["id"], gm_factor=1 + 0.95 * TOLERANCE["gm"]))
+    assert " gm error " in named
 
 
 def test_nothing_compared_fails():

@@ -1,0 +1,520 @@
+"""The DDA preamplifier sized from the gm/ID tables and equation 7 for least area."""
+
+import functools
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy
+
+from .corners import Corner, load_corners
+from .gmid import VGS, load_tables
+from .mismatch import load_mismatch
+from .spice import corner_header, run_ngspice
+
+# block figures that the preamplifier works to
+VCM = 1.1
+PREAMPS = 8
+LATCH_INPUTS = 4
+HALF_PERIOD_NS = 5.0
+OVERDRIVE = 3e-3
+INTERPOLATION = 0.0375
+STEP = 0.564
+IBIAS = 10e-6
+
+# limits of the sizing
+A0_MIN = 4.0
+TAU_MAX_NS = 1.0
+MARGIN_NS = 1.2
+HEADROOM_CM = 0.8375
+HEADROOM_MARGIN = 0.03
+OUTPUT_MIN = 0.9
+OFFSET_MAX_MV = 3.6
+# half of the 4 mV kickback row, the other half being the latches' own kick and margin
+KICK_MAX_MV = 2.0
+# 2.0 mA less the latch input stages, latches and clock, ladder and bias of the current budget
+CURRENT_MAX = 2.0e-3 - 0.38e-3
+
+# the even latch sees 8.8 mV of its own offset with its halves 170 mV apart, and its threshold
+# moves 1 mV for each mV of common-mode difference between neighbouring preamplifier outputs
+LATCH_OFFSET_MV = 8.8
+CM_SENSITIVITY = 1.0
+
+# devices: tails and the shared bias diode are fingers of one unit, loads are res_high_po strips
+UNIT = {"w": 2.0, "l": 1.0}
+LOAD_WIDTH = 1.41
+LOAD_STEP = 0.5
+RES_BODY_MISMATCH = 0.0206
+RES_HEAD_MISMATCH = 0.063
+POLY_CAP = 0.106e-15
+OVERLAP = 0.245e-15
+DIFFUSION = 0.29
+SWITCH_LENGTH = 0.15
+SWITCH_FINGER = 2.0
+
+# the search
+WAYS = ("equaliser", "pole", "clamp")
+LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0)
+FINGER_WIDTHS = (2.0,)
+FINGERS = tuple(range(2, 25, 2))
+DIODES = (2, 4, 8, 16)
+GAINS = (4.0, 4.5, 5.0, 5.5, 6.0)
+CURRENTS = tuple(step * 5e-6 for step in range(4, 17))
+SWITCHES = (1, 2, 4, 8)
+
+MEASURE = """loads of the preamplifier at {name}
+{header}
+.include {latch}
+vsup vdd 0 {vdd}
+vclk clk 0 0
+ibias vdd vbn 10u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
+vtpa tpa 0 dc {vcm} ac 1
+vtna tna 0 {vcm}
+vtpb tpb 0 {vcm}
+vtnb tnb 0 {vcm}
+xlatch vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
+vdrain drain 0 dc {vcm} ac 1
+vgate gate 0 {vgate}
+vsource source 0 0.3
+xdrain drain gate source 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1
+vshort rs 0 1
+xshort rs 0 0 sky130_fd_pr__res_high_po W={load_width} L=10 mult=1
+vlong rl 0 1
+xlong rl 0 0 sky130_fd_pr__res_high_po W={load_width} L=40 mult=1
+.control
+op
+print i(vshort) i(vlong)
+ac lin 1 100meg 100meg
+let clatch = imag(i(vtpa))/(2*pi*100e6)
+let cdrain = imag(i(vdrain))/(2*pi*100e6)
+print clatch cdrain
+.endc
+.end
+"""
+
+
+@dataclass
+class Loads:
+    """Measured at one corner: the load strip as R = head + per_um x L, and capacitances in F."""
+    corner: Corner
+    head: float
+    per_um: float
+    latch_input: float
+    drain_per_um: float
+
+    def resistance(self, length):
+        return self.head + self.per_um * length
+
+
+def measure_loads(corner, latch, folder):
+    """The load strip, one latch input and a pair drain at one corner, from one ngspice run."""
+    area = DIFFUSION * UNIT["w"]
+    text = MEASURE.format(name=corner.name, header=corner_header(corner), latch=Path(latch).resolve(),
+                          vdd=corner.vdd, vcm=corner.vdd - 0.6, vgate=1.0, area=area,
+                          perimeter=2 * (UNIT["w"] + DIFFUSION), load_width=LOAD_WIDTH)
+    output = run_ngspice(folder, text)
+    values = {}
+    for name in ("i(vshort)", "i(vlong)", "clatch", "cdrain"):
+        found = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
+        if not found:
+            raise RuntimeError(f"{Path(folder) / 'deck.sp'}: no {name} printed")
+        values[name] = abs(float(found.group(1)))
+    short, long = 1.0 / values["i(vshort)"], 1.0 / values["i(vlong)"]
+    per_um = (long - short) / 30.0
+    return Loads(corner, short - 10.0 * per_um, per_um, values["clatch"], values["cdrain"] / UNIT["w"])
+
+
+@dataclass
+class Candidate:
+    way: str
+    length: float
+    finger: float
+    fingers: int
+    diodes: int
+    tails: int
+    switches: int = 0
+    gain: float = A0_MIN
+    load_length: float = 0.0
+    figures: dict = field(default_factory=dict)
+    failed: list = field(default_factory=list)
+
+    @property
+    def tail_current(self):
+        return IBIAS * self.tails / self.diodes
+
+    @property
+    def area(self):
+        unit = UNIT["w"] * UNIT["l"]
+        gates = 4 * self.fingers * self.finger * self.length + 2 * self.tails * unit
+        switch = 2 * self.switches * SWITCH_FINGER * SWITCH_LENGTH if self.way in ("equaliser", "clamp") else 0.0
+        return gates + switch + 2 * LOAD_WIDTH * self.load_length
+
+    def sizes(self):
+        pair = {"w": self.finger, "l": self.length, "fingers": self.fingers}
+        tail = {"w": UNIT["w"], "l": UNIT["l"], "fingers": self.tails}
+        load = {"w": LOAD_WIDTH, "l": self.load_length}
+        sizes = {"way": self.way, "ma_in": dict(pair), "ma_ref": dict(pair), "mb_in": dict(pair),
+                 "mb_ref": dict(pair), "mtail_a": dict(tail), "mtail_b": dict(tail),
+                 "rload_p": dict(load), "rload_n": dict(load)}
+        if self.way == "equaliser":
+            sizes["meq"] = {"w": SWITCH_FINGER, "l": SWITCH_LENGTH, "fingers": self.switches}
+            sizes["mclk_p"] = {"w": 1.0, "l": 0.15, "fingers": 1}
+            sizes["mclk_n"] = {"w": 0.5, "l": 0.15, "fingers": 1}
+        return sizes
+
+
+def vgs_on_curve(curve, current):
+    """The gate voltage at which a curve from Table.curve carries current, by log interpolation."""
+    if current > curve["id"][-1]:
+        raise ValueError(f"{current:.3g} A is beyond the top of the gate sweep")
+    levels = numpy.log(numpy.maximum(curve["id"], 1e-30))
+    return float(numpy.interp(math.log(current), levels, VGS))
+
+
+@functools.lru_cache(maxsize=None)
+def pair_model(tables, corner, length, finger, fingers, current, common_mode, vds=0.6):
+    """One pair device at balance, and the current steered by +-37.5 mV, with the source where
+    the tail holds the pair's current."""
+    table = tables.table("nfet", corner)
+    per_finger = current / 2 / fingers
+    source = 0.3
+    for _ in range(3):
+        curve = table.curve(finger, length, vds, min(max(source, 0.0), 1.0))
+        source = common_mode - vgs_on_curve(curve, per_finger)
+    point = table.at(finger, length, vds, min(max(source, 0.0), 1.0), vgs=common_mode - source)
+    device = {key: point[key] * fingers for key in ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd")}
+
+    levels = numpy.log(numpy.maximum(curve["id"], 1e-30))
+
+    def on(gate):
+        return 0.0 if gate <= VGS[0] else math.exp(float(numpy.interp(min(gate, VGS[-1]), VGS, levels)))
+
+    low, high = source - 0.3, source + 0.3
+    for _ in range(60):
+        middle = (low + high) / 2
+        if on(common_mode + INTERPOLATION - middle) + on(common_mode - INTERPOLATION - middle) > 2 * per_finger:
+            low = middle
+        else:
+            high = middle
+    node = (low + high) / 2
+    steered = fingers * (on(common_mode + INTERPOLATION - node) - on(common_mode - INTERPOLATION - node))
+    return source, device, steered
+
+
+@functools.lru_cache(maxsize=None)
+def tail_unit(tables, corner, diodes, vds):
+    """One finger of the tail or the bias diode at the mirror's current, its drain at vds."""
+    table = tables.table("nfet", corner)
+    current = IBIAS / diodes
+    vgs = vgs_on_curve(table.curve(UNIT["w"], UNIT["l"], 0.6, 0.0), current)
+    return table.at(UNIT["w"], UNIT["l"], min(max(vds, 0.0), 2.0), 0.0, vgs=vgs)
+
+
+@functools.lru_cache(maxsize=None)
+def switch_on(tables, corner, vsg):
+    """Resistance of one finger of the pfet equaliser near zero VSD, and its gate capacitance."""
+    table = tables.table("pfet", corner)
+    point = table.at(SWITCH_FINGER, SWITCH_LENGTH, 0.01, 0.0, vgs=min(max(vsg, 0.0), 2.0))
+    return 0.01 / point["id"], point["cgg"]
+
+
+def evaluate(candidate, tables, mismatch, loads, corners, latch_tail=None):
+    """Every figure and constraint of one candidate; failed lists the constraints missed.
+
+    The tails mirror the block's one bias diode, which the latch tail mirrors too, so a
+    candidate whose diode has another finger count than latch_tail needs the latch changed."""
+    figures, failed = candidate.figures, candidate.failed
+    current = candidate.tail_current
+    if latch_tail is not None and candidate.diodes != latch_tail:
+        failed.append(f"bias diode of {candidate.diodes} fingers, where the latch tail has {latch_tail}")
+
+    # the load: the shortest strip that gives the candidate's A0 at every corner
+    needed = 0.0
+    for corner in corners:
+        source, pair, _ = pair_model(tables, corner.name, candidate.length, candidate.finger, candidate.fingers,
+                                     current, VCM)
+        conductance = pair["gm"] / candidate.gain - 2 * pair["gds"]
+        if conductance <= 0:
+            failed.append(f"A0 of {candidate.gain:g} out of reach at {corner.name}")
+            return candidate
+        load = loads[corner.name]
+        needed = max(needed, (1 / conductance - load.head) / load.per_um)
+    candidate.load_length = max(LOAD_STEP, math.ceil(needed / LOAD_STEP) * LOAD_STEP)
+
+    for corner in corners:
+        load = loads[corner.name]
+        resistance = load.resistance(candidate.load_length)
+        output = corner.vdd - current * resistance
+        source, pair, steered = pair_model(tables, corner.name, candidate.length, candidate.finger,
+                                           candidate.fingers, current, VCM)
+        parallel = 1 / (1 / resistance + 2 * pair["gds"])
+        drains = 2 * candidate.fingers * candidate.finger * load.drain_per_um
+        strip = POLY_CAP * LOAD_WIDTH * (candidate.load_length + 2.08) / 2
+        switch = 0.0
+        if candidate.way == "equaliser":
+            _, gate = switch_on(tables, corner.name, corner.vdd - output)
+            switch = candidate.switches * SWITCH_FINGER * (gate / 2 + OVERLAP + DIFFUSION * 1e-15)
+        elif candidate.way == "clamp":
+            switch = candidate.switches * SWITCH_FINGER * (OVERLAP + DIFFUSION * 1e-15) * 2
+        capacitance = LATCH_INPUTS * load.latch_input + drains + strip + switch
+        figures[corner.name] = {
+            "resistance": resistance, "output": output, "a0": pair["gm"] * parallel,
+            "a0_edge": steered * parallel / (2 * INTERPOLATION), "tau_ns": 1e9 * parallel * capacitance,
+            "capacitance_ff": 1e15 * capacitance, "gm": pair["gm"], "source": source,
+            "gate_ff": 1e15 * (pair["cgg"] + OVERLAP * candidate.fingers * candidate.finger)}
+        if figures[corner.name]["a0"] < A0_MIN * 0.999:
+            failed.append(f"A0 {figures[corner.name]['a0']:.2f} at {corner.name}")
+        if output < OUTPUT_MIN:
+            failed.append(f"output {output:.3f} V at {corner.name}")
+
+    slow = figures["ss"]
+    if slow["tau_ns"] > TAU_MAX_NS:
+        failed.append(f"tau {slow['tau_ns']:.2f} ns at ss")
+
+    # track phase at ss: the far pair's source slews, then the output recovers towards A0 x 3 mV
+    final = slow["a0"] * OVERDRIVE
+    overload = min(2 * current * slow["resistance"], slow["output"] + current * slow["resistance"] - 0.2)
+    if candidate.way == "equaliser":
+        resistance_on, _ = switch_on(tables, "ss", loads["ss"].corner.vdd - slow["output"])
+        start = current * resistance_on / candidate.switches
+    elif candidate.way == "clamp":
+        start = min(overload, clamp_level(tables, candidate, slow))
+    else:
+        start = overload
+    source_node = 2 * candidate.fingers * candidate.finger * loads["ss"].drain_per_um
+    slew_ns = 1e9 * source_node * STEP / current
+    crossing = slew_ns + slow["tau_ns"] * math.log((start + final) / final)
+    figures["track"] = {"start_v": start, "final_mv": 1e3 * final, "slew_ns": slew_ns, "crossing_ns": crossing,
+                        "margin_ns": HALF_PERIOD_NS - crossing}
+    if HALF_PERIOD_NS - crossing < MARGIN_NS:
+        failed.append(f"crossing {HALF_PERIOD_NS - crossing:.2f} ns before the edge at ss")
+
+    # kick at INP of a clocked equaliser: the overloaded outputs of seven preamplifiers return to
+    # their common mode at each rising edge, through the input devices' gate-drain overlap
+    if candidate.way == "equaliser":
+        overlap = OVERLAP * candidate.fingers * candidate.finger
+        gates = PREAMPS * figures["tt"]["gate_ff"] * 1e-15
+        kick = (PREAMPS - 1) * overlap * current * figures["tt"]["resistance"] / gates
+    else:
+        kick = 0.0
+    figures["kick_mv"] = 1e3 * kick
+    if figures["kick_mv"] > KICK_MAX_MV:
+        failed.append(f"kick {figures['kick_mv']:.1f} mV")
+
+    # offset at the even thresholds, input-referred
+    typical = figures["tt"]
+    pair_mv = 2 * mismatch.sigma_vt("nfet", candidate.finger, candidate.length, candidate.fingers)
+    strip = math.hypot(RES_BODY_MISMATCH / math.sqrt(LOAD_WIDTH * candidate.load_length),
+                       RES_HEAD_MISMATCH / math.sqrt(LOAD_WIDTH) * loads["tt"].head / typical["resistance"])
+    load_mv = math.sqrt(2) * strip * current / typical["gm"] * 1e3
+    gain_edge = min(figures[corner.name]["a0_edge"] for corner in corners)
+    latch_mv = LATCH_OFFSET_MV / gain_edge
+    # the shared diode moves every preamplifier alike, so only the tails and loads of two
+    # neighbours make their common-mode outputs differ
+    tail = tail_unit(tables, "tt", candidate.diodes, 0.3)
+    mirror = tail["gm_id"] * 1e-3 * mismatch.sigma_vt("nfet", UNIT["w"], UNIT["l"], candidate.tails)
+    drop_mv = 1e3 * current * typical["resistance"]
+    common_mv = CM_SENSITIVITY * drop_mv * math.hypot(mirror, strip) / gain_edge
+    offset = math.sqrt(pair_mv ** 2 + load_mv ** 2 + latch_mv ** 2 + common_mv ** 2)
+    figures["offset"] = {"pairs_mv": pair_mv, "load_mv": load_mv, "latch_mv": latch_mv,
+                         "common_mode_mv": common_mv, "total_mv": offset}
+    if offset > OFFSET_MAX_MV:
+        failed.append(f"offset {offset:.2f} mV")
+
+    # headroom of the outer pair at 0.8375 V above the saturation voltage of its tail
+    figures["headroom_mv"] = {}
+    for corner in corners + [Corner("ss_cold", "ss", loads["ss"].corner.vdd, -40.0)]:
+        source, _, _ = pair_model(tables, corner.name, candidate.length, candidate.finger, candidate.fingers,
+                                  current, HEADROOM_CM)
+        saturation = tail_unit(tables, corner.name, candidate.diodes, round(max(source, 0.0), 3))["vdsat"]
+        figures["headroom_mv"][corner.name] = 1e3 * (source - saturation)
+        if source - saturation < HEADROOM_MARGIN:
+            failed.append(f"headroom {1e3 * (source - saturation):.0f} mV at {corner.name}")
+
+    total = 2 * PREAMPS * current
+    figures["current_ma"] = 1e3 * total
+    if total > CURRENT_MAX:
+        failed.append(f"current {1e3 * total:.2f} mA")
+    figures["area_um2"] = candidate.area
+    return candidate
+
+
+def clamp_level(tables, candidate, slow):
+    """Differential level at which two diode-connected nfets across the outputs carry the tail current."""
+    table = tables.table("nfet", "ss")
+    curve = table.curve(SWITCH_FINGER, SWITCH_LENGTH, 0.6, min(max(slow["output"], 0.0), 1.0))
+    return vgs_on_curve(curve, candidate.tail_current / candidate.switches)
+
+
+def candidates():
+    for way in WAYS:
+        for length in LENGTHS:
+            for finger in FINGER_WIDTHS:
+                for fingers in FINGERS:
+                    for diodes in DIODES:
+                        for current in CURRENTS:
+                            tails = round(current * diodes / IBIAS)
+                            for switches in (SWITCHES if way != "pole" else (0,)):
+                                for gain in GAINS:
+                                    yield Candidate(way, length, finger, fingers, diodes, tails, switches, gain)
+
+
+def least_area(evaluated):
+    """The feasible candidate of least area, the first of equal ones; None when none is feasible."""
+    feasible = [candidate for candidate in evaluated if not candidate.failed]
+    return min(feasible, key=lambda candidate: candidate.area) if feasible else None
+
+
+def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=None, workers=3):
+    corners = load_corners(limits) if limits else load_corners()
+    tables = load_tables(tables_folder)
+    mismatch = load_mismatch(tables_folder)
+    if not Path(latch).is_file():
+        raise FileNotFoundError(f"{latch}: latch netlist not found; the extracted one comes from "
+                                "signoff extract signoff/flash4.toml flash4_latch")
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(corners)))) as pool:
+        measured = list(pool.map(lambda corner: measure_loads(corner, latch, Path(folder) / corner.name), corners))
+    loads = {load.corner.name: load for load in measured}
+    evaluated = [evaluate(candidate, tables, mismatch, loads, corners, latch_tail) for candidate in candidates()]
+    best = {way: least_area([candidate for candidate in evaluated if candidate.way == way]) for way in WAYS}
+    return loads, evaluated, best
+
+
+def closest(evaluated):
+    """The candidate with the fewest missed constraints, then the least area, of those evaluated in full."""
+    return min(evaluated, key=lambda candidate: ("track" not in candidate.figures, len(candidate.failed),
+                                                 candidate.area)) if evaluated else None
+
+
+def least_area_with_any_bias(evaluated):
+    """The least-area candidate that misses nothing but the finger count of the bias diode."""
+    return least_area([replace(candidate, failed=[reason for reason in candidate.failed
+                                                  if not reason.startswith("bias diode")])
+                       for candidate in evaluated])
+
+
+def chosen_way(best):
+    """The way of least area among those with a feasible candidate; None when no way has one."""
+    feasible = {way: candidate for way, candidate in best.items() if candidate is not None}
+    return min(feasible, key=lambda way: feasible[way].area) if feasible else None
+
+
+def candidate_rows(candidate):
+    """The constraints of one candidate as (name, value, limit, margin) rows."""
+    figures = candidate.figures
+    if "track" not in figures:
+        return [("A0", "out of reach", f">= {A0_MIN:g}", "")]
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        values = figures[corner]
+        rows.append((f"A0 at {corner}", f"{values['a0']:.2f}", f">= {A0_MIN:g}", f"{values['a0'] - A0_MIN:+.2f}"))
+    for corner in ("tt", "ss", "ff"):
+        values = figures[corner]
+        rows.append((f"output common mode at {corner} (V)", f"{values['output']:.3f}", f">= {OUTPUT_MIN:g}",
+                     f"{values['output'] - OUTPUT_MIN:+.3f}"))
+    rows.append(("tau at ss (ns)", f"{figures['ss']['tau_ns']:.2f}", f"<= {TAU_MAX_NS:g}",
+                 f"{TAU_MAX_NS - figures['ss']['tau_ns']:+.2f}"))
+    rows.append(("crossing before the edge at ss (ns)", f"{figures['track']['margin_ns']:.2f}", f">= {MARGIN_NS:g}",
+                 f"{figures['track']['margin_ns'] - MARGIN_NS:+.2f}"))
+    rows.append(("offset at an even threshold (mV)", f"{figures['offset']['total_mv']:.2f}",
+                 f"<= {OFFSET_MAX_MV:g}", f"{OFFSET_MAX_MV - figures['offset']['total_mv']:+.2f}"))
+    for part, label in (("pairs_mv", "pairs"), ("load_mv", "loads"), ("latch_mv", "latch over A0"),
+                        ("common_mode_mv", "common-mode difference")):
+        rows.append((f"  of which {label} (mV)", f"{figures['offset'][part]:.2f}", "", ""))
+    for corner, value in figures["headroom_mv"].items():
+        rows.append((f"headroom at {corner} (mV)", f"{value:.0f}", f">= {1e3 * HEADROOM_MARGIN:g}",
+                     f"{value - 1e3 * HEADROOM_MARGIN:+.0f}"))
+    rows.append(("current of 8 preamplifiers (mA)", f"{figures['current_ma']:.2f}", f"<= {1e3 * CURRENT_MAX:.2f}",
+                 f"{1e3 * CURRENT_MAX - figures['current_ma']:+.2f}"))
+    rows.append(("kick at INP, bound (mV)", f"{figures['kick_mv']:.2f}", f"<= {KICK_MAX_MV:g}",
+                 f"{KICK_MAX_MV - figures['kick_mv']:+.2f}"))
+    return rows
+
+
+def table_lines(header, rows):
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(text).ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def describe(candidate):
+    return (f"pairs of {candidate.fingers} x {candidate.finger:g}/{candidate.length:g} um, tails of "
+            f"{candidate.tails} units on a {candidate.diodes}-finger diode ({1e6 * candidate.tail_current:.1f} uA), "
+            f"loads of {LOAD_WIDTH:g} x {candidate.load_length:g} um for A0 of {candidate.gain:g}"
+            + (f", {candidate.switches} switch fingers" if candidate.way != "pole" else ""))
+
+
+def way_row(way, label, candidate, feasible):
+    figures = candidate.figures
+    return (way, label, "yes" if feasible else "no", f"{candidate.area:.0f}", f"{figures.get('current_ma', 0):.2f}",
+            f"{figures.get('kick_mv', 0):.2f}", f"{figures.get('track', {}).get('margin_ns', float('nan')):.2f}",
+            str(len(candidate.failed)))
+
+
+def report_text(evaluated, best, latch_tail, command):
+    """The sizing report, reStructuredText for doc/, first line naming its generator."""
+    lines = [f".. generated by {command}; do not edit", "", "Preamplifier sizing result",
+             "==========================", "",
+             f"{len(evaluated)} candidates were evaluated at tt, ss and ff, with the headroom also at ss and -40 C.",
+             f"The drawn latch mirrors its tail from a bias diode of {latch_tail} fingers.", ""]
+    rows, shown = [], {}
+    for way in WAYS:
+        pool = [candidate for candidate in evaluated if candidate.way == way]
+        if not pool:
+            rows.append((way, "", "not evaluated", "", "", "", "", ""))
+            continue
+        present = (best[way] or closest([candidate for candidate in pool if candidate.diodes == latch_tail])
+                   or closest(pool))
+        changed = least_area_with_any_bias(pool)
+        rows.append(way_row(way, f"{present.diodes} fingers", present, best[way] is not None))
+        if changed is not None and changed.diodes != latch_tail:
+            rows.append(way_row(way, f"{changed.diodes} fingers", changed, True))
+        shown[way] = (present, changed)
+    lines += table_lines(("Way", "Bias diode", "Feasible", "Area (um2)", "Current (mA)", "Kick (mV)",
+                          "Margin (ns)", "Missed"), rows)
+    way = chosen_way(best)
+    lines += [f"Chosen: {way}." if way else "No way meets every constraint with the drawn latch, so none is chosen.",
+              ""]
+    for name in shown:
+        present, changed = shown[name]
+        title = f"{name}, {'least area' if best[name] else 'closest candidate'} with the drawn latch"
+        lines += [title, "-" * len(title), "", describe(present) + ".", ""]
+        if present.failed:
+            lines += ["Missed: " + "; ".join(present.failed) + ".", ""]
+        lines += table_lines(("Constraint", "Value", "Limit", "Margin"), candidate_rows(present))
+        if changed is not None and changed is not present and changed.diodes != latch_tail:
+            title = f"{name}, least area with a bias diode of {changed.diodes} fingers"
+            lines += [title, "-" * len(title), "", describe(changed) + ".", ""]
+            lines += table_lines(("Constraint", "Value", "Limit", "Margin"), candidate_rows(changed))
+    return "\n".join(lines)
+
+
+def command(args):
+    from .kit import check_kit
+    from .sizing import load_sizing, update_section
+
+    check_kit(args.kit)
+    latch_tail = load_sizing(args.sizing)["latch"]["mtail"]["fingers"]
+    loads, evaluated, best = size_preamp(args.tables, args.latch, args.folder, args.limits, latch_tail)
+    text = report_text(evaluated, best, latch_tail, "bagrel size")
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text(text)
+    print(f"wrote {args.report}")
+    way = chosen_way(best)
+    if way is None:
+        for name in WAYS:
+            shown = closest([candidate for candidate in evaluated if candidate.way == name])
+            if shown is not None:
+                print(f"{name}: closest candidate misses {'; '.join(shown.failed)}")
+        print("bagrel size: no candidate meets every constraint; the sizing file is left as it is")
+        return 1
+    sizes = best[way].sizes()
+    sizes["source"] = "bagrel size"
+    update_section(args.sizing, "preamp", sizes)
+    print(f"wrote the preamp section of {args.sizing}: {way}, {describe(best[way])}")
+    return 0

@@ -1,0 +1,18 @@
+flash4 preamplifier: operating point at balance at the middle threshold
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/flash4_preamp.spice
+.param vdd=1.8
+
+* supply and bias, the diode of the block's bias
+vsup vdd 0 {vdd}
+ibias vdd vbn 10u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
+
+* inputs and taps at the common mode, where preamplifier 4 and 5 meet
+vinp inp 0 1.1
+vinn inn 0 1.1
+vreft reft 0 1.1
+vrefc refc 0 1.1
+
+xdut vdd 0 vbn inp inn reft refc tp tn flash4_preamp
+.end

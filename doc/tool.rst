@@ -1,0 +1,538 @@
+Sizing tool
+===========
+
+bagrel sizes from gm/ID tables of the kit's two 1.8 V devices, sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8, swept in ngspice at the process and temperature of every corner in
+``signoff/flash4.limits.toml``. Each device of a cell is sized as a number of fingers of one
+finger width, and the tables hold one finger.
+
+gm/ID tables
+------------
+
+``bagrel tables`` (``make tables``) writes one table a device kind and corner to
+``build/tables``, with an index ``tables.json`` that records the grid, the corners and the
+build time. A table is built from one ngspice deck for each VSB, which holds one instance of
+the device for every width and length on the grid, all on common gate, drain and body
+sources, so the model library is read once a deck. Each deck runs nested DC sweeps of VGS
+and VDS and writes the saved operating point quantities to binary raw files. Jobs run on up
+to ``--workers`` threads, each one ngspice process on one thread in its own run folder
+under ``build/tables/runs``.
+
+Besides the corners of ``signoff/flash4.limits.toml``, the nfet is also swept at ss and
+-40 C (``ss_cold``), where the input pairs of the outer preamplifiers have the least
+headroom.
+
+==================  ==================================================================
+Axis                Grid
+==================  ==================================================================
+finger width (um)   0.42, 0.5, 0.5499, 0.55, 0.64, 0.75, 0.9999, 1, 1.5, 2, 2.9999, 3,
+                    4.9999, 5
+length (um)         0.15, 0.16, 0.1799, 0.18, 0.2, 0.2499, 0.25, 0.3, 0.35, 0.4999, 0.5,
+                    0.75, 0.9999, 1, 1.5, 1.9999, 2, 3, 3.9999, 4
+VGS (V)             0 to 1 in 25 mV steps, 1.05 to 2 in 50 mV steps
+VDS (V)             0 to 0.1 in 10 mV steps, 0.15 to 1 in 50 mV steps, 1.2 to 2 in
+                    0.2 V steps
+VSB (V)             0 to 1 in 0.25 V steps
+==================  ==================================================================
+
+The kit's models are binned (bin edges at widths of 0.55, 1, 3 and 5 um and lengths of
+0.18, 0.25, 0.5, 1, 2 and 4 um), and they are not continuous at the edges. At ss, an nfet
+of W = 5 um with VGS = 0.817 V, VDS = 1.234 V and VSB = 0.954 V carries 10.6 uA at
+L = 0.1799 um and 14.5 uA at L = 0.18 um. Every edge is therefore on the grid twice, at
+the edge and 0.1 nm below it, so that no interpolation spans two bins.
+
+The kept quantities are ngspice's BSIM4 operating point values ``id``, ``gm``, ``gds``,
+``gmbs``, ``cgg``, ``cgs``, ``cgd``, ``cdd``, ``vth`` and ``vdsat``. All are stored as
+positive magnitudes in the sense of the device (VGS, VDS and VSB of an nfet, VSG, VSD and
+VBS of a pfet), and all but ``vth`` and ``vdsat`` per um of width. The capacitances are the
+intrinsic ones of the model, so the overlap and junction capacitances of a drawn device are
+not in them. The instances carry no drain and source areas.
+
+Lookups
+-------
+
+``load_tables(folder)`` reads the index, and ``table(kind, corner)`` loads one table.
+``Table.at(w, l, vds, vsb, vgs=...)`` or ``Table.at(w, l, vds, vsb, gm_id=...)`` returns
+every quantity of one finger of width ``w`` at that bias, together with ``vgs``, ``id_w``
+and ``gm_id``. ``Table.width(current, l, vds, vsb, gm_id=..., finger=w)`` returns the total
+width that carries a drain current with fingers of width ``finger``. A point outside the grid
+raises ``ValueError``, and so does a gm/ID above the largest that the device reaches.
+
+Between grid points the lookup interpolates linearly in 1/W and 1/L, as the bin terms of the
+models run, and in VSB, with the currents and conductances taken as logarithms. VDS is
+interpolated linearly, since the current runs linearly with VDS in triode and falls to zero
+with it. Along VGS the currents and conductances are again interpolated as logarithms,
+which follows weak inversion exactly. A gm/ID target is met at the highest VGS at which
+gm/ID still reaches it, which gives the most current for the target. The pfet's gm/ID is
+not monotonic in weak inversion (``doc/figures/gmid_pfet.png``), so a search from the
+weak-inversion side could stop at a lower crossing.
+
+The example sizes one input device of a pair for 35 uA at ss with gm/ID = 15, L = 1 um,
+fingers of 2 um, 0.5 V across the device and its source 0.3 V above the body:
+
+.. code-block:: python
+
+   from bagrel.gmid import load_tables
+
+   table = load_tables("build/tables").table("nfet", "ss")
+   point = table.at(w=2.0, l=1.0, vds=0.5, vsb=0.3, gm_id=15)
+   width = table.width(35e-6, l=1.0, vds=0.5, vsb=0.3, gm_id=15, finger=2.0)
+
+=================  ==========  ============
+Result             ss          unit
+=================  ==========  ============
+``vgs``            0.670       V
+``id_w``           0.686       uA/um
+``vdsat``          0.114       V
+``gm_id``          14.99       1/V
+``gm / gds``       108
+``width``          51.0        um, 26 fingers of 2 um
+=================  ==========  ============
+
+The same device needs 0.746 V and 1.43 uA/um at tt and 0.797 V and 2.50 uA/um at ff.
+
+Accuracy
+--------
+
+``benches/table_accuracy.py`` measures the lookup error as the operating point check sees
+it. It writes cells of single devices with the netlist writer, so every device line carries
+drain and source areas and perimeters of the same form as in the latch netlist, and runs
+each cell through the parser, deck writer, op and lookup of ``bagrel/opcheck.py``. The
+``gds`` of every device is printed as well and compared in the same way. Each error is
+predicted/simulated - 1.
+
+A cell holds 400 devices of each kind with their sources grounded. Each kind has 100 gate,
+100 drain and 100 body sources, each set at 20 to 80% of a random grid interval of VGS (0 to
+2 V), VDS (0 to 2 V) or VSB (0 to 1 V), and each device is connected to one of each at
+random. Every second device is listed with drain and source exchanged. With W and L on
+nodes, the finger width and length are drawn from the nodes of the tables. Between nodes,
+each is placed at 20 to 80% of a random grid interval, leaving out the intervals from just
+below a model bin edge to the edge, so that every device lies inside one model bin. Two
+cells of each placement run at each of tt, ss and ff, and at ss_cold with nfets only, from
+seed 41. Each cell is one ngspice process on one thread in its own run folder under
+``build/table_accuracy``, three at a time. The script prints the figures below and writes
+every device to ``build/table_accuracy/rows.csv``.
+
+A device is sorted into a region by its bias, with the ``vth`` of the table at that bias as
+the threshold VTH.
+
+=================  ==============================================
+Region             Bias
+=================  ==============================================
+saturation         VDS >= max(VGS - VTH, 0) + 0.1 V
+triode             below saturation, VDS >= 50 mV
+low VDS, on        VDS < 50 mV, VGS - VTH > 0.3 V
+low VDS, near VTH  VDS < 50 mV, VGS - VTH <= 0.3 V
+=================  ==============================================
+
+Devices whose simulated and predicted drain currents are both below the 1 nA floor of the
+check are left out, 4019 of the 11200. The results come from
+``.venv/bin/python benches/table_accuracy.py``, run on the working tree of commit 6cc0c1a.
+The run took 253 s of user CPU time and 105 s in all on a machine with 8 cores shared with
+other work. Each entry is the largest error in %, with the rms error in parentheses.
+
+With W and L on table nodes:
+
+=======  ====  =================  =======  =========  =========  ===========
+Corner   Kind  Region             Devices  id         gm         gds
+=======  ====  =================  =======  =========  =========  ===========
+tt       nfet  saturation         348      3.5 (0.8)  3.3 (0.9)  17.9 (1.7)
+tt       nfet  triode             162      6.2 (1.1)  5.6 (1.1)  70.8 (7.9)
+tt       nfet  low VDS, on        46       0.5 (0.2)  0.2 (0.0)  0.2 (0.1)
+tt       nfet  low VDS, near VTH  32       6.7 (2.3)  6.7 (2.7)  3.5 (1.5)
+tt       pfet  saturation         319      2.7 (1.0)  4.6 (1.2)  38.9 (4.1)
+tt       pfet  triode             145      7.4 (1.7)  8.7 (2.0)  83.4 (20.1)
+tt       pfet  low VDS, on        21       0.6 (0.3)  0.2 (0.1)  0.4 (0.1)
+tt       pfet  low VDS, near VTH  31       5.8 (2.0)  5.0 (1.9)  4.1 (2.1)
+ss       nfet  saturation         374      2.6 (0.6)  2.4 (0.7)  31.5 (2.6)
+ss       nfet  triode             142      3.0 (0.8)  3.7 (0.9)  24.8 (3.6)
+ss       nfet  low VDS, on        54       1.7 (0.4)  0.4 (0.1)  0.4 (0.1)
+ss       nfet  low VDS, near VTH  33       4.0 (1.2)  3.5 (1.4)  2.6 (1.2)
+ss       pfet  saturation         383      2.2 (0.6)  3.0 (0.7)  38.9 (3.5)
+ss       pfet  triode             113      4.7 (1.1)  5.5 (0.9)  55.2 (8.6)
+ss       pfet  low VDS, on        29       0.9 (0.3)  0.2 (0.1)  0.4 (0.1)
+ss       pfet  low VDS, near VTH  57       4.0 (1.9)  4.2 (1.7)  2.1 (0.7)
+ff       nfet  saturation         326      4.2 (0.9)  3.9 (1.1)  24.2 (2.4)
+ff       nfet  triode             149      3.7 (0.6)  5.1 (0.8)  75.7 (9.1)
+ff       nfet  low VDS, on        20       1.1 (0.4)  0.1 (0.1)  0.2 (0.1)
+ff       nfet  low VDS, near VTH  29       8.4 (2.9)  8.4 (3.0)  4.0 (2.0)
+ff       pfet  saturation         214      4.3 (1.5)  5.9 (1.8)  17.1 (1.9)
+ff       pfet  triode             64       3.3 (0.7)  2.2 (0.5)  5.6 (1.5)
+ff       pfet  low VDS, on        19       0.9 (0.3)  0.2 (0.1)  0.2 (0.1)
+ff       pfet  low VDS, near VTH  21       6.3 (2.6)  5.9 (2.5)  6.0 (2.9)
+ss_cold  nfet  saturation         283      4.0 (1.0)  3.9 (1.2)  11.9 (1.4)
+ss_cold  nfet  triode             177      7.2 (1.3)  9.2 (1.4)  42.2 (6.9)
+ss_cold  nfet  low VDS, on        33       1.4 (0.5)  0.2 (0.1)  0.5 (0.2)
+ss_cold  nfet  low VDS, near VTH  32       8.9 (2.9)  8.8 (3.1)  5.9 (2.3)
+=======  ====  =================  =======  =========  =========  ===========
+
+Drain current and gm stay within 4.3% and 5.9% in saturation, and within 1.7% below 50 mV
+when the device is fully on. Every triode error above 6% lies at VDS between 50 and 100 mV,
+where the VDS step of the tables widens from 10 to 50 mV while the current still bends
+towards saturation. From 100 mV up, the triode errors are within 3.7% (id) and 6.0% (gm).
+Near threshold below 50 mV they reach 8.9%. The output conductance is poor wherever it
+changes fast with VDS. Its largest errors are in triode, up to 83%, and in saturation they
+fall from 39% to 6.7% once VDS is 0.3 V or more.
+
+With W and L between nodes:
+
+=======  ====  =================  =======  ==========  ==========  ===========
+Corner   Kind  Region             Devices  id          gm          gds
+=======  ====  =================  =======  ==========  ==========  ===========
+tt       nfet  saturation         308      7.9 (1.9)   7.7 (2.1)   14.0 (3.6)
+tt       nfet  triode             186      9.1 (2.0)   8.2 (1.9)   33.9 (3.1)
+tt       nfet  low VDS, on        35       2.6 (1.5)   2.3 (1.3)   2.2 (1.3)
+tt       nfet  low VDS, near VTH  24       6.2 (3.5)   7.2 (3.4)   3.9 (2.0)
+tt       pfet  saturation         302      17.4 (2.5)  19.4 (2.9)  45.3 (6.9)
+tt       pfet  triode             93       6.4 (1.7)   8.6 (1.8)   89.1 (13.2)
+tt       pfet  low VDS, on        19       2.7 (1.2)   2.2 (0.9)   2.7 (1.0)
+tt       pfet  low VDS, near VTH  32       8.7 (3.3)   8.2 (3.1)   3.9 (1.9)
+ss       nfet  saturation         331      4.1 (1.6)   4.5 (1.8)   21.0 (3.6)
+ss       nfet  triode             155      7.2 (1.9)   8.4 (1.9)   48.0 (7.8)
+ss       nfet  low VDS, on        59       3.3 (1.3)   2.1 (1.0)   2.4 (1.1)
+ss       nfet  low VDS, near VTH  53       8.7 (3.4)   7.8 (3.3)   8.4 (2.1)
+ss       pfet  saturation         361      6.4 (1.5)   7.1 (1.6)   36.5 (5.9)
+ss       pfet  triode             135      6.3 (2.1)   7.0 (2.2)   38.1 (7.0)
+ss       pfet  low VDS, on        33       2.7 (1.3)   2.2 (1.1)   2.3 (1.1)
+ss       pfet  low VDS, near VTH  40       5.3 (2.6)   5.0 (2.6)   3.3 (1.6)
+ff       nfet  saturation         286      19.5 (2.6)  19.1 (2.8)  29.8 (5.0)
+ff       nfet  triode             153      6.7 (1.8)   7.9 (1.9)   48.7 (7.0)
+ff       nfet  low VDS, on        47       2.8 (1.1)   5.0 (1.3)   3.6 (1.1)
+ff       nfet  low VDS, near VTH  49       11.9 (4.1)  11.9 (4.2)  9.3 (2.9)
+ff       pfet  saturation         250      37.7 (5.3)  39.0 (5.5)  80.3 (12.4)
+ff       pfet  triode             83       10.8 (2.2)  10.6 (2.2)  64.4 (9.3)
+ff       pfet  low VDS, on        13       2.1 (1.3)   1.9 (1.2)   2.0 (1.2)
+ff       pfet  low VDS, near VTH  12       10.0 (3.8)  9.4 (3.9)   7.1 (4.7)
+ss_cold  nfet  saturation         292      11.5 (2.1)  11.7 (2.3)  17.3 (3.8)
+ss_cold  nfet  triode             119      8.4 (2.1)   7.4 (1.9)   44.2 (6.3)
+ss_cold  nfet  low VDS, on        30       2.1 (1.2)   1.9 (1.1)   2.9 (1.2)
+ss_cold  nfet  low VDS, near VTH  25       16.2 (5.2)  15.8 (5.0)  7.2 (2.6)
+=======  ====  =================  =======  ==========  ==========  ===========
+
+Sizes between nodes are less accurate, most of all in saturation in weak inversion and at
+short length. The largest error, 39% of gm, is a pfet of W = 1.31 um and L = 0.188 um at ff
+with gm/ID = 20 and 3 nA, and four of the five largest lie at L between 0.18 and 0.2 um. In
+saturation, devices with L of 0.25 um or more and gm/ID below 20 stay within 9.8%.
+
+``tests/test_gmid.py`` holds the lookup to 3% of a direct operating point on table widths
+and lengths and to 10% between them, at one point in weak and one in strong inversion of
+each kind at tt.
+
+Mismatch
+--------
+
+The sizing tool takes the threshold and current factor mismatch of nfet_01v8 and
+pfet_01v8 from fits over finger width and length. ``bagrel mismatch`` measures them in the
+``tt_mm`` section of the kit's ``sky130.lib.spice`` and writes the points and the fits to
+``build/tables/mismatch.json``. ``load_mismatch`` in ``bagrel/mismatch.py`` reads that file
+and returns ``sigma_vt(kind, w, l, fingers)`` in mV and ``sigma_beta(kind, w, l, fingers)``
+in %. Extraction sees every finger as its own device with its own draw, so the fit is
+evaluated at the finger width and divided by the square root of the finger count. A
+lookup outside the measured widths and lengths is refused.
+
+Each geometry of each kind is one ngspice deck with 200 instances on shared nodes. ngspice
+draws the kit's ``AGAUSS`` term once for every instance while it reads the deck, so the
+instances are 200 samples. The gate is swept at a fixed drain voltage, and every sample
+gives two figures. The threshold is the gate voltage at which the drain current reaches a
+constant current per square, found by log interpolation between sweep points. The
+current factor is the current at the sample's own threshold plus a fixed overdrive,
+relative to the mean of all samples. sigma_vt and sigma_beta are the sample standard
+deviations. A sample whose current does not reach the threshold current within the sweep,
+or whose overdrive point lies past its end, stops the run with an error.
+
+==========================  ==========================================
+Quantity                    Value
+==========================  ==========================================
+drain voltage               0.1 V (magnitude)
+threshold current           100 nA x W/L
+overdrive for the current   0.3 V
+gate sweep                  0 to 1.8 V in 5 mV steps (magnitude)
+temperature                 27 C
+widths                      0.42, 1, 3, 16 um
+lengths                     0.15, 0.3, 1, 4 um
+samples per geometry        200
+seeds                       1001 to 1032, one a deck in grid order
+==========================  ==========================================
+
+The seed is written into the deck as ``.option seed``. ngspice 45 ignores a ``rndseed`` set
+in ``.spiceinit`` when it draws ``AGAUSS``, so two runs with only that setting gave
+different samples. With the option in the deck, a rerun of a build point gives the same
+sigma. Every deck has its own seed. Each deck also prints the ``delvto`` of every instance, and the
+result file keeps its spread and the slope of threshold on ``delvto`` for each point.
+
+Fit
+~~~
+
+sigma_vt of each kind is fitted as
+
+.. math::
+
+   \sigma_{V_T}(W, L) = \frac{A}{\sqrt{W L}}
+   \left(1 + \frac{a}{L}\right) \left(1 + \frac{b}{W}\right) \left(1 + \frac{c}{W L}\right)
+
+by Gauss-Newton on the log of sigma, with the step halved until the weighted sum of
+squares falls. The kit's own geometry factor has this form, so the fit can reproduce it
+exactly. A point is weighted by its sample count less one, because the variance of the log
+of a sample standard deviation is 1/(2(N-1)). With 200 samples at every point the weights
+are equal. sigma_beta is fitted as A_beta/sqrt(WL) with the same weights. A fit with fewer
+points than parameters, with points that do not determine all four parameters, or that
+does not converge in 100 iterations stops with an error. The kit row below is the
+sw_mm_vth0 term of ``models_fet.spice`` written in the same form.
+
+===============  =========  ========  ========  ========  ==========  =============
+Kind             A (mV um)  a (um)    b (um)    c (um2)   rms of log  A_beta (% um)
+===============  =========  ========  ========  ========  ==========  =============
+nfet_01v8, fit   3.404      0.0422    0.1952    0.0715    0.037       0.0377
+nfet_01v8, kit   3.209      0.0645    0.2539    0.0561
+pfet_01v8, fit   5.953      -0.0115   -0.0068   0.0037    0.054       0.0470
+pfet_01v8, kit   5.856      0         0         0
+===============  =========  ========  ========  ========  ==========  =============
+
+The rms of the log residual of the threshold fits is close to the 5 % standard error of a
+sigma from 200 samples. The table compares the fit with the measured points and with the
+kit's formula at the smallest, a typical and a large device.
+
+=========  ===========  ==============  =========  ========
+Kind       W/L (um)     measured (mV)   fit (mV)   kit (mV)
+=========  ===========  ==============  =========  ========
+nfet_01v8  0.42/0.15    55.28           54.35      55.45
+nfet_01v8  1/0.15       20.21           19.88      20.41
+nfet_01v8  16/1         0.909           0.902      0.871
+pfet_01v8  0.42/0.15    23.85           22.81      23.33
+pfet_01v8  1/0.15       13.86           14.45      15.12
+pfet_01v8  16/1         1.514           1.471      1.464
+=========  ===========  ==============  =========  ========
+
+The nfet threshold follows ``delvto`` one for one (slope 0.985 to 1.021 at every point).
+The pfet threshold moves by only 0.92 to 0.94 of ``delvto`` at L = 0.15 um and 0.96 to 0.99
+at L = 0.3 um, so at L = 0.15 um its sigma is 6 to 8 % below the ``delvto`` sigma of the
+same samples. At L = 1 um and longer the slope is 1 within 1.3 %.
+
+Current factor
+~~~~~~~~~~~~~~
+
+The kit models no current factor mismatch, since the ``mulu0`` terms of both devices are
+commented out. The measured sigma_beta is nevertheless not zero. It runs from 0.001 % to
+1.9 % for the nfet (largest at 0.42/0.15) and from 0.001 % to 0.88 % for the pfet, and at
+13 of the 16 points of each kind its correlation with the sample's threshold exceeds 0.99
+in magnitude. The sign of that correlation depends on the geometry. The three other points
+of each kind (3/0.3 and 16/0.3 for both, 1/0.3 for the pfet and 0.42/1 for the nfet) are
+where the coupling is weakest, and there sigma_beta is below 0.02 %. The spread is
+therefore the threshold draw seen a second time, through the way the model's current at a
+fixed overdrive depends on its threshold, and not an independent draw. The A_beta/sqrt(WL)
+form does not describe it: the rms of the log residual is 1.2 (nfet) and 1.6 (pfet), a
+factor of 3 to 5. sigma_beta must not be added to sigma_vt as an independent term.
+
+Note that the constant-current threshold moves with a change of the current factor, so
+this method would see only part of a true current factor mismatch. On the synthetic
+moderate-inversion curve of the unit test, a 1 % factor is seen as 0.69 %.
+
+Run time
+~~~~~~~~
+
+The figures above come from ``bagrel mismatch --workers 3`` on a machine with 8 cores
+shared with other work. The 32 decks took 93.9 s in all. Each deck runs about 9 s on one
+thread, most of it spent loading the model library.
+
+Operating point check
+---------------------
+
+``bagrel opcheck NETLIST`` compares the drain current and gm that the tables predict for
+every transistor of a sized cell with the ngspice operating point of that cell. At each
+corner it runs the op of the cell in its operating point deck, reads the voltage of every
+net and the ``id`` and ``gm`` of every device, and looks the device up in the table of its
+kind and corner at its own VGS, VDS and VSB. The lookup gives one finger, so the prediction
+is multiplied by the device's ``m``. ngspice reports ``id`` and ``gm`` of an instance with
+``m=N`` for all N fingers together (an nfet with ``m=2`` gives twice the current and gm of
+the same nfet with ``m=1``), so the simulated values are taken as printed. The error of
+each quantity is predicted/simulated - 1.
+
+.. code-block:: console
+
+   bagrel opcheck cells/flash4_latch.spice [--bench DECK] [--tables build/tables]
+                  [--limits signoff/flash4.limits.toml] [--corner NAME ...]
+
+Without ``--corner`` every corner of the limits file is run, and ``make check`` runs the
+latch at all of them. The cold slow table ``ss_cold`` is not a corner of the limits file,
+so the check does not run it. Each corner is one ngspice process on one thread in its own
+run folder, ``build/opcheck/CELL_CORNER``, which keeps the deck and its log. The command
+exits with 0 when every compared device is within tolerance and with 1 otherwise. A check
+that cannot run stops with an error that names the file, and exits with 1. This covers a
+missing table folder or table, a netlist without ``.subckt``, a device line that cannot be
+read, a model other than ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, a
+finger width or length outside the tables, a bench that lacks one of its required lines, an
+op that did not run at the corner temperature and a value that ngspice did not print.
+
+The netlist parser accepts comment lines, one ``.subckt`` with its ``.ends``, and device
+lines of the form written by ``bagrel netlist``, continuation lines included. A device line
+may carry ``L``, ``W``, ``m``, ``mult``, ``ad``, ``as``, ``pd`` and ``ps``, where ``W`` is
+the finger width and ``m`` the number of fingers. Every other line is an error.
+
+Operating point deck
+~~~~~~~~~~~~~~~~~~~~
+
+The deck of a cell is ``benches/CELL_op.sp`` unless ``--bench`` names another. It must
+contain exactly one ``.lib`` line, one ``.include`` line, one ``.param vdd=`` line and an
+instance ``xdut`` of the cell with all of its ports, and no ``.control`` block. For each
+corner the command sets the ``.lib`` line to the kit's library and the corner's process
+section, points the ``.include`` line at the given netlist and sets ``vdd`` to the corner's
+supply. It then appends its own control block, which sets the temperature, runs ``op`` and
+prints the voltage of every net and every device's ``id`` and ``gm`` with 12 digits. The
+print default of 6 digits leaves steps of 10 uV on nets near the supply, which is too
+coarse for the VDS of a device in triode.
+
+``benches/flash4_latch_op.sp`` holds the latch in its track phase. The clock is low, 10 uA
+flows into a bias diode of the tail's size (L = 1 um, W = 2 um, 2 fingers), and all four
+inputs sit at vdd - 0.6 V (1.2 V at tt). The op has no history, and the cell is symmetric,
+so the set-reset memory settles on its metastable point q = qb at every corner (0.81 V at
+tt). The memory and the output inverters are compared at that point, which the cell passes
+through but does not rest at.
+
+Output
+~~~~~~
+
+One row is printed for each device at each corner, then the worst device and its error,
+then ``opcheck PASS`` or ``opcheck FAIL`` with the failing device and its error.
+
+==============  ===================================================================
+Column          Content
+==============  ===================================================================
+corner          corner name from the limits file
+device          instance name in the netlist
+kind            nfet or pfet
+W/um, L/um      finger width and length
+fingers         ``m`` of the instance
+VGS, VDS, VSB   bias in the sense of the device (VSG, VSD and VBS of a pfet), with
+                drain and source exchanged where the netlist lists them the other way
+id sim, table   drain current of all fingers from ngspice and from the tables
+gm sim, table   gm of all fingers from ngspice and from the tables
+id err, gm err  predicted/simulated - 1
+status          ok, FAIL, floor or FAIL outside
+==============  ===================================================================
+
+The worst device is the compared device with the largest error as a share of its
+tolerance, and the first of equal ones.
+
+Tolerance
+~~~~~~~~~
+
+A device is within tolerance when its drain current differs from ngspice by at most 8% and
+its gm by at most 10% of the simulated value.
+
+The tables and the check see the same model at the same corner, temperature and terminal
+voltages, so three sources of difference remain. The first is the finger count, which
+scales both exactly. The second is the drain and source areas and perimeters of the
+netlist, which the table sweep does not carry. The latch netlist gives them as
+``ad = as = 0.29 um x W`` and ``pd = ps = 2 (W + 0.29 um)``. With them removed from one
+on-node cell of the accuracy study at each of tt, ss and ff, no ``id`` or ``gm`` changed by
+more than 1.7e-7 of its value. The third is the interpolation between grid nodes, which is
+all of the tolerance.
+
+The two limits are the largest errors that the accuracy study (see Accuracy) found with W
+and L on table nodes, over every corner and every region but low VDS near VTH, rounded up.
+They are 7.4% of ``id`` (a pfet of 1.5/0.4999 um in triode at tt) and 9.2% of ``gm`` (an
+nfet of 0.64/0.5 um in triode at ss_cold, at VDS = 70 mV). Every size of the latch is a
+table node. A device in triode near threshold with less than 50 mV across it can fail the
+check on its current, where the study found errors up to 8.9%. A device sized between
+table nodes can fail the check although the lookup did what it should.
+
+Floor
+~~~~~
+
+A device whose simulated and predicted drain currents are both below 1 nA is marked floor.
+Its row is printed with its errors, but it is not compared, and it is never the worst
+device. As soon as either current reaches 1 nA the device is compared, so a table that
+predicts current where ngspice finds none, or the other way round, fails.
+
+1 nA is 1e-4 of the 10 uA bias of the latch and 1000 times ngspice's absolute current
+tolerance of 1 pA. Below it the latch holds only off devices and devices whose drain and
+source sit at the same voltage to within a few microvolts at tt. Their relative errors run
+from -5.6% to +2.2e11% at tt and measure nothing that a figure of the cell depends on. Some
+of these devices are also outside the tables. The dump switches see VGS = -0.76 V at tt,
+and the regeneration nfets a VSB of 1.31 V. A bias outside the tables is clamped onto them
+for the prediction. Such a device whose simulated or predicted current reaches 1 nA is
+marked FAIL outside and fails the check, since its prediction is not a lookup. The floor
+does not stand for a loss of table accuracy at low current. In the accuracy study with W
+and L on table nodes, the largest ``id`` or ``gm`` error of the devices with VDS of 0.1 V or
+more is 8.9% below 1 pA, 6.5% from 1 pA to 1 nA, 6.0% from 1 nA to 1 uA and 5.1% above. A
+check in which every device is below the floor fails, because it compared nothing.
+
+The latch
+~~~~~~~~~
+
+The results below come from ``bagrel opcheck cells/flash4_latch.spice``, run on the working
+tree of commit 6cc0c1a. The three corners took 30 s, most of it spent loading the model
+library.
+
+=======  ========  =====  ================  =================  =================
+Corner   Compared  Floor  Worst             Largest id error   Largest gm error
+=======  ========  =====  ================  =================  =================
+tt       19        17     Xmina_p, gm       Xmout_p -0.61%     Xmina_p -1.08%
+ss       23        13     Xmout_p, id       Xmout_p -1.03%     Xmina_p -1.17%
+ff       19        17     Xmina_p, gm       Xmiso_p -1.00%     Xmina_p -1.57%
+=======  ========  =====  ================  =================  =================
+
+The check passes at every corner, and every compared device is within 1.03% of ``id`` and
+1.57% of ``gm``. The lower nfets of the memory (Xmsr_nq1 and Xmsr_nb1) are on with VGS =
+1.73 V at tt and carry the 7.3 uA of the metastable memory at a VDS of 6 mV, where the
+tables step VDS by 10 mV. Their current is 0.33% low at tt and ss and 0.12% low at ff. At
+ss the delay inverter (Xmdly_p and Xmdly_n) and the memory pfets held off by the
+regeneration nodes (Xmsr_pq1 and Xmsr_pb1) leak between 1.4 and 5.4 nA and are compared as
+well. The rows at tt:
+
+.. csv-table::
+   :header: "Device", "Kind", "W (um)", "L (um)", "Fingers", "VGS (V)", "VDS (V)", "VSB (V)", "id sim (A)", "id table (A)", "id error", "gm sim (S)", "gm table (S)", "gm error", "Status"
+
+   Xmtail, nfet, 2, 1, 2, 0.721, 0.469, 0.000, 9.710e-06, 9.686e-06, -0.25%, 1.220e-04, 1.216e-04, -0.26%, ok
+   Xmina_p, nfet, 2, 0.5, 2, 0.731, 0.295, 0.469, 2.427e-06, 2.415e-06, -0.53%, 4.983e-05, 4.930e-05, -1.08%, ok
+   Xmina_n, nfet, 2, 0.5, 2, 0.731, 0.295, 0.469, 2.427e-06, 2.415e-06, -0.53%, 4.983e-05, 4.930e-05, -1.08%, ok
+   Xminb_p, nfet, 2, 0.5, 2, 0.731, 0.295, 0.469, 2.427e-06, 2.415e-06, -0.53%, 4.983e-05, 4.930e-05, -1.08%, ok
+   Xminb_n, nfet, 2, 0.5, 2, 0.731, 0.295, 0.469, 2.427e-06, 2.415e-06, -0.53%, 4.983e-05, 4.930e-05, -1.08%, ok
+   Xmiso_p, nfet, 0.42, 1, 1, 1.036, 0.962, 0.764, 4.855e-06, 4.829e-06, -0.54%, 2.889e-05, 2.881e-05, -0.30%, ok
+   Xmiso_n, nfet, 0.42, 1, 1, 1.036, 0.962, 0.764, 4.855e-06, 4.829e-06, -0.54%, 2.889e-05, 2.881e-05, -0.30%, ok
+   Xmdump_p, nfet, 0.42, 1, 1, -0.764, 1.036, 0.764, 1.616e-25, 3.535e-16, +2.2e+11%, 4.548e-24, 9.948e-15, +2.2e+11%, floor
+   Xmdump_n, nfet, 0.42, 1, 1, -0.764, 1.036, 0.764, 1.616e-25, 3.535e-16, +2.2e+11%, 4.548e-24, 9.948e-15, +2.2e+11%, floor
+   Xmload_p, pfet, 0.42, 0.3, 1, 1.800, 0.074, 0.000, 4.855e-06, 4.832e-06, -0.46%, 4.202e-06, 4.210e-06, +0.19%, ok
+   Xmload_n, pfet, 0.42, 0.3, 1, 1.800, 0.074, 0.000, 4.855e-06, 4.832e-06, -0.46%, 4.202e-06, 4.210e-06, +0.19%, ok
+   Xmreg_np, nfet, 2, 0.3, 1, 0.414, 0.414, 1.312, 4.238e-12, 1.785e-11, +321.12%, 1.271e-10, 5.259e-10, +313.65%, floor
+   Xmreg_nn, nfet, 2, 0.3, 1, 0.414, 0.414, 1.312, 4.238e-12, 1.785e-11, +321.12%, 1.271e-10, 5.259e-10, +313.65%, floor
+   Xmreg_pp, pfet, 1, 0.15, 1, 0.000, 0.000, 0.074, 3.833e-19, 3.632e-19, -5.24%, 1.007e-17, 9.503e-18, -5.62%, floor
+   Xmreg_pn, pfet, 1, 0.15, 1, 0.000, 0.000, 0.074, 3.833e-19, 3.632e-19, -5.24%, 1.007e-17, 9.503e-18, -5.62%, floor
+   Xmhead_p, pfet, 2, 0.15, 1, 0.000, 0.074, 0.000, 2.387e-12, 2.347e-12, -1.66%, 6.174e-11, 6.070e-11, -1.68%, floor
+   Xmhead_n, pfet, 2, 0.15, 1, 0.000, 0.074, 0.000, 2.387e-12, 2.347e-12, -1.66%, 6.174e-11, 6.070e-11, -1.68%, floor
+   Xmreset_p, pfet, 1, 0.15, 1, 1.726, 0.000, 0.074, 2.610e-12, 2.597e-12, -0.51%, 2.018e-12, 2.023e-12, +0.28%, floor
+   Xmreset_n, pfet, 1, 0.15, 1, 1.726, 0.000, 0.074, 2.610e-12, 2.597e-12, -0.51%, 2.018e-12, 2.023e-12, +0.28%, floor
+   Xmfoot, nfet, 1, 0.15, 4, 0.000, 1.312, 0.000, 5.950e-13, 5.952e-13, +0.03%, 1.532e-11, 1.532e-11, +0.03%, floor
+   Xmsr_pq1, pfet, 0.42, 0.15, 1, 0.074, 0.991, 0.000, 3.305e-11, 3.303e-11, -0.04%, 7.395e-10, 7.391e-10, -0.06%, floor
+   Xmsr_pq2, pfet, 0.42, 0.15, 1, 0.991, 0.991, 0.000, 7.307e-06, 7.299e-06, -0.12%, 4.369e-05, 4.365e-05, -0.09%, ok
+   Xmsr_nq1, nfet, 1, 0.15, 1, 1.726, 0.006, 0.000, 7.308e-06, 7.284e-06, -0.33%, 5.380e-06, 5.383e-06, +0.06%, ok
+   Xmsr_nq2, nfet, 0.64, 0.15, 1, 0.803, 0.803, 0.006, 7.308e-06, 7.299e-06, -0.11%, 8.994e-05, 8.977e-05, -0.20%, ok
+   Xmsr_pb1, pfet, 0.42, 0.15, 1, 0.074, 0.991, 0.000, 3.305e-11, 3.303e-11, -0.04%, 7.395e-10, 7.391e-10, -0.06%, floor
+   Xmsr_pb2, pfet, 0.42, 0.15, 1, 0.991, 0.991, 0.000, 7.307e-06, 7.299e-06, -0.12%, 4.369e-05, 4.365e-05, -0.09%, ok
+   Xmsr_nb1, nfet, 1, 0.15, 1, 1.726, 0.006, 0.000, 7.308e-06, 7.284e-06, -0.33%, 5.380e-06, 5.383e-06, +0.06%, ok
+   Xmsr_nb2, nfet, 0.64, 0.15, 1, 0.803, 0.803, 0.006, 7.308e-06, 7.299e-06, -0.11%, 8.994e-05, 8.977e-05, -0.20%, ok
+   Xmout_p, pfet, 2, 0.15, 1, 0.991, 0.224, 0.000, 1.899e-05, 1.887e-05, -0.61%, 1.226e-04, 1.215e-04, -0.93%, ok
+   Xmout_n, nfet, 1, 0.15, 1, 0.809, 1.576, 0.000, 1.899e-05, 1.892e-05, -0.34%, 2.127e-04, 2.119e-04, -0.36%, ok
+   Xmdum_p, pfet, 2, 0.15, 1, 0.991, 0.224, 0.000, 1.899e-05, 1.887e-05, -0.61%, 1.226e-04, 1.215e-04, -0.93%, ok
+   Xmdum_n, nfet, 1, 0.15, 1, 0.809, 1.576, 0.000, 1.899e-05, 1.892e-05, -0.34%, 2.127e-04, 2.119e-04, -0.36%, ok
+   Xmclk_p, pfet, 0.42, 0.5, 1, 1.800, 0.000, 0.000, 1.869e-12, 1.858e-12, -0.58%, 1.783e-12, 1.786e-12, +0.12%, floor
+   Xmclk_n, nfet, 0.5, 0.15, 1, 0.000, 1.800, 0.000, 6.804e-14, 6.804e-14, +0.00%, 1.789e-12, 1.789e-12, -0.00%, floor
+   Xmdly_p, pfet, 1, 0.15, 1, 0.000, 1.800, 0.000, 3.168e-10, 3.168e-10, +0.00%, 5.730e-09, 5.730e-09, +0.00%, floor
+   Xmdly_n, nfet, 0.42, 0.5, 1, 1.800, 0.000, 0.000, 3.199e-10, 3.181e-10, -0.58%, 2.083e-10, 2.085e-10, +0.11%, floor
+
+Plots
+-----
+
+``make figures`` draws the tables and the mismatch fit into ``doc/figures`` with matplotlib,
+which only that target installs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Shows
+   * - ``gmid_nfet.png``, ``gmid_pfet.png``
+     - gm/ID against ID/W, and gm/gds against gm/ID, at tt, ss and ff for L of 0.15, 0.5,
+       1 and 4 um, W = 1 um, \|VDS\| = 0.9 V
+   * - ``mismatch.png``
+     - measured threshold sigma against 1/sqrt(WL) with the fitted sigma(W, L)
