@@ -42,7 +42,8 @@ CURRENT_MAX = 2.0e-3 - 0.38e-3
 LATCH_OFFSET_MV = 8.8
 CM_SENSITIVITY = 1.0
 
-# devices: tails and the shared bias diode are fingers of one unit, loads are res_high_po strips
+# devices: the tails and the preamplifiers' own bias diode, fed with IBIAS, are fingers of one
+# unit, and the loads are res_high_po strips
 UNIT = {"w": 2.0, "l": 1.0}
 LOAD_WIDTH = 1.41
 LOAD_STEP = 0.5
@@ -70,7 +71,7 @@ MEASURE = """loads of the preamplifier at {name}
 vsup vdd 0 {vdd}
 vclk clk 0 0
 ibias vdd vbn 10u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m={latch_tail} mult={latch_tail}
 vtpa tpa 0 dc {vcm} ac 1
 vtna tna 0 {vcm}
 vtpb tpb 0 {vcm}
@@ -109,10 +110,12 @@ class Loads:
         return self.head + self.per_um * length
 
 
-def measure_loads(corner, latch, folder):
-    """The load strip, one latch input and a pair drain at one corner, from one ngspice run."""
+def measure_loads(corner, latch, folder, latch_tail=2):
+    """The load strip, one latch input and a pair drain at one corner, from one ngspice run, with
+    the latch biased from a diode of its own tail's fingers."""
     area = DIFFUSION * UNIT["w"]
     text = MEASURE.format(name=corner.name, header=corner_header(corner), latch=Path(latch).resolve(),
+                          latch_tail=latch_tail,
                           vdd=corner.vdd, vcm=corner.vdd - 0.6, vgate=1.0, area=area,
                           perimeter=2 * (UNIT["w"] + DIFFUSION), load_width=LOAD_WIDTH)
     output = run_ngspice(folder, text)
@@ -221,15 +224,10 @@ def switch_on(tables, corner, vsg):
     return 0.01 / point["id"], point["cgg"]
 
 
-def evaluate(candidate, tables, mismatch, loads, corners, latch_tail=None):
-    """Every figure and constraint of one candidate; failed lists the constraints missed.
-
-    The tails mirror the block's one bias diode, which the latch tail mirrors too, so a
-    candidate whose diode has another finger count than latch_tail needs the latch changed."""
+def evaluate(candidate, tables, mismatch, loads, corners):
+    """Every figure and constraint of one candidate; failed lists the constraints missed."""
     figures, failed = candidate.figures, candidate.failed
     current = candidate.tail_current
-    if latch_tail is not None and candidate.diodes != latch_tail:
-        failed.append(f"bias diode of {candidate.diodes} fingers, where the latch tail has {latch_tail}")
 
     # the load: the shortest strip that gives the candidate's A0 at every corner
     needed = 0.0
@@ -368,7 +366,9 @@ def least_area(evaluated):
     return min(feasible, key=lambda candidate: candidate.area) if feasible else None
 
 
-def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=None, workers=3):
+def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=2, workers=3):
+    """Every candidate evaluated, and the least-area feasible one of each way; the latch is
+    biased from a diode of latch_tail fingers while its input capacitance is measured."""
     corners = load_corners(limits) if limits else load_corners()
     tables = load_tables(tables_folder)
     mismatch = load_mismatch(tables_folder)
@@ -376,9 +376,10 @@ def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=None, work
         raise FileNotFoundError(f"{latch}: latch netlist not found; the extracted one comes from "
                                 "signoff extract signoff/flash4.toml flash4_latch")
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(corners)))) as pool:
-        measured = list(pool.map(lambda corner: measure_loads(corner, latch, Path(folder) / corner.name), corners))
+        measured = list(pool.map(lambda corner: measure_loads(corner, latch, Path(folder) / corner.name,
+                                                              latch_tail), corners))
     loads = {load.corner.name: load for load in measured}
-    evaluated = [evaluate(candidate, tables, mismatch, loads, corners, latch_tail) for candidate in candidates()]
+    evaluated = [evaluate(candidate, tables, mismatch, loads, corners) for candidate in candidates()]
     best = {way: least_area([candidate for candidate in evaluated if candidate.way == way]) for way in WAYS}
     return loads, evaluated, best
 
@@ -387,13 +388,6 @@ def closest(evaluated):
     """The candidate with the fewest missed constraints, then the least area, of those evaluated in full."""
     return min(evaluated, key=lambda candidate: ("track" not in candidate.figures, len(candidate.failed),
                                                  candidate.area)) if evaluated else None
-
-
-def least_area_with_any_bias(evaluated):
-    """The least-area candidate that misses nothing but the finger count of the bias diode."""
-    return least_area([replace(candidate, failed=[reason for reason in candidate.failed
-                                                  if not reason.startswith("bias diode")])
-                       for candidate in evaluated])
 
 
 def chosen_way(best):
@@ -456,41 +450,33 @@ def way_row(way, label, candidate, feasible):
             str(len(candidate.failed)))
 
 
-def report_text(evaluated, best, latch_tail, command):
+def report_text(evaluated, best, command):
     """The sizing report, reStructuredText for doc/, first line naming its generator."""
     lines = [f".. generated by {command}; do not edit", "", "Preamplifier sizing result",
              "==========================", "",
              f"{len(evaluated)} candidates were evaluated at tt, ss and ff, with the headroom also at ss and -40 C.",
-             f"The drawn latch mirrors its tail from a bias diode of {latch_tail} fingers.", ""]
+             ""]
     rows, shown = [], {}
     for way in WAYS:
         pool = [candidate for candidate in evaluated if candidate.way == way]
         if not pool:
-            rows.append((way, "", "not evaluated", "", "", "", "", ""))
+            rows.append((way, "not evaluated", "", "", "", "", ""))
             continue
-        present = (best[way] or closest([candidate for candidate in pool if candidate.diodes == latch_tail])
-                   or closest(pool))
-        changed = least_area_with_any_bias(pool)
-        rows.append(way_row(way, f"{present.diodes} fingers", present, best[way] is not None))
-        if changed is not None and changed.diodes != latch_tail:
-            rows.append(way_row(way, f"{changed.diodes} fingers", changed, True))
-        shown[way] = (present, changed)
-    lines += table_lines(("Way", "Bias diode", "Feasible", "Area (um2)", "Current (mA)", "Kick (mV)",
-                          "Margin (ns)", "Missed"), rows)
+        shown[way] = best[way] or closest(pool)
+        figures = shown[way].figures
+        rows.append((way, "yes" if best[way] else "no", f"{shown[way].area:.0f}",
+                     f"{figures.get('current_ma', 0):.2f}", f"{figures.get('kick_mv', 0):.2f}",
+                     f"{figures.get('track', {}).get('margin_ns', float('nan')):.2f}", str(len(shown[way].failed))))
+    lines += table_lines(("Way", "Feasible", "Area (um2)", "Current (mA)", "Kick (mV)", "Margin (ns)", "Missed"),
+                         rows)
     way = chosen_way(best)
-    lines += [f"Chosen: {way}." if way else "No way meets every constraint with the drawn latch, so none is chosen.",
-              ""]
-    for name in shown:
-        present, changed = shown[name]
-        title = f"{name}, {'least area' if best[name] else 'closest candidate'} with the drawn latch"
-        lines += [title, "-" * len(title), "", describe(present) + ".", ""]
-        if present.failed:
-            lines += ["Missed: " + "; ".join(present.failed) + ".", ""]
-        lines += table_lines(("Constraint", "Value", "Limit", "Margin"), candidate_rows(present))
-        if changed is not None and changed is not present and changed.diodes != latch_tail:
-            title = f"{name}, least area with a bias diode of {changed.diodes} fingers"
-            lines += [title, "-" * len(title), "", describe(changed) + ".", ""]
-            lines += table_lines(("Constraint", "Value", "Limit", "Margin"), candidate_rows(changed))
+    lines += [f"Chosen: {way}." if way else "No way meets every constraint, so none is chosen.", ""]
+    for name, candidate in shown.items():
+        title = f"{name}, {'least area' if best[name] else 'closest candidate'}"
+        lines += [title, "-" * len(title), "", describe(candidate) + ".", ""]
+        if candidate.failed:
+            lines += ["Missed: " + "; ".join(candidate.failed) + ".", ""]
+        lines += table_lines(("Constraint", "Value", "Limit", "Margin"), candidate_rows(candidate))
     return "\n".join(lines)
 
 
@@ -501,7 +487,7 @@ def command(args):
     check_kit(args.kit)
     latch_tail = load_sizing(args.sizing)["latch"]["mtail"]["fingers"]
     loads, evaluated, best = size_preamp(args.tables, args.latch, args.folder, args.limits, latch_tail)
-    text = report_text(evaluated, best, latch_tail, "bagrel size")
+    text = report_text(evaluated, best, "bagrel size")
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
     print(f"wrote {args.report}")
@@ -514,6 +500,7 @@ def command(args):
         print("bagrel size: no candidate meets every constraint; the sizing file is left as it is")
         return 1
     sizes = best[way].sizes()
+    sizes["diode_fingers"] = best[way].diodes
     sizes["source"] = "bagrel size"
     update_section(args.sizing, "preamp", sizes)
     print(f"wrote the preamp section of {args.sizing}: {way}, {describe(best[way])}")

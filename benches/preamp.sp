@@ -13,11 +13,14 @@ flash4 preamplifier: gain, overload recovery, reference charge and kick, with la
 .csparam small={small}
 .csparam charge_from={k >= 8 ? 40n : 70n}
 
-* supply, clock and bias
+* supply, clock and bias: the latches' diode, and the preamplifier's own diode of the
+* fingers in the sizing, each at 10 uA
 vsup vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
+ibiasp vdd vbnp 10u
+xbiasp vbnp vbnp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=16 mult=16
 
 * ideal taps V_k and V_(16-k)
 vreft reft 0 {0.8+k*0.6/16}
@@ -39,7 +42,7 @@ rinn src_inn inn 200
 * the cell of the equaliser way takes clk after tn
 * ngspice checks the ports of an instance even inside an .if that is false, so this line
 * follows the way of the committed sizing
-xdut vdd 0 vbn inp inn reft refc tp tn flash4_preamp
+xdut vdd 0 vbnp inp inn reft refc tp tn flash4_preamp
 
 * latch k on both halves, latches k-1 and k+1 on one half each
 * the neighbouring preamplifiers are stood in for by one ideal source, set to the output

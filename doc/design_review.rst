@@ -195,8 +195,8 @@ a stand-in DDA. Its findings and their status in this project:
 Preamplifier bias
 -----------------
 
-A fourth review came from the first run of the preamplifier sizer and changes the plan,
-so it is recorded here before the change is made.
+A fourth review came from the first run of the preamplifier sizer and changes the plan's
+bias, so it is recorded here before the change was made.
 
 .. list-table::
    :header-rows: 1
@@ -213,16 +213,19 @@ so it is recorded here before the change is made.
      - The latch mirrors its tail 1:1 from a bias diode of two 2/1 um fingers at 10 uA
        (2.5 uA/um). A preamplifier tail of the same fingers saturates at 177 mV at ss and
        112 mV at ss and -40 C (BSIM ``vdsat``), above the source of any pair at 0.8375 V
-       that also meets the output pole. With that diode, the closest candidate of
-       ``bagrel size`` misses the 1.0 ns pole (2.56 ns) and the crossing before the edge.
-       With a diode of 16 fingers (0.31 uA/um) the tails saturate at 88 and 54 mV, and
-       candidates of the pole and clamp ways meet every constraint at 594 um2 and
-       1.12 mA for eight preamplifiers.
-     - The block's one bias diode becomes 16 fingers of 2/1 um at 10 uA, and every mirror
-       of it counts fingers at 0.625 uA each. The latch tail goes from 2 to 16 fingers for
-       its 10 uA.
-     - Recorded before the change. Planned with the preamplifier sizing; until then
-       ``bagrel size`` refuses candidates whose diode differs from the drawn latch's.
+       that also meets the output pole, and ``bagrel size`` finds no candidate on that
+       diode. With a diode of 16 fingers (0.31 uA/um) the tails saturate at 88 and 54 mV.
+       Moving the shared diode and the latch tail to 16 fingers was tried and dropped:
+       the wider latch tail raised the extracted latch's hysteresis to 2.1 mV at ss and
+       its offset sigma to 158 mV (``signoff run signoff/flash4.toml`` on the working tree
+       of 281c2d7 with that change, not committed).
+     - The preamplifiers get a bias diode of their own, 16 fingers of 2/1 um at 10 uA,
+       fed by a copy of IBIAS through a pfet mirror in the block's bias. The latch keeps
+       its diode of 2 fingers. The copy costs 20 uA of supply current, within the 20 uA
+       bias budget.
+     - The preamplifier is sized for it (``doc/sizing_preamp.rst``) and
+       ``benches/preamp.sp`` feeds it from its own diode. The bias cell is planned with
+       the block.
 
 Shared latch tail
 -----------------

@@ -37,6 +37,7 @@ def stand_in_run(folder, extra):
     text = deck_text(STICKY, LINEAR, ".param sticky=0", extra)
     text = re.sub(r"(?m)^\.lib .*$", "", text)
     text = re.sub(r"(?m)^xbias .*$", "rbias vbn 0 70k", text)
+    text = re.sub(r"(?m)^xbiasp .*$", "rbiasp vbnp 0 70k", text)
     return run_deck(folder, text)
 
 
@@ -119,7 +120,7 @@ def test_kick_is_the_larger_of_the_held_periods_in_both_orders(tmp_path, first, 
 def test_instance_has_the_ports_of_the_committed_way():
     way = load_sizing(ROOT / "design/flash4.sizing.json")["preamp"]["way"]
     nodes = re.search(r"^xdut (.*) flash4_preamp$", DECK.read_text(), re.M).group(1).split()
-    assert nodes == [{"vss": "0"}.get(port, port) for port in ports(way)], \
+    assert nodes == [{"vss": "0", "vbn": "vbnp"}.get(port, port) for port in ports(way)], \
         f"benches/preamp.sp must instantiate flash4_preamp with the ports of the {way} way"
 
 

@@ -29,9 +29,9 @@ def reference(way="pole", **change):
     return preamp.Candidate(**values)
 
 
-def evaluated(setting, candidate=None, latch_tail=None):
+def evaluated(setting, candidate=None):
     tables, mismatch, loads, corners = setting
-    return preamp.evaluate(candidate or reference(), tables, mismatch, loads, corners, latch_tail)
+    return preamp.evaluate(candidate or reference(), tables, mismatch, loads, corners)
 
 
 def test_reference_meets_every_constraint(setting):
@@ -76,9 +76,10 @@ def test_load_is_the_shortest_for_a0(setting):
     assert shorter.load_length > candidate.load_length
 
 
-def test_diode_unlike_the_latch_tail_is_refused(setting):
-    assert any(reason.startswith("bias diode") for reason in evaluated(setting, latch_tail=2).failed)
-    assert not evaluated(setting, latch_tail=16).failed
+def test_denser_bias_costs_headroom(setting):
+    sparse = evaluated(setting).figures["headroom_mv"]
+    dense = evaluated(setting, reference(diodes=2, tails=14)).figures["headroom_mv"]
+    assert all(dense[corner] < sparse[corner] for corner in sparse)
 
 
 def test_gain_against_a_hand_calculation(setting):
@@ -143,17 +144,25 @@ def test_infeasible_target_leaves_the_sizing_alone(tmp_path, monkeypatch, capsys
 
 def test_feasible_target_writes_the_preamp_section(tmp_path, monkeypatch):
     sizing = tmp_path / "sizing.json"
-    text = json.loads(SIZING.read_text())
-    text["latch"]["mtail"]["fingers"] = 16
-    sizing.write_text(json.dumps(text))
+    shutil.copy(SIZING, sizing)
     monkeypatch.setattr(preamp, "candidates", lambda: iter([reference(), reference(fingers=20)]))
     code = main(["--sizing", str(sizing), "size", "--latch", str(LATCH), "--folder", str(tmp_path / "size"),
                  "--report", str(tmp_path / "report.rst")])
     assert code == 0
     written = json.loads(sizing.read_text())["preamp"]
     assert written["way"] == "pole" and written["ma_in"]["fingers"] == 16 and written["source"] == "bagrel size"
+    assert written["diode_fingers"] == 16
 
 
 def test_size_refuses_nokit(tmp_path, capsys):
     assert main(["--kit", "nokit", "size", "--report", str(tmp_path / "report.rst")]) == 1
     assert "nokit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bench", ["preamp.sp", "flash4_preamp_op.sp"])
+def test_bench_diode_has_the_sized_fingers(bench):
+    fingers = json.loads(SIZING.read_text())["preamp"]["diode_fingers"]
+    text = (ROOT / "benches" / bench).read_text()
+    diode = "xbiasp" if bench == "preamp.sp" else "xbias"
+    line = next(line for line in text.splitlines() if line.startswith(f"{diode} "))
+    assert f" m={fingers} mult={fingers}" in line
