@@ -10,7 +10,7 @@ CONFIG = signoff/flash4.toml
 TABLES = build/tables/tables.json
 MISMATCH = build/tables/mismatch.json
 
-.PHONY: all tables mismatch netlist layout opcheck figures rebuilt test check signoff venv clean
+.PHONY: all tables mismatch size netlist layout opcheck figures rebuilt test check signoff venv clean
 
 all: tables mismatch netlist layout
 
@@ -24,6 +24,12 @@ mismatch: $(MISMATCH)
 $(MISMATCH): bagrel/mismatch.py
 	$(BAGREL) mismatch --out build/tables
 
+# the preamplifier sized against the extracted latch; exits 1 and leaves the sizing file
+# alone while no candidate meets every constraint
+size: $(TABLES) $(MISMATCH) layout
+	signoff extract $(CONFIG) flash4_latch
+	$(BAGREL) size --report doc/sizing_preamp.rst
+
 netlist:
 	$(BAGREL) netlist --out cells
 
@@ -32,6 +38,7 @@ layout:
 
 opcheck: $(TABLES)
 	$(BAGREL) opcheck cells/flash4_latch.spice
+	$(BAGREL) opcheck cells/flash4_preamp.spice
 
 # the plots need matplotlib, which only this target installs
 figures: $(TABLES) $(MISMATCH)
@@ -56,6 +63,7 @@ test: venv
 check:
 	$(PYTHON) -m pytest -q tests
 	$(BAGREL) opcheck cells/flash4_latch.spice
+	$(BAGREL) opcheck cells/flash4_preamp.spice
 	signoff run $(CONFIG)
 
 signoff: rebuilt layout

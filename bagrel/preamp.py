@@ -282,8 +282,10 @@ def evaluate(candidate, tables, mismatch, loads, corners):
         start = min(overload, clamp_level(tables, candidate, slow))
     else:
         start = overload
-    source_node = 2 * candidate.fingers * candidate.finger * loads["ss"].drain_per_um
-    slew_ns = 1e9 * source_node * STEP / current
+    # the far pair's source carries both pair sources and the drain of its tail, which a
+    # sparse bias makes wide
+    width = 2 * candidate.fingers * candidate.finger + candidate.tails * UNIT["w"]
+    slew_ns = 1e9 * width * loads["ss"].drain_per_um * STEP / current
     crossing = slew_ns + slow["tau_ns"] * math.log((start + final) / final)
     figures["track"] = {"start_v": start, "final_mv": 1e3 * final, "slew_ns": slew_ns, "crossing_ns": crossing,
                         "margin_ns": HALF_PERIOD_NS - crossing}

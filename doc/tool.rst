@@ -59,9 +59,10 @@ width that carries a drain current with fingers of width ``finger``. A point out
 raises ``ValueError``, and so does a gm/ID above the largest that the device reaches.
 
 Between grid points the lookup interpolates linearly in 1/W and 1/L, as the bin terms of the
-models run, and in VSB, with the currents and conductances taken as logarithms. VDS is
-interpolated linearly, since the current runs linearly with VDS in triode and falls to zero
-with it. Along VGS the currents and conductances are again interpolated as logarithms,
+models run, and in VSB, with the currents and conductances taken as logarithms. Up to
+0.1 V, VDS is interpolated linearly, since the current runs linearly with VDS there and
+falls to zero with it. Above 0.1 V it is interpolated in the logarithm, which follows the
+exponential pull of VDS on a short device in weak inversion. Along VGS the currents and conductances are again interpolated as logarithms,
 which follows weak inversion exactly. A gm/ID target is met at the highest VGS at which
 gm/ID still reaches it, which gives the most current for the target. The pfet's gm/ID is
 not monotonic in weak inversion (``doc/figures/gmid_pfet.png``), so a search from the
@@ -126,93 +127,93 @@ low VDS, near VTH  VDS < 50 mV, VGS - VTH <= 0.3 V
 =================  ==============================================
 
 Devices whose simulated and predicted drain currents are both below the 1 nA floor of the
-check are left out, 4019 of the 11200. The results come from
-``.venv/bin/python benches/table_accuracy.py``, run on the working tree of commit 6cc0c1a.
-The run took 253 s of user CPU time and 105 s in all on a machine with 8 cores shared with
-other work. Each entry is the largest error in %, with the rms error in parentheses.
+check are left out, 4052 of the 11200. The results come from
+``.venv/bin/python benches/table_accuracy.py``, run on commit e08cc72. The run took 292 s of
+user CPU time and 118 s in all on a machine with 8 cores shared with other work. The tables
+hold its printed figures, and the statements on single devices and on ranges of VDS are
+taken from its ``build/table_accuracy/rows.csv``. Each entry is the largest error in %, with
+the rms error in parentheses.
 
 With W and L on table nodes:
 
 =======  ====  =================  =======  =========  =========  ===========
 Corner   Kind  Region             Devices  id         gm         gds
 =======  ====  =================  =======  =========  =========  ===========
-tt       nfet  saturation         348      3.5 (0.8)  3.3 (0.9)  17.9 (1.7)
-tt       nfet  triode             162      6.2 (1.1)  5.6 (1.1)  70.8 (7.9)
-tt       nfet  low VDS, on        46       0.5 (0.2)  0.2 (0.0)  0.2 (0.1)
-tt       nfet  low VDS, near VTH  32       6.7 (2.3)  6.7 (2.7)  3.5 (1.5)
-tt       pfet  saturation         319      2.7 (1.0)  4.6 (1.2)  38.9 (4.1)
-tt       pfet  triode             145      7.4 (1.7)  8.7 (2.0)  83.4 (20.1)
-tt       pfet  low VDS, on        21       0.6 (0.3)  0.2 (0.1)  0.4 (0.1)
-tt       pfet  low VDS, near VTH  31       5.8 (2.0)  5.0 (1.9)  4.1 (2.1)
-ss       nfet  saturation         374      2.6 (0.6)  2.4 (0.7)  31.5 (2.6)
-ss       nfet  triode             142      3.0 (0.8)  3.7 (0.9)  24.8 (3.6)
-ss       nfet  low VDS, on        54       1.7 (0.4)  0.4 (0.1)  0.4 (0.1)
-ss       nfet  low VDS, near VTH  33       4.0 (1.2)  3.5 (1.4)  2.6 (1.2)
-ss       pfet  saturation         383      2.2 (0.6)  3.0 (0.7)  38.9 (3.5)
-ss       pfet  triode             113      4.7 (1.1)  5.5 (0.9)  55.2 (8.6)
-ss       pfet  low VDS, on        29       0.9 (0.3)  0.2 (0.1)  0.4 (0.1)
-ss       pfet  low VDS, near VTH  57       4.0 (1.9)  4.2 (1.7)  2.1 (0.7)
-ff       nfet  saturation         326      4.2 (0.9)  3.9 (1.1)  24.2 (2.4)
-ff       nfet  triode             149      3.7 (0.6)  5.1 (0.8)  75.7 (9.1)
-ff       nfet  low VDS, on        20       1.1 (0.4)  0.1 (0.1)  0.2 (0.1)
-ff       nfet  low VDS, near VTH  29       8.4 (2.9)  8.4 (3.0)  4.0 (2.0)
-ff       pfet  saturation         214      4.3 (1.5)  5.9 (1.8)  17.1 (1.9)
-ff       pfet  triode             64       3.3 (0.7)  2.2 (0.5)  5.6 (1.5)
-ff       pfet  low VDS, on        19       0.9 (0.3)  0.2 (0.1)  0.2 (0.1)
+tt       nfet  saturation         261      2.2 (0.7)  2.9 (0.9)  6.8 (1.1)
+tt       nfet  triode             241      3.7 (0.8)  4.6 (0.9)  9.6 (1.6)
+tt       nfet  low VDS, on        50       0.5 (0.2)  0.2 (0.0)  0.2 (0.1)
+tt       nfet  low VDS, near VTH  34       6.7 (2.3)  6.7 (2.6)  3.5 (1.6)
+tt       pfet  saturation         255      2.6 (0.9)  4.2 (1.1)  14.3 (1.9)
+tt       pfet  triode             205      3.2 (1.0)  5.7 (1.3)  8.5 (2.3)
+tt       pfet  low VDS, on        22       0.6 (0.3)  0.2 (0.1)  0.4 (0.1)
+tt       pfet  low VDS, near VTH  33       5.8 (1.9)  5.0 (1.9)  4.1 (2.0)
+ss       nfet  saturation         292      2.5 (0.6)  2.4 (0.8)  11.4 (2.1)
+ss       nfet  triode             218      2.7 (0.9)  4.1 (1.1)  6.7 (1.5)
+ss       nfet  low VDS, on        56       1.7 (0.3)  0.4 (0.1)  0.4 (0.1)
+ss       nfet  low VDS, near VTH  34       4.0 (1.2)  3.5 (1.4)  2.6 (1.3)
+ss       pfet  saturation         302      1.8 (0.6)  2.6 (0.8)  15.2 (2.4)
+ss       pfet  triode             184      3.1 (0.7)  4.5 (0.9)  10.4 (2.0)
+ss       pfet  low VDS, on        30       0.9 (0.3)  0.2 (0.1)  0.4 (0.1)
+ss       pfet  low VDS, near VTH  61       4.0 (1.8)  4.2 (1.6)  2.3 (0.8)
+ff       nfet  saturation         261      3.0 (0.9)  3.8 (1.1)  10.4 (1.7)
+ff       nfet  triode             205      4.1 (0.9)  6.1 (1.2)  8.4 (1.8)
+ff       nfet  low VDS, on        23       1.1 (0.4)  0.1 (0.1)  0.3 (0.1)
+ff       nfet  low VDS, near VTH  31       8.4 (2.8)  8.4 (2.9)  4.9 (2.3)
+ff       pfet  saturation         162      4.1 (1.6)  7.1 (1.9)  15.3 (2.2)
+ff       pfet  triode             114      3.6 (1.1)  6.6 (1.2)  8.0 (2.0)
+ff       pfet  low VDS, on        20       0.9 (0.3)  0.2 (0.1)  0.2 (0.1)
 ff       pfet  low VDS, near VTH  21       6.3 (2.6)  5.9 (2.5)  6.0 (2.9)
-ss_cold  nfet  saturation         283      4.0 (1.0)  3.9 (1.2)  11.9 (1.4)
-ss_cold  nfet  triode             177      7.2 (1.3)  9.2 (1.4)  42.2 (6.9)
-ss_cold  nfet  low VDS, on        33       1.4 (0.5)  0.2 (0.1)  0.5 (0.2)
-ss_cold  nfet  low VDS, near VTH  32       8.9 (2.9)  8.8 (3.1)  5.9 (2.3)
+ss_cold  nfet  saturation         203      3.6 (1.1)  4.8 (1.3)  14.1 (1.6)
+ss_cold  nfet  triode             249      3.9 (0.9)  4.8 (1.1)  9.0 (1.7)
+ss_cold  nfet  low VDS, on        35       1.4 (0.5)  0.2 (0.1)  0.5 (0.2)
+ss_cold  nfet  low VDS, near VTH  34       8.9 (2.8)  8.8 (3.0)  5.9 (2.3)
 =======  ====  =================  =======  =========  =========  ===========
 
-Drain current and gm stay within 4.3% and 5.9% in saturation, and within 1.7% below 50 mV
-when the device is fully on. Every triode error above 6% lies at VDS between 50 and 100 mV,
-where the VDS step of the tables widens from 10 to 50 mV while the current still bends
-towards saturation. From 100 mV up, the triode errors are within 3.7% (id) and 6.0% (gm).
-Near threshold below 50 mV they reach 8.9%. The output conductance is poor wherever it
-changes fast with VDS. Its largest errors are in triode, up to 83%, and in saturation they
-fall from 39% to 6.7% once VDS is 0.3 V or more.
+Drain current and gm stay within 4.1% and 7.1% in saturation, within 4.1% and 6.6% in
+triode, and within 1.7% below 50 mV when the device is fully on. Near threshold below 50 mV
+they reach 8.9%. The output conductance is less accurate wherever it changes fast with VDS.
+Its largest error is 15.3%, in saturation, and every saturation error above 7.5% lies at a
+VDS below 0.2 V. In triode it reaches 10.4%.
 
 With W and L between nodes:
 
 =======  ====  =================  =======  ==========  ==========  ===========
 Corner   Kind  Region             Devices  id          gm          gds
 =======  ====  =================  =======  ==========  ==========  ===========
-tt       nfet  saturation         308      7.9 (1.9)   7.7 (2.1)   14.0 (3.6)
-tt       nfet  triode             186      9.1 (2.0)   8.2 (1.9)   33.9 (3.1)
-tt       nfet  low VDS, on        35       2.6 (1.5)   2.3 (1.3)   2.2 (1.3)
-tt       nfet  low VDS, near VTH  24       6.2 (3.5)   7.2 (3.4)   3.9 (2.0)
-tt       pfet  saturation         302      17.4 (2.5)  19.4 (2.9)  45.3 (6.9)
-tt       pfet  triode             93       6.4 (1.7)   8.6 (1.8)   89.1 (13.2)
-tt       pfet  low VDS, on        19       2.7 (1.2)   2.2 (0.9)   2.7 (1.0)
-tt       pfet  low VDS, near VTH  32       8.7 (3.3)   8.2 (3.1)   3.9 (1.9)
-ss       nfet  saturation         331      4.1 (1.6)   4.5 (1.8)   21.0 (3.6)
-ss       nfet  triode             155      7.2 (1.9)   8.4 (1.9)   48.0 (7.8)
+tt       nfet  saturation         239      5.7 (1.9)   5.2 (2.1)   13.8 (3.4)
+tt       nfet  triode             254      5.6 (1.8)   6.2 (1.9)   8.3 (2.1)
+tt       nfet  low VDS, on        35       2.9 (1.5)   2.3 (1.3)   2.2 (1.3)
+tt       nfet  low VDS, near VTH  24       6.2 (3.6)   7.2 (3.4)   3.9 (2.0)
+tt       pfet  saturation         239      17.2 (2.5)  19.2 (2.9)  41.7 (6.0)
+tt       pfet  triode             152      4.5 (1.7)   7.1 (2.2)   11.5 (2.8)
+tt       pfet  low VDS, on        20       2.7 (1.2)   2.2 (1.0)   2.7 (1.1)
+tt       pfet  low VDS, near VTH  33       8.7 (3.3)   8.2 (3.1)   3.9 (1.9)
+ss       nfet  saturation         254      4.8 (1.7)   4.7 (1.9)   20.9 (3.5)
+ss       nfet  triode             232      6.0 (1.8)   6.8 (1.9)   8.8 (2.1)
 ss       nfet  low VDS, on        59       3.3 (1.3)   2.1 (1.0)   2.4 (1.1)
 ss       nfet  low VDS, near VTH  53       8.7 (3.4)   7.8 (3.3)   8.4 (2.1)
-ss       pfet  saturation         361      6.4 (1.5)   7.1 (1.6)   36.5 (5.9)
-ss       pfet  triode             135      6.3 (2.1)   7.0 (2.2)   38.1 (7.0)
-ss       pfet  low VDS, on        33       2.7 (1.3)   2.2 (1.1)   2.3 (1.1)
-ss       pfet  low VDS, near VTH  40       5.3 (2.6)   5.0 (2.6)   3.3 (1.6)
-ff       nfet  saturation         286      19.5 (2.6)  19.1 (2.8)  29.8 (5.0)
-ff       nfet  triode             153      6.7 (1.8)   7.9 (1.9)   48.7 (7.0)
+ss       pfet  saturation         281      4.9 (1.4)   5.6 (1.6)   35.7 (5.4)
+ss       pfet  triode             204      4.8 (1.7)   6.1 (1.8)   8.8 (2.2)
+ss       pfet  low VDS, on        35       2.7 (1.3)   2.2 (1.1)   2.3 (1.2)
+ss       pfet  low VDS, near VTH  46       5.3 (2.6)   5.0 (2.6)   3.3 (1.6)
+ff       nfet  saturation         216      16.9 (2.5)  16.5 (2.7)  25.6 (4.7)
+ff       nfet  triode             223      8.2 (2.0)   7.9 (2.3)   12.2 (2.4)
 ff       nfet  low VDS, on        47       2.8 (1.1)   5.0 (1.3)   3.6 (1.1)
-ff       nfet  low VDS, near VTH  49       11.9 (4.1)  11.9 (4.2)  9.3 (2.9)
-ff       pfet  saturation         250      37.7 (5.3)  39.0 (5.5)  80.3 (12.4)
-ff       pfet  triode             83       10.8 (2.2)  10.6 (2.2)  64.4 (9.3)
+ff       nfet  low VDS, near VTH  49       11.9 (4.2)  11.9 (4.3)  9.3 (2.9)
+ff       pfet  saturation         196      24.4 (4.6)  25.2 (4.9)  76.5 (11.6)
+ff       pfet  triode             132      6.8 (2.1)   8.6 (2.5)   15.4 (3.7)
 ff       pfet  low VDS, on        13       2.1 (1.3)   1.9 (1.2)   2.0 (1.2)
-ff       pfet  low VDS, near VTH  12       10.0 (3.8)  9.4 (3.9)   7.1 (4.7)
-ss_cold  nfet  saturation         292      11.5 (2.1)  11.7 (2.3)  17.3 (3.8)
-ss_cold  nfet  triode             119      8.4 (2.1)   7.4 (1.9)   44.2 (6.3)
+ff       pfet  low VDS, near VTH  12       10.0 (3.8)  9.4 (3.9)   7.1 (4.6)
+ss_cold  nfet  saturation         220      7.9 (2.0)   7.6 (2.2)   12.7 (3.2)
+ss_cold  nfet  triode             189      13.0 (2.1)  13.1 (2.3)  9.8 (2.1)
 ss_cold  nfet  low VDS, on        30       2.1 (1.2)   1.9 (1.1)   2.9 (1.2)
 ss_cold  nfet  low VDS, near VTH  25       16.2 (5.2)  15.8 (5.0)  7.2 (2.6)
 =======  ====  =================  =======  ==========  ==========  ===========
 
-Sizes between nodes are less accurate, most of all in saturation in weak inversion and at
-short length. The largest error, 39% of gm, is a pfet of W = 1.31 um and L = 0.188 um at ff
-with gm/ID = 20 and 3 nA, and four of the five largest lie at L between 0.18 and 0.2 um. In
-saturation, devices with L of 0.25 um or more and gm/ID below 20 stay within 9.8%.
+Sizes between nodes are less accurate, most of all in saturation at short length and high
+gm/ID. The largest error, 25.2% of gm, is a pfet of W = 1.31 um and L = 0.188 um at ff with
+gm/ID = 20 and 1.4 nA, and four of the five largest lie at L between 0.18 and 0.25 um. In
+saturation, devices with L of 0.25 um or more and gm/ID below 20 stay within 9.0%.
 
 ``tests/test_gmid.py`` holds the lookup to 3% of a direct operating point on table widths
 and lengths and to 10% between them, at one point in weak and one in strong inversion of
@@ -343,9 +344,10 @@ corner it runs the op of the cell in its operating point deck, reads the voltage
 net and the ``id`` and ``gm`` of every device, and looks the device up in the table of its
 kind and corner at its own VGS, VDS and VSB. The lookup gives one finger, so the prediction
 is multiplied by the device's ``m``. ngspice reports ``id`` and ``gm`` of an instance with
-``m=N`` for all N fingers together (an nfet with ``m=2`` gives twice the current and gm of
-the same nfet with ``m=1``), so the simulated values are taken as printed. The error of
-each quantity is predicted/simulated - 1.
+``m=N`` for all N fingers together, so the simulated values are taken as printed.
+``tests/test_opcheck.py`` runs a cell of an nfet with ``m=3`` and a pfet with ``m=2``
+through the check at tt and requires it to pass. The error of each quantity is
+predicted/simulated - 1.
 
 .. code-block:: console
 
@@ -359,14 +361,18 @@ run folder, ``build/opcheck/CELL_CORNER``, which keeps the deck and its log. The
 exits with 0 when every compared device is within tolerance and with 1 otherwise. A check
 that cannot run stops with an error that names the file, and exits with 1. This covers a
 missing table folder or table, a netlist without ``.subckt``, a device line that cannot be
-read, a model other than ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, a
-finger width or length outside the tables, a bench that lacks one of its required lines, an
-op that did not run at the corner temperature and a value that ngspice did not print.
+read, a model other than ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8`` and
+``sky130_fd_pr__res_high_po``, a finger width or length outside the tables, a bench that
+lacks one of its required lines, an op that did not run at the corner temperature and a
+value that ngspice did not print.
 
 The netlist parser accepts comment lines, one ``.subckt`` with its ``.ends``, and device
 lines of the form written by ``bagrel netlist``, continuation lines included. A device line
 may carry ``L``, ``W``, ``m``, ``mult``, ``ad``, ``as``, ``pd`` and ``ps``, where ``W`` is
-the finger width and ``m`` the number of fingers. Every other line is an error.
+the finger width and ``m`` the number of fingers. A resistor line of
+``sky130_fd_pr__res_high_po`` may carry ``W``, ``L`` and ``mult`` and must give ``W`` and
+``L``. It is checked but not compared, since the tables hold no resistors, and the command
+names it in a line before the rows. Every other line is an error.
 
 Operating point deck
 ~~~~~~~~~~~~~~~~~~~~
@@ -387,6 +393,10 @@ inputs sit at vdd - 0.6 V (1.2 V at tt). The op has no history, and the cell is 
 so the set-reset memory settles on its metastable point q = qb at every corner (0.81 V at
 tt). The memory and the output inverters are compared at that point, which the cell passes
 through but does not rest at.
+
+``benches/flash4_preamp_op.sp`` holds the preamplifier at balance. 10 uA flows into its own
+bias diode (L = 1 um, W = 2 um, 16 fingers), and both inputs and both reference taps sit at
+1.1 V at every corner.
 
 Output
 ~~~~~~
@@ -416,24 +426,24 @@ tolerance, and the first of equal ones.
 Tolerance
 ~~~~~~~~~
 
-A device is within tolerance when its drain current differs from ngspice by at most 8% and
-its gm by at most 10% of the simulated value.
+A device is within tolerance when its drain current differs from ngspice by at most 5% and
+its gm by at most 8% of the simulated value.
 
 The tables and the check see the same model at the same corner, temperature and terminal
-voltages, so three sources of difference remain. The first is the finger count, which
-scales both exactly. The second is the drain and source areas and perimeters of the
-netlist, which the table sweep does not carry. The latch netlist gives them as
-``ad = as = 0.29 um x W`` and ``pd = ps = 2 (W + 0.29 um)``. With them removed from one
-on-node cell of the accuracy study at each of tt, ss and ff, no ``id`` or ``gm`` changed by
-more than 1.7e-7 of its value. The third is the interpolation between grid nodes, which is
-all of the tolerance.
+voltages, so three sources of difference remain. The first is the finger count, which the
+check handles as described above. The second is the drain and source areas and perimeters
+of the netlist, which the table sweep does not carry. ``bagrel netlist`` writes them as
+``ad = as = 0.29 um x W`` and ``pd = ps = 2 (W + 0.29 um)``. The cells of the accuracy study
+carry them in the same form, so their effect is part of its errors. The third is the
+interpolation between grid nodes.
 
-The two limits are the largest errors that the accuracy study (see Accuracy) found with W
-and L on table nodes, over every corner and every region but low VDS near VTH, rounded up.
-They are 7.4% of ``id`` (a pfet of 1.5/0.4999 um in triode at tt) and 9.2% of ``gm`` (an
-nfet of 0.64/0.5 um in triode at ss_cold, at VDS = 70 mV). Every size of the latch is a
-table node. A device in triode near threshold with less than 50 mV across it can fail the
-check on its current, where the study found errors up to 8.9%. A device sized between
+The two limits are the largest errors with W and L on table nodes, over every corner and
+every region but low VDS near VTH, in the run of ``benches/table_accuracy.py`` on commit
+e08cc72 (see Accuracy), rounded up. Both are set by the pfet in saturation at ff, with
+4.1% of ``id`` (a pfet of 0.9999/0.15 um at VSD = 0.86 V) and 7.1% of ``gm`` (a pfet of
+4.9999/0.4999 um at VSD = 0.12 V). Every size of the latch and the preamplifier is a table
+node. A device in triode near threshold with less than 50 mV across it can fail the check,
+where the study found errors up to 8.9% of ``id`` and 8.8% of ``gm``. A device sized between
 table nodes can fail the check although the lookup did what it should.
 
 Floor
@@ -452,28 +462,28 @@ of these devices are also outside the tables. The dump switches see VGS = -0.76 
 and the regeneration nfets a VSB of 1.31 V. A bias outside the tables is clamped onto them
 for the prediction. Such a device whose simulated or predicted current reaches 1 nA is
 marked FAIL outside and fails the check, since its prediction is not a lookup. The floor
-does not stand for a loss of table accuracy at low current. In the accuracy study with W
-and L on table nodes, the largest ``id`` or ``gm`` error of the devices with VDS of 0.1 V or
-more is 8.9% below 1 pA, 6.5% from 1 pA to 1 nA, 6.0% from 1 nA to 1 uA and 5.1% above. A
-check in which every device is below the floor fails, because it compared nothing.
+does not stand for a loss of table accuracy at low current. In the rows of the accuracy
+study on commit e08cc72 with W and L on table nodes, the largest ``id`` or ``gm`` error of
+the devices with VDS of 0.1 V or more is 8.7% below 1 pA, 6.2% from 1 pA to 1 nA, 6.1% from
+1 nA to 1 uA and 7.1% above, by simulated drain current. A check in which every device is
+below the floor fails, because it compared nothing.
 
 The latch
 ~~~~~~~~~
 
-The results below come from ``bagrel opcheck cells/flash4_latch.spice``, run on the working
-tree of commit 6cc0c1a. The three corners took 30 s, most of it spent loading the model
-library.
+The results below come from ``.venv/bin/python -m bagrel.cli opcheck
+cells/flash4_latch.spice``, run on commit e08cc72. The three corners took 30 s in all.
 
 =======  ========  =====  ================  =================  =================
 Corner   Compared  Floor  Worst             Largest id error   Largest gm error
 =======  ========  =====  ================  =================  =================
-tt       19        17     Xmina_p, gm       Xmout_p -0.61%     Xmina_p -1.08%
-ss       23        13     Xmout_p, id       Xmout_p -1.03%     Xmina_p -1.17%
-ff       19        17     Xmina_p, gm       Xmiso_p -1.00%     Xmina_p -1.57%
+tt       19        17     Xmout_p, gm       Xmout_p -0.73%     Xmout_p -1.18%
+ss       23        13     Xmout_p, id       Xmout_p -2.14%     Xmout_p -2.07%
+ff       19        17     Xmiso_p, id       Xmiso_p -1.00%     Xmina_p -1.57%
 =======  ========  =====  ================  =================  =================
 
-The check passes at every corner, and every compared device is within 1.03% of ``id`` and
-1.57% of ``gm``. The lower nfets of the memory (Xmsr_nq1 and Xmsr_nb1) are on with VGS =
+The check passes at every corner, and every compared device is within 2.14% of ``id`` and
+2.07% of ``gm``. The lower nfets of the memory (Xmsr_nq1 and Xmsr_nb1) are on with VGS =
 1.73 V at tt and carry the 7.3 uA of the metastable memory at a VDS of 6 mV, where the
 tables step VDS by 10 mV. Their current is 0.33% low at tt and ss and 0.12% low at ff. At
 ss the delay inverter (Xmdly_p and Xmdly_n) and the memory pfets held off by the
@@ -490,35 +500,54 @@ well. The rows at tt:
    Xminb_n, nfet, 2, 0.5, 2, 0.731, 0.295, 0.469, 2.427e-06, 2.415e-06, -0.53%, 4.983e-05, 4.930e-05, -1.08%, ok
    Xmiso_p, nfet, 0.42, 1, 1, 1.036, 0.962, 0.764, 4.855e-06, 4.829e-06, -0.54%, 2.889e-05, 2.881e-05, -0.30%, ok
    Xmiso_n, nfet, 0.42, 1, 1, 1.036, 0.962, 0.764, 4.855e-06, 4.829e-06, -0.54%, 2.889e-05, 2.881e-05, -0.30%, ok
-   Xmdump_p, nfet, 0.42, 1, 1, -0.764, 1.036, 0.764, 1.616e-25, 3.535e-16, +2.2e+11%, 4.548e-24, 9.948e-15, +2.2e+11%, floor
-   Xmdump_n, nfet, 0.42, 1, 1, -0.764, 1.036, 0.764, 1.616e-25, 3.535e-16, +2.2e+11%, 4.548e-24, 9.948e-15, +2.2e+11%, floor
-   Xmload_p, pfet, 0.42, 0.3, 1, 1.800, 0.074, 0.000, 4.855e-06, 4.832e-06, -0.46%, 4.202e-06, 4.210e-06, +0.19%, ok
-   Xmload_n, pfet, 0.42, 0.3, 1, 1.800, 0.074, 0.000, 4.855e-06, 4.832e-06, -0.46%, 4.202e-06, 4.210e-06, +0.19%, ok
-   Xmreg_np, nfet, 2, 0.3, 1, 0.414, 0.414, 1.312, 4.238e-12, 1.785e-11, +321.12%, 1.271e-10, 5.259e-10, +313.65%, floor
-   Xmreg_nn, nfet, 2, 0.3, 1, 0.414, 0.414, 1.312, 4.238e-12, 1.785e-11, +321.12%, 1.271e-10, 5.259e-10, +313.65%, floor
+   Xmdump_p, nfet, 0.42, 1, 1, -0.764, 1.036, 0.764, 1.616e-25, 3.534e-16, +2.2e+11%, 4.548e-24, 9.946e-15, +2.2e+11%, floor
+   Xmdump_n, nfet, 0.42, 1, 1, -0.764, 1.036, 0.764, 1.616e-25, 3.534e-16, +2.2e+11%, 4.548e-24, 9.946e-15, +2.2e+11%, floor
+   Xmload_p, pfet, 0.42, 0.3, 1, 1.800, 0.074, 0.000, 4.855e-06, 4.854e-06, -0.02%, 4.202e-06, 4.202e-06, +0.01%, ok
+   Xmload_n, pfet, 0.42, 0.3, 1, 1.800, 0.074, 0.000, 4.855e-06, 4.854e-06, -0.02%, 4.202e-06, 4.202e-06, +0.01%, ok
+   Xmreg_np, nfet, 2, 0.3, 1, 0.414, 0.414, 1.312, 4.238e-12, 1.785e-11, +321.08%, 1.271e-10, 5.259e-10, +313.61%, floor
+   Xmreg_nn, nfet, 2, 0.3, 1, 0.414, 0.414, 1.312, 4.238e-12, 1.785e-11, +321.08%, 1.271e-10, 5.259e-10, +313.61%, floor
    Xmreg_pp, pfet, 1, 0.15, 1, 0.000, 0.000, 0.074, 3.833e-19, 3.632e-19, -5.24%, 1.007e-17, 9.503e-18, -5.62%, floor
    Xmreg_pn, pfet, 1, 0.15, 1, 0.000, 0.000, 0.074, 3.833e-19, 3.632e-19, -5.24%, 1.007e-17, 9.503e-18, -5.62%, floor
-   Xmhead_p, pfet, 2, 0.15, 1, 0.000, 0.074, 0.000, 2.387e-12, 2.347e-12, -1.66%, 6.174e-11, 6.070e-11, -1.68%, floor
-   Xmhead_n, pfet, 2, 0.15, 1, 0.000, 0.074, 0.000, 2.387e-12, 2.347e-12, -1.66%, 6.174e-11, 6.070e-11, -1.68%, floor
+   Xmhead_p, pfet, 2, 0.15, 1, 0.000, 0.074, 0.000, 2.387e-12, 2.386e-12, -0.05%, 6.174e-11, 6.170e-11, -0.05%, floor
+   Xmhead_n, pfet, 2, 0.15, 1, 0.000, 0.074, 0.000, 2.387e-12, 2.386e-12, -0.05%, 6.174e-11, 6.170e-11, -0.05%, floor
    Xmreset_p, pfet, 1, 0.15, 1, 1.726, 0.000, 0.074, 2.610e-12, 2.597e-12, -0.51%, 2.018e-12, 2.023e-12, +0.28%, floor
    Xmreset_n, pfet, 1, 0.15, 1, 1.726, 0.000, 0.074, 2.610e-12, 2.597e-12, -0.51%, 2.018e-12, 2.023e-12, +0.28%, floor
-   Xmfoot, nfet, 1, 0.15, 4, 0.000, 1.312, 0.000, 5.950e-13, 5.952e-13, +0.03%, 1.532e-11, 1.532e-11, +0.03%, floor
-   Xmsr_pq1, pfet, 0.42, 0.15, 1, 0.074, 0.991, 0.000, 3.305e-11, 3.303e-11, -0.04%, 7.395e-10, 7.391e-10, -0.06%, floor
-   Xmsr_pq2, pfet, 0.42, 0.15, 1, 0.991, 0.991, 0.000, 7.307e-06, 7.299e-06, -0.12%, 4.369e-05, 4.365e-05, -0.09%, ok
+   Xmfoot, nfet, 1, 0.15, 4, 0.000, 1.312, 0.000, 5.950e-13, 5.937e-13, -0.20%, 1.532e-11, 1.529e-11, -0.20%, floor
+   Xmsr_pq1, pfet, 0.42, 0.15, 1, 0.074, 0.991, 0.000, 3.305e-11, 3.303e-11, -0.06%, 7.395e-10, 7.389e-10, -0.07%, floor
+   Xmsr_pq2, pfet, 0.42, 0.15, 1, 0.991, 0.991, 0.000, 7.307e-06, 7.298e-06, -0.12%, 4.369e-05, 4.365e-05, -0.10%, ok
    Xmsr_nq1, nfet, 1, 0.15, 1, 1.726, 0.006, 0.000, 7.308e-06, 7.284e-06, -0.33%, 5.380e-06, 5.383e-06, +0.06%, ok
-   Xmsr_nq2, nfet, 0.64, 0.15, 1, 0.803, 0.803, 0.006, 7.308e-06, 7.299e-06, -0.11%, 8.994e-05, 8.977e-05, -0.20%, ok
-   Xmsr_pb1, pfet, 0.42, 0.15, 1, 0.074, 0.991, 0.000, 3.305e-11, 3.303e-11, -0.04%, 7.395e-10, 7.391e-10, -0.06%, floor
-   Xmsr_pb2, pfet, 0.42, 0.15, 1, 0.991, 0.991, 0.000, 7.307e-06, 7.299e-06, -0.12%, 4.369e-05, 4.365e-05, -0.09%, ok
+   Xmsr_nq2, nfet, 0.64, 0.15, 1, 0.803, 0.803, 0.006, 7.308e-06, 7.299e-06, -0.12%, 8.994e-05, 8.976e-05, -0.20%, ok
+   Xmsr_pb1, pfet, 0.42, 0.15, 1, 0.074, 0.991, 0.000, 3.305e-11, 3.303e-11, -0.06%, 7.395e-10, 7.389e-10, -0.07%, floor
+   Xmsr_pb2, pfet, 0.42, 0.15, 1, 0.991, 0.991, 0.000, 7.307e-06, 7.298e-06, -0.12%, 4.369e-05, 4.365e-05, -0.10%, ok
    Xmsr_nb1, nfet, 1, 0.15, 1, 1.726, 0.006, 0.000, 7.308e-06, 7.284e-06, -0.33%, 5.380e-06, 5.383e-06, +0.06%, ok
-   Xmsr_nb2, nfet, 0.64, 0.15, 1, 0.803, 0.803, 0.006, 7.308e-06, 7.299e-06, -0.11%, 8.994e-05, 8.977e-05, -0.20%, ok
-   Xmout_p, pfet, 2, 0.15, 1, 0.991, 0.224, 0.000, 1.899e-05, 1.887e-05, -0.61%, 1.226e-04, 1.215e-04, -0.93%, ok
-   Xmout_n, nfet, 1, 0.15, 1, 0.809, 1.576, 0.000, 1.899e-05, 1.892e-05, -0.34%, 2.127e-04, 2.119e-04, -0.36%, ok
-   Xmdum_p, pfet, 2, 0.15, 1, 0.991, 0.224, 0.000, 1.899e-05, 1.887e-05, -0.61%, 1.226e-04, 1.215e-04, -0.93%, ok
-   Xmdum_n, nfet, 1, 0.15, 1, 0.809, 1.576, 0.000, 1.899e-05, 1.892e-05, -0.34%, 2.127e-04, 2.119e-04, -0.36%, ok
+   Xmsr_nb2, nfet, 0.64, 0.15, 1, 0.803, 0.803, 0.006, 7.308e-06, 7.299e-06, -0.12%, 8.994e-05, 8.976e-05, -0.20%, ok
+   Xmout_p, pfet, 2, 0.15, 1, 0.991, 0.224, 0.000, 1.899e-05, 1.885e-05, -0.73%, 1.226e-04, 1.212e-04, -1.18%, ok
+   Xmout_n, nfet, 1, 0.15, 1, 0.809, 1.576, 0.000, 1.899e-05, 1.891e-05, -0.38%, 2.127e-04, 2.118e-04, -0.39%, ok
+   Xmdum_p, pfet, 2, 0.15, 1, 0.991, 0.224, 0.000, 1.899e-05, 1.885e-05, -0.73%, 1.226e-04, 1.212e-04, -1.18%, ok
+   Xmdum_n, nfet, 1, 0.15, 1, 0.809, 1.576, 0.000, 1.899e-05, 1.891e-05, -0.38%, 2.127e-04, 2.118e-04, -0.39%, ok
    Xmclk_p, pfet, 0.42, 0.5, 1, 1.800, 0.000, 0.000, 1.869e-12, 1.858e-12, -0.58%, 1.783e-12, 1.786e-12, +0.12%, floor
    Xmclk_n, nfet, 0.5, 0.15, 1, 0.000, 1.800, 0.000, 6.804e-14, 6.804e-14, +0.00%, 1.789e-12, 1.789e-12, -0.00%, floor
-   Xmdly_p, pfet, 1, 0.15, 1, 0.000, 1.800, 0.000, 3.168e-10, 3.168e-10, +0.00%, 5.730e-09, 5.730e-09, +0.00%, floor
+   Xmdly_p, pfet, 1, 0.15, 1, 0.000, 1.800, 0.000, 3.168e-10, 3.168e-10, -0.00%, 5.730e-09, 5.730e-09, -0.00%, floor
    Xmdly_n, nfet, 0.42, 0.5, 1, 1.800, 0.000, 0.000, 3.199e-10, 3.181e-10, -0.58%, 2.083e-10, 2.085e-10, +0.11%, floor
+
+The preamplifier
+~~~~~~~~~~~~~~~~
+
+The results below come from ``.venv/bin/python -m bagrel.cli opcheck
+cells/flash4_preamp.spice``, run on commit e08cc72. The three corners took 33 s in all. The
+two load resistors (Xrload_p and Xrload_n) are listed as not compared.
+
+=======  ========  ==============  ================
+Corner   Compared  Worst           Error
+=======  ========  ==============  ================
+tt       6         Xma_in, gm      -2.12%
+ss       6         Xmb_in, gm      -1.46%
+ff       6         Xma_in, gm      -2.06%
+=======  ========  ==============  ================
+
+The check passes at every corner. The four input devices (Xma_in, Xma_ref, Xmb_in and
+Xmb_ref) share one bias and print the same errors, and the tails are within 0.23% of ``id``
+and 0.34% of ``gm``. No device is below the floor.
 
 Plots
 -----
