@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .circuits import MODELS, RESISTORS
+from .circuits import MODELS, RESISTORS, Device
 from .corners import corner_named, load_corners
 from .gmid import LENGTHS, VDS, VGS, VSB, WIDTHS, load_tables
 from .kit import check_kit
@@ -22,21 +22,9 @@ GROUND = ("0", "gnd")
 TOP = {"vgs": float(VGS[-1]), "vds": float(VDS[-1]), "vsb": VSB[-1]}
 
 
-@dataclass(frozen=True)
-class Transistor:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    width: float
-    length: float
-    fingers: int
-
-    @property
-    def probe(self):
-        return f"@m.xdut.{self.name.lower()}.m{MODELS[self.kind]}"
+def probe(device):
+    """The ngspice name of the inner device of an instance of the cell under xdut."""
+    return f"@m.xdut.{device.name.lower()}.m{MODELS[device.kind]}"
 
 
 @dataclass(frozen=True)
@@ -80,7 +68,7 @@ def device_from(tokens, where):
     fingers = values.get("m", 1.0)
     if fingers < 1 or fingers != int(fingers):
         raise ValueError(f"{where}: m = {fingers:g} is not a whole number of fingers")
-    return Transistor(tokens[0], KINDS[model], drain, gate, source, body, values["w"], values["l"], int(fingers))
+    return Device(tokens[0], KINDS[model], drain, gate, source, body, values["w"], values["l"], int(fingers))
 
 
 def passive_from(tokens, where):
@@ -165,7 +153,7 @@ def bench_deck(bench, netlist, cell, corner):
              for net in (device.drain, device.gate, device.source, device.body)}
 
     prints = [f"print v({node})" for node in sorted(set(nodes.values())) if node not in GROUND]
-    prints += [f"print {device.probe}[{quantity}]" for device in cell.devices for quantity in ("id", "gm")]
+    prints += [f"print {probe(device)}[{quantity}]" for device in cell.devices for quantity in ("id", "gm")]
     text = re.sub(r"(?mi)^\.end\s*\Z", "", text.rstrip() + "\n")
     # the print default of 6 digits leaves 10 uV steps on nodes near the supply, too coarse for VDS in triode
     text += "\n".join([".control", "set numdgt=12", f"option temp={corner.temp:g}", "op", *prints, ".endc", ".end", ""])
@@ -193,7 +181,7 @@ def operating_point(folder, text, nodes, devices, corner):
         return found[name]
 
     voltages = {net: 0.0 if node in GROUND else figure(f"v({node})") for net, node in nodes.items()}
-    currents = {device.name: {quantity: abs(figure(f"{device.probe}[{quantity}]")) for quantity in ("id", "gm")}
+    currents = {device.name: {quantity: abs(figure(f"{probe(device)}[{quantity}]")) for quantity in ("id", "gm")}
                 for device in devices}
     return voltages, currents
 
@@ -217,7 +205,7 @@ def table_bias(bias):
 @dataclass
 class Row:
     corner: str
-    device: Transistor
+    device: Device
     bias: dict
     simulated: dict
     predicted: dict

@@ -89,22 +89,27 @@ def figures(text):
     }
 
 
-def main(argv):
+def post_main(argv, program, figures):
+    """Print the figures of the log named in argv, or of signoff's run.log."""
     if len(argv) > 1:
         log = Path(argv[1])
     elif "SIGNOFF_DIR" in os.environ:
         log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:
-        print("latch_post: give the ngspice log, or run under signoff", file=sys.stderr)
+        print(f"{program}: give the ngspice log, or run under signoff", file=sys.stderr)
         return 2
     try:
         results = figures(log.read_text())
     except (OSError, LogError) as error:
-        print(f"latch_post: {log}: {error}", file=sys.stderr)
+        print(f"{program}: {log}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return post_main(argv, "latch_post", figures)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 """Wall time of one clock period of the preamplifier bench, read from its ngspice log."""
 
-import os
 import sys
-from pathlib import Path
 
-from latch_post import LogError, measures, needed, wall_s_per_period
+from latch_post import LogError, measures, needed, post_main, wall_s_per_period
+
+
+__all__ = ["LogError", "figures", "main"]
 
 
 def figures(text):
@@ -12,21 +13,7 @@ def figures(text):
 
 
 def main(argv):
-    if len(argv) > 1:
-        log = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("preamp_post: give the ngspice log, or run under signoff", file=sys.stderr)
-        return 2
-    try:
-        results = figures(log.read_text())
-    except (OSError, LogError) as error:
-        print(f"preamp_post: {log}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, "preamp_post", figures)
 
 
 if __name__ == "__main__":

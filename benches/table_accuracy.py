@@ -100,7 +100,7 @@ def measured_rows(tables, corner, kinds, placement, seed, folder):
     text, nodes = opcheck.bench_deck(bench, netlist, cell, corner)
     if text.count("\n.endc\n") != 1:
         raise RuntimeError(f"{bench}: opcheck wrote no single control block")
-    extra = [f"print {device.probe}[gds]" for device in cell.devices]
+    extra = [f"print {opcheck.probe(device)}[gds]" for device in cell.devices]
     text = text.replace("\n.endc\n", "\n" + "\n".join(extra) + "\n.endc\n")
     voltages, currents = opcheck.operating_point(folder / "run", text, nodes, cell.devices, corner)
     printed = dict(FIGURE.findall((folder / "run/run.log").read_text()))
@@ -113,7 +113,7 @@ def measured_rows(tables, corner, kinds, placement, seed, folder):
         clamped, _ = opcheck.table_bias(bias)
         point = tables.table(device.kind, corner.name).at(device.width, device.length, clamped["vds"],
                                                           clamped["vsb"], vgs=clamped["vgs"])
-        name = f"{device.probe}[gds]"
+        name = f"{opcheck.probe(device)}[gds]"
         if name not in printed:
             raise RuntimeError(f"{folder}: no {name} printed")
         simulated = dict(currents[device.name], gds=abs(float(printed[name])))

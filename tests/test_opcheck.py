@@ -7,14 +7,15 @@ import pytest
 
 from bagrel.cli import main
 from bagrel.gmid import LENGTHS, VDS, VGS, VSB, WIDTHS
-from bagrel.opcheck import FLOOR, TOLERANCE, Row, Transistor, command, load_cell, report_lines, summary, worst
+from bagrel.circuits import Device
+from bagrel.opcheck import FLOOR, TOLERANCE, Row, command, load_cell, report_lines, summary, worst
 from bagrel.sizing import load_sizing
 from bagrel.spice import ROOT
 
 LATCH = ROOT / "cells/flash4_latch.spice"
 TABLES = ROOT / "build/tables"
 CASES = ROOT / "tests/cases"
-DEVICE = Transistor("Xm1", "nfet", "d", "g", "s", "b", 1.0, 0.5, 1)
+DEVICE = Device("Xm1", "nfet", "d", "g", "s", "b", 1.0, 0.5, 1)
 BIAS = {"vgs": 0.8, "vds": 0.9, "vsb": 0.0}
 
 

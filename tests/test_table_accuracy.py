@@ -5,13 +5,14 @@ import numpy
 import pytest
 
 from bagrel.gmid import EDGE, LENGTH_EDGES, LENGTHS, WIDTH_EDGES, WIDTHS
-from bagrel.opcheck import FLOOR, Row, Transistor
+from bagrel.circuits import Device
+from bagrel.opcheck import FLOOR, Row
 from bagrel.spice import ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 import table_accuracy  # noqa: E402
 
-DEVICE = Transistor("Xn0", "nfet", "d", "g", "vss", "b", 1.0, 0.5, 1)
+DEVICE = Device("Xn0", "nfet", "d", "g", "vss", "b", 1.0, 0.5, 1)
 
 
 def row(id_factor=1.0, current=1e-6, name="Xn0"):
