@@ -18,6 +18,9 @@ and VDS and writes the saved operating point quantities to binary raw files. Job
 to ``--workers`` threads, each one ngspice process on one thread in its own run folder
 under ``build/tables/runs``.
 
+``bash .ci/run`` on a clean clone of commit 60e9a7e built the seven tables in 151.9 s with 8
+workers on 8 otherwise idle cores.
+
 Besides the corners of ``signoff/flash4.limits.toml``, the nfet is also swept at ss and
 -40 C (``ss_cold``), where the input pairs of the outer preamplifiers have the least
 headroom.
@@ -332,8 +335,9 @@ Run time
 ~~~~~~~~
 
 The figures above come from ``bagrel mismatch --workers 3`` on a machine with 8 cores
-shared with other work. The 32 decks took 93.9 s in all. Each deck runs about 9 s on one
-thread, most of it spent loading the model library.
+shared with other work, where the 32 decks took 93.9 s in all. ``bash .ci/run`` on a clean
+clone of commit 60e9a7e, on 8 otherwise idle cores, gave the same fit from the same seeds
+in 40.8 s with 8 workers.
 
 Operating point check
 ---------------------
