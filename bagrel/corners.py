@@ -1,8 +1,9 @@
 """Process corners of the specification, read from the locked limits file."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .files import read_mapping
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/flash4.limits.toml"
@@ -23,12 +24,7 @@ class Corner:
 def load_corners(path=LIMITS):
     """The [[corner]] tables of a limits file, in the order given there."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: limits file not found")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML ({error})") from None
+    limits = read_mapping(path, "limits file not found", "TOML")
 
     corners = []
     for entry in limits.get("corner", []):

@@ -50,12 +50,12 @@ TINY = 1e-30
 INDEX = "tables.json"
 
 
-def instance(kind, width, length):
+def instance(width, length):
     return f"xw{WIDTHS.index(width)}l{LENGTHS.index(length)}"
 
 
 def probe(kind, width, length, quantity):
-    return f"@m.{instance(kind, width, length)}.m{MODELS[kind]}[{quantity}]"
+    return f"@m.{instance(width, length)}.m{MODELS[kind]}[{quantity}]"
 
 
 def sweep_deck(kind, corner, number):
@@ -67,7 +67,7 @@ def sweep_deck(kind, corner, number):
              "vg g 0 0", "vd d 0 0", f"vb b 0 {-sign * VSB[number]:g}"]
     for width in WIDTHS:
         for length in LENGTHS:
-            lines.append(f"{instance(kind, width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}")
+            lines.append(f"{instance(width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}")
 
     probes = [probe(kind, width, length, quantity)
               for width in WIDTHS for length in LENGTHS for quantity in QUANTITIES]

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 from .circuits import MODELS
+from .files import read_mapping
 from .kit import check_kit
 from .spice import MODELS as LIBRARY, read_raw, run_ngspice
 
@@ -345,12 +346,4 @@ class Mismatch:
 
 def load_mismatch(folder="build/tables"):
     path = Path(folder) / RESULT
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no mismatch result; run bagrel mismatch")
-    try:
-        result = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(result, dict):
-        raise ValueError(f"{path}: expected an object at the top level")
-    return Mismatch(path, result)
+    return Mismatch(path, read_mapping(path, "no mismatch result; run bagrel mismatch"))

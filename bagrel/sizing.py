@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from .circuits import preamp
+from .files import read_mapping
 from .circuits.latch import TOPOLOGY
 
 MINIMUM = {"nfet": {"w": 0.42, "l": 0.15}, "pfet": {"w": 0.42, "l": 0.15}, "high_po": {"w": 0.35, "l": 0.5}}
@@ -12,14 +13,7 @@ MINIMUM = {"nfet": {"w": 0.42, "l": 0.15}, "pfet": {"w": 0.42, "l": 0.15}, "high
 def load_sizing(path):
     """The sizing file as a dict, each device checked against its kind's minimum width and length."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: sizing file not found")
-    try:
-        sizing = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(sizing, dict):
-        raise ValueError(f"{path}: expected an object at the top level")
+    sizing = read_mapping(path, "sizing file not found")
 
     for section in ("latch", "preamp"):
         if not isinstance(sizing.get(section), dict):
@@ -81,7 +75,7 @@ def sizing_text(sizing):
 def update_section(path, section, sizes):
     """Replace one section of the sizing file, and check the result before it is written."""
     path = Path(path)
-    sizing = json.loads(path.read_text())
+    sizing = read_mapping(path, "sizing file not found")
     sizing[section] = sizes
     text = sizing_text(sizing)
     check = path.with_name(path.name + ".new")
