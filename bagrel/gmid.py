@@ -12,13 +12,13 @@ import numpy
 from .circuits import MODELS
 from .corners import Corner, load_corners
 from .kit import check_kit
-from .spice import MODELS as LIBRARY, read_raw, run_ngspice
+from .spice import MODELS as LIBRARY, fet_header, read_raw, run_ngspice
 
 # finger widths and lengths in um. The kit's binned models jump at their bin edges (by 37%
 # of drain current between L = 0.1799 and 0.18 um in one case), so every edge is on the grid
 # twice, at the edge and just below it, and no interpolation spans two bins.
 EDGE = 1e-4
-WIDTH_EDGES = (0.55, 1.0, 3.0, 5.0)
+WIDTH_EDGES = (0.55, 1.0, 3.0)
 LENGTH_EDGES = (0.18, 0.25, 0.5, 1.0, 2.0, 4.0)
 WIDTHS = tuple(sorted({0.42, 0.5, 0.64, 0.75, 1.5, 2.0}
                       | set(WIDTH_EDGES) | {round(edge - EDGE, 6) for edge in WIDTH_EDGES}))
@@ -62,7 +62,7 @@ def sweep_deck(kind, corner, number):
     """One deck that sweeps every width and length of one device kind at one corner and one VSB."""
     sign = 1 if kind == "nfet" else -1
     lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}, VSB = {VSB[number]:g} V",
-             f".lib {LIBRARY} {corner.process}",
+             fet_header(corner.process),
              f".temp {corner.temp:g}",
              "vg g 0 0", "vd d 0 0", f"vb b 0 {-sign * VSB[number]:g}"]
     for width in WIDTHS:

@@ -15,6 +15,23 @@ FIGURE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
 WRAPPED = re.compile(r"^[iv]\((@.*)\)$")
 
 
+def fet_header(process):
+    """The kit's transistor models alone at one process corner, with nominal passives.
+
+    The .lib sections also read the legacy discrete and specialized cells, which hold no
+    1.8 V transistor. A one-device deck took 6.4 s with the tt section and 0.2 s with these
+    files, and gave the same drain current."""
+    kit = MODELS.parent
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {kit}/continuous/parameters_fet_{process}.spice",
+             f".include {kit}/continuous/parameters_res_nom.spice",
+             f".include {kit}/continuous/parameters_cap_nom.spice",
+             f".include {kit}/continuous/models_global.spice",
+             f".include {kit}/continuous/models_fet.spice"]
+    return "\n".join(lines)
+
+
 def corner_header(corner):
     """The kit's model files for a corner, with resistors and capacitors at their own corner."""
     kit = MODELS.parent

@@ -198,8 +198,8 @@ op
 
 def test_lookup_keeps_to_one_bin_where_the_model_jumps(tables, tmp_path):
     lengths = (0.175, 0.1799, 0.18)
-    devices = [f"x{number} d g 0 b {MODELS['nfet']} L={length} W=5" for number, length in enumerate(lengths)]
-    devices = ["vg g 0 0.817", "vd d 0 1.234", "vb b 0 -0.954"] + devices
+    devices = [f"x{number} d g 0 b {MODELS['nfet']} L={length} W=0.42" for number, length in enumerate(lengths)]
+    devices = ["vg g 0 0.65", "vd d 0 1.234", "vb b 0 0"] + devices
     prints = [f"print @m.x{number}.m{MODELS['nfet']}[id]" for number in range(len(lengths))]
     output = run_ngspice(tmp_path, BIN_EDGE.format(library=LIBRARY, devices="\n".join(devices),
                                                    prints="\n".join(prints)))
@@ -210,5 +210,5 @@ def test_lookup_keeps_to_one_bin_where_the_model_jumps(tables, tmp_path):
             found[name.strip()] = abs(float(value))
     simulated = [found[f"@m.x{number}.m{MODELS['nfet']}[id]"] for number in range(len(lengths))]
     assert simulated[2] / simulated[1] > 1.2
-    looked = tables.table("nfet", "ss").at(5.0, 0.175, 1.234, 0.954, vgs=0.817)["id"]
+    looked = tables.table("nfet", "ss").at(0.42, 0.175, 1.234, 0.0, vgs=0.65)["id"]
     assert looked == pytest.approx(simulated[0], rel=0.05)
