@@ -28,8 +28,7 @@ headroom.
 ==================  ==================================================================
 Axis                Grid
 ==================  ==================================================================
-finger width (um)   0.42, 0.5, 0.5499, 0.55, 0.64, 0.75, 0.9999, 1, 1.5, 2, 2.9999, 3,
-                    4.9999, 5
+finger width (um)   0.42, 0.5, 0.5499, 0.55, 0.64, 0.75, 0.9999, 1, 1.5, 2, 2.9999, 3
 length (um)         0.15, 0.16, 0.1799, 0.18, 0.2, 0.2499, 0.25, 0.3, 0.35, 0.4999, 0.5,
                     0.75, 0.9999, 1, 1.5, 1.9999, 2, 3, 3.9999, 4
 VGS (V)             0 to 1 in 25 mV steps, 1.05 to 2 in 50 mV steps
@@ -38,11 +37,13 @@ VDS (V)             0 to 0.1 in 10 mV steps, 0.15 to 1 in 50 mV steps, 1.2 to 2 
 VSB (V)             0 to 1 in 0.25 V steps
 ==================  ==================================================================
 
-The kit's models are binned (bin edges at widths of 0.55, 1, 3 and 5 um and lengths of
-0.18, 0.25, 0.5, 1, 2 and 4 um), and they are not continuous at the edges. At ss, an nfet
-of W = 5 um with VGS = 0.817 V, VDS = 1.234 V and VSB = 0.954 V carries 10.6 uA at
-L = 0.1799 um and 14.5 uA at L = 0.18 um. Every edge is therefore on the grid twice, at
-the edge and 0.1 nm below it, so that no interpolation spans two bins.
+The kit's models are binned (bin edges at widths of 0.55, 1 and 3 um and lengths of 0.18,
+0.25, 0.5, 1, 2 and 4 um within the grid), and they are not continuous at the edges. At ss,
+an nfet of W = 0.42 um with VGS = 0.65 V, VDS = 1.234 V and VSB = 0 carries 46% more
+current at L = 0.18 um than at L = 0.1799 um (``tests/test_gmid.py``). Every edge is
+therefore on the grid twice, at the edge and 0.1 nm below it, so that no interpolation
+spans two bins. Fingers are at most 3 um wide, and each deck reads only the transistor
+model files of the kit, which keeps the build within 3 minutes on 8 cores.
 
 The kept quantities are ngspice's BSIM4 operating point values ``id``, ``gm``, ``gds``,
 ``gmbs``, ``cgg``, ``cgs``, ``cgd``, ``cdd``, ``vth`` and ``vdsat``. All are stored as
@@ -130,93 +131,89 @@ low VDS, near VTH  VDS < 50 mV, VGS - VTH <= 0.3 V
 =================  ==============================================
 
 Devices whose simulated and predicted drain currents are both below the 1 nA floor of the
-check are left out, 4052 of the 11200. The results come from
-``.venv/bin/python benches/table_accuracy.py``, run on commit e08cc72. The run took 292 s of
-user CPU time and 118 s in all on a machine with 8 cores shared with other work. The tables
-hold its printed figures, and the statements on single devices and on ranges of VDS are
-taken from its ``build/table_accuracy/rows.csv``. Each entry is the largest error in %, with
-the rms error in parentheses.
+check are left out, 4083 of the 11200. The results come from
+``.venv/bin/python benches/table_accuracy.py``, run on commit f150d40. The run took 236 s of
+user CPU time and 92 s in all on 8 cores. The tables hold its printed figures, and the
+statements on single devices are read from its ``build/table_accuracy/rows.csv``. Each
+entry is the largest error in %, with the rms error in parentheses.
 
 With W and L on table nodes:
 
-=======  ====  =================  =======  =========  =========  ===========
-Corner   Kind  Region             Devices  id         gm         gds
-=======  ====  =================  =======  =========  =========  ===========
-tt       nfet  saturation         261      2.2 (0.7)  2.9 (0.9)  6.8 (1.1)
-tt       nfet  triode             241      3.7 (0.8)  4.6 (0.9)  9.6 (1.6)
-tt       nfet  low VDS, on        50       0.5 (0.2)  0.2 (0.0)  0.2 (0.1)
-tt       nfet  low VDS, near VTH  34       6.7 (2.3)  6.7 (2.6)  3.5 (1.6)
-tt       pfet  saturation         255      2.6 (0.9)  4.2 (1.1)  14.3 (1.9)
-tt       pfet  triode             205      3.2 (1.0)  5.7 (1.3)  8.5 (2.3)
-tt       pfet  low VDS, on        22       0.6 (0.3)  0.2 (0.1)  0.4 (0.1)
-tt       pfet  low VDS, near VTH  33       5.8 (1.9)  5.0 (1.9)  4.1 (2.0)
-ss       nfet  saturation         292      2.5 (0.6)  2.4 (0.8)  11.4 (2.1)
-ss       nfet  triode             218      2.7 (0.9)  4.1 (1.1)  6.7 (1.5)
-ss       nfet  low VDS, on        56       1.7 (0.3)  0.4 (0.1)  0.4 (0.1)
-ss       nfet  low VDS, near VTH  34       4.0 (1.2)  3.5 (1.4)  2.6 (1.3)
-ss       pfet  saturation         302      1.8 (0.6)  2.6 (0.8)  15.2 (2.4)
-ss       pfet  triode             184      3.1 (0.7)  4.5 (0.9)  10.4 (2.0)
-ss       pfet  low VDS, on        30       0.9 (0.3)  0.2 (0.1)  0.4 (0.1)
-ss       pfet  low VDS, near VTH  61       4.0 (1.8)  4.2 (1.6)  2.3 (0.8)
-ff       nfet  saturation         261      3.0 (0.9)  3.8 (1.1)  10.4 (1.7)
-ff       nfet  triode             205      4.1 (0.9)  6.1 (1.2)  8.4 (1.8)
-ff       nfet  low VDS, on        23       1.1 (0.4)  0.1 (0.1)  0.3 (0.1)
-ff       nfet  low VDS, near VTH  31       8.4 (2.8)  8.4 (2.9)  4.9 (2.3)
-ff       pfet  saturation         162      4.1 (1.6)  7.1 (1.9)  15.3 (2.2)
-ff       pfet  triode             114      3.6 (1.1)  6.6 (1.2)  8.0 (2.0)
-ff       pfet  low VDS, on        20       0.9 (0.3)  0.2 (0.1)  0.2 (0.1)
-ff       pfet  low VDS, near VTH  21       6.3 (2.6)  5.9 (2.5)  6.0 (2.9)
-ss_cold  nfet  saturation         203      3.6 (1.1)  4.8 (1.3)  14.1 (1.6)
-ss_cold  nfet  triode             249      3.9 (0.9)  4.8 (1.1)  9.0 (1.7)
-ss_cold  nfet  low VDS, on        35       1.4 (0.5)  0.2 (0.1)  0.5 (0.2)
-ss_cold  nfet  low VDS, near VTH  34       8.9 (2.8)  8.8 (3.0)  5.9 (2.3)
-=======  ====  =================  =======  =========  =========  ===========
+=======  ====  =================  =======  ==========  ==========  ===========
+Corner   Kind  Region             Devices  id          gm          gds
+=======  ====  =================  =======  ==========  ==========  ===========
+tt       nfet  saturation         258      2.4 (0.7)   2.8 (0.9)   6.8 (1.1)
+tt       nfet  triode             240      3.7 (0.8)   4.6 (0.9)   9.4 (1.6)
+tt       nfet  low VDS, on        50       0.5 (0.2)   0.1 (0.0)   0.2 (0.1)
+tt       nfet  low VDS, near VTH  34       6.7 (2.3)   6.7 (2.6)   3.5 (1.6)
+tt       pfet  saturation         250      2.7 (1.0)   5.3 (1.2)   14.2 (1.8)
+tt       pfet  triode             210      3.2 (1.0)   5.7 (1.3)   8.5 (2.2)
+tt       pfet  low VDS, on        22       0.6 (0.3)   0.2 (0.1)   0.4 (0.1)
+tt       pfet  low VDS, near VTH  32       5.8 (1.9)   5.0 (1.9)   4.1 (2.0)
+ss       nfet  saturation         295      2.5 (0.6)   2.5 (0.8)   11.2 (2.1)
+ss       nfet  triode             214      2.7 (0.9)   4.1 (1.1)   5.6 (1.5)
+ss       nfet  low VDS, on        55       0.8 (0.3)   0.3 (0.1)   0.4 (0.1)
+ss       nfet  low VDS, near VTH  32       4.0 (1.3)   3.5 (1.4)   2.4 (1.2)
+ss       pfet  saturation         302      1.7 (0.6)   2.6 (0.8)   15.2 (2.4)
+ss       pfet  triode             183      3.2 (0.7)   4.4 (0.9)   10.4 (2.0)
+ss       pfet  low VDS, on        30       0.9 (0.3)   0.2 (0.1)   0.4 (0.1)
+ss       pfet  low VDS, near VTH  61       3.9 (1.8)   4.1 (1.5)   2.3 (0.7)
+ff       nfet  saturation         257      3.3 (0.9)   3.8 (1.1)   10.3 (1.7)
+ff       nfet  triode             207      4.1 (0.9)   6.1 (1.2)   8.4 (1.8)
+ff       nfet  low VDS, on        23       1.1 (0.4)   0.2 (0.1)   0.3 (0.1)
+ff       nfet  low VDS, near VTH  30       8.2 (2.4)   7.5 (2.5)   4.8 (2.3)
+ff       pfet  saturation         160      3.7 (1.5)   5.2 (1.8)   9.2 (1.9)
+ff       pfet  triode             116      4.4 (1.1)   8.1 (1.4)   12.4 (2.3)
+ff       pfet  low VDS, on        20       0.8 (0.3)   0.2 (0.1)   0.2 (0.1)
+ff       pfet  low VDS, near VTH  21       6.3 (2.5)   5.8 (2.4)   5.9 (2.8)
+ss_cold  nfet  saturation         199      3.2 (1.0)   4.6 (1.3)   14.2 (1.6)
+ss_cold  nfet  triode             248      4.0 (1.0)   4.9 (1.1)   9.1 (1.7)
+ss_cold  nfet  low VDS, on        35       1.3 (0.5)   0.2 (0.1)   0.5 (0.2)
+ss_cold  nfet  low VDS, near VTH  34       8.8 (2.8)   8.8 (3.0)   5.4 (2.3)
+=======  ====  =================  =======  ==========  ==========  ===========
 
-Drain current and gm stay within 4.1% and 7.1% in saturation, within 4.1% and 6.6% in
-triode, and within 1.7% below 50 mV when the device is fully on. Near threshold below 50 mV
-they reach 8.9%. The output conductance is less accurate wherever it changes fast with VDS.
-Its largest error is 15.3%, in saturation, and every saturation error above 7.5% lies at a
-VDS below 0.2 V. In triode it reaches 10.4%.
+Drain current and gm stay within 3.7% and 5.3% in saturation, within 4.4% and 8.1% in
+triode, and within 1.3% below 50 mV when the device is fully on. Near threshold below 50 mV
+they reach 8.8%. The output conductance is less accurate wherever it changes fast with VDS,
+up to 15.3% in saturation and 12.4% in triode.
 
 With W and L between nodes:
 
 =======  ====  =================  =======  ==========  ==========  ===========
 Corner   Kind  Region             Devices  id          gm          gds
 =======  ====  =================  =======  ==========  ==========  ===========
-tt       nfet  saturation         239      5.7 (1.9)   5.2 (2.1)   13.8 (3.4)
-tt       nfet  triode             254      5.6 (1.8)   6.2 (1.9)   8.3 (2.1)
+tt       nfet  saturation         238      5.2 (1.8)   5.2 (2.0)   10.5 (3.1)
+tt       nfet  triode             254      5.6 (1.8)   6.2 (1.9)   8.0 (2.1)
 tt       nfet  low VDS, on        35       2.9 (1.5)   2.3 (1.3)   2.2 (1.3)
-tt       nfet  low VDS, near VTH  24       6.2 (3.6)   7.2 (3.4)   3.9 (2.0)
-tt       pfet  saturation         239      17.2 (2.5)  19.2 (2.9)  41.7 (6.0)
-tt       pfet  triode             152      4.5 (1.7)   7.1 (2.2)   11.5 (2.8)
+tt       nfet  low VDS, near VTH  24       6.7 (3.8)   7.3 (3.5)   4.1 (2.1)
+tt       pfet  saturation         236      15.8 (2.4)  17.4 (2.8)  27.8 (5.6)
+tt       pfet  triode             154      5.0 (1.7)   7.1 (2.1)   15.6 (2.9)
 tt       pfet  low VDS, on        20       2.7 (1.2)   2.2 (1.0)   2.7 (1.1)
-tt       pfet  low VDS, near VTH  33       8.7 (3.3)   8.2 (3.1)   3.9 (1.9)
-ss       nfet  saturation         254      4.8 (1.7)   4.7 (1.9)   20.9 (3.5)
-ss       nfet  triode             232      6.0 (1.8)   6.8 (1.9)   8.8 (2.1)
-ss       nfet  low VDS, on        59       3.3 (1.3)   2.1 (1.0)   2.4 (1.1)
-ss       nfet  low VDS, near VTH  53       8.7 (3.4)   7.8 (3.3)   8.4 (2.1)
-ss       pfet  saturation         281      4.9 (1.4)   5.6 (1.6)   35.7 (5.4)
-ss       pfet  triode             204      4.8 (1.7)   6.1 (1.8)   8.8 (2.2)
-ss       pfet  low VDS, on        35       2.7 (1.3)   2.2 (1.1)   2.3 (1.2)
-ss       pfet  low VDS, near VTH  46       5.3 (2.6)   5.0 (2.6)   3.3 (1.6)
-ff       nfet  saturation         216      16.9 (2.5)  16.5 (2.7)  25.6 (4.7)
-ff       nfet  triode             223      8.2 (2.0)   7.9 (2.3)   12.2 (2.4)
-ff       nfet  low VDS, on        47       2.8 (1.1)   5.0 (1.3)   3.6 (1.1)
-ff       nfet  low VDS, near VTH  49       11.9 (4.2)  11.9 (4.3)  9.3 (2.9)
-ff       pfet  saturation         196      24.4 (4.6)  25.2 (4.9)  76.5 (11.6)
-ff       pfet  triode             132      6.8 (2.1)   8.6 (2.5)   15.4 (3.7)
-ff       pfet  low VDS, on        13       2.1 (1.3)   1.9 (1.2)   2.0 (1.2)
-ff       pfet  low VDS, near VTH  12       10.0 (3.8)  9.4 (3.9)   7.1 (4.6)
-ss_cold  nfet  saturation         220      7.9 (2.0)   7.6 (2.2)   12.7 (3.2)
-ss_cold  nfet  triode             189      13.0 (2.1)  13.1 (2.3)  9.8 (2.1)
-ss_cold  nfet  low VDS, on        30       2.1 (1.2)   1.9 (1.1)   2.9 (1.2)
-ss_cold  nfet  low VDS, near VTH  25       16.2 (5.2)  15.8 (5.0)  7.2 (2.6)
+tt       pfet  low VDS, near VTH  33       8.4 (3.2)   7.9 (3.1)   3.9 (1.8)
+ss       nfet  saturation         248      4.8 (1.7)   4.7 (1.8)   10.5 (3.1)
+ss       nfet  triode             233      6.4 (1.8)   7.2 (1.9)   12.3 (2.3)
+ss       nfet  low VDS, on        59       3.2 (1.3)   2.1 (1.0)   2.3 (1.1)
+ss       nfet  low VDS, near VTH  52       8.7 (3.4)   7.8 (3.2)   8.4 (2.1)
+ss       pfet  saturation         278      9.9 (1.6)   10.1 (1.7)  24.8 (4.6)
+ss       pfet  triode             207      4.8 (1.7)   6.5 (1.8)   9.2 (2.2)
+ss       pfet  low VDS, on        35       2.7 (1.4)   2.2 (1.1)   2.3 (1.2)
+ss       pfet  low VDS, near VTH  46       5.3 (2.6)   5.0 (2.6)   3.3 (1.7)
+ff       nfet  saturation         215      11.9 (2.2)  11.4 (2.4)  19.1 (4.5)
+ff       nfet  triode             221      5.8 (1.9)   7.4 (2.2)   7.2 (2.2)
+ff       nfet  low VDS, on        47       2.2 (1.1)   3.5 (1.1)   2.2 (1.0)
+ff       nfet  low VDS, near VTH  50       11.8 (4.2)  11.7 (4.2)  5.0 (2.7)
+ff       pfet  saturation         193      24.4 (4.4)  25.2 (4.7)  69.8 (10.0)
+ff       pfet  triode             133      5.8 (2.0)   8.9 (2.5)   10.6 (3.5)
+ff       pfet  low VDS, on        13       2.1 (1.3)   1.9 (1.2)   2.0 (1.1)
+ff       pfet  low VDS, near VTH  12       10.0 (3.8)  9.4 (3.9)   7.4 (4.8)
+ss_cold  nfet  saturation         220      7.3 (1.9)   7.6 (2.1)   10.4 (2.9)
+ss_cold  nfet  triode             188      13.0 (2.1)  13.1 (2.2)  9.8 (2.1)
+ss_cold  nfet  low VDS, on        30       2.1 (1.1)   1.9 (1.1)   2.1 (1.1)
+ss_cold  nfet  low VDS, near VTH  25       16.2 (5.3)  15.8 (5.1)  7.2 (2.6)
 =======  ====  =================  =======  ==========  ==========  ===========
 
-Sizes between nodes are less accurate, most of all in saturation at short length and high
-gm/ID. The largest error, 25.2% of gm, is a pfet of W = 1.31 um and L = 0.188 um at ff with
-gm/ID = 20 and 1.4 nA, and four of the five largest lie at L between 0.18 and 0.25 um. In
-saturation, devices with L of 0.25 um or more and gm/ID below 20 stay within 9.0%.
+Sizes between nodes are less accurate, most of all in saturation, where ``id`` and ``gm``
+reach 24% and 25% (a pfet at ff), and near threshold below 50 mV (16% at ss and -40 C).
 
 ``tests/test_gmid.py`` holds the lookup to 3% of a direct operating point on table widths
 and lengths and to 10% between them, at one point in weak and one in strong inversion of
@@ -441,14 +438,16 @@ of the netlist, which the table sweep does not carry. ``bagrel netlist`` writes 
 carry them in the same form, so their effect is part of its errors. The third is the
 interpolation between grid nodes.
 
-The two limits are the largest errors with W and L on table nodes, over every corner and
-every region but low VDS near VTH, in the run of ``benches/table_accuracy.py`` on commit
-e08cc72 (see Accuracy), rounded up. Both are set by the pfet in saturation at ff, with
-4.1% of ``id`` (a pfet of 0.9999/0.15 um at VSD = 0.86 V) and 7.1% of ``gm`` (a pfet of
-4.9999/0.4999 um at VSD = 0.12 V). Every size of the latch and the preamplifier is a table
+The two limits come from the errors with W and L on table nodes, over every corner and
+every region but low VDS near VTH (see Accuracy). The run of ``benches/table_accuracy.py`` on
+commit e08cc72 found at most 4.1% of ``id`` and 7.1% of ``gm``, which set 5% and 8%. The run
+on commit f150d40, after the widths were cut to 3 um, drew other devices and found 4.4% and
+8.1%: one pfet of 2.9999/0.4999 um at ff in triode (VSG = 1.18 V, VSD = 0.123 V, VBS =
+0.34 V) is 8.1% low in ``gm`` and would fail the check. The limits were left at 5% and 8%,
+and that device is a known miss. Every size of the latch and the preamplifier is a table
 node. A device in triode near threshold with less than 50 mV across it can fail the check,
-where the study found errors up to 8.9% of ``id`` and 8.8% of ``gm``. A device sized between
-table nodes can fail the check although the lookup did what it should.
+where the study found errors up to 8.8%. A device sized between table nodes can fail the
+check although the lookup did what it should.
 
 Floor
 ~~~~~
@@ -465,18 +464,15 @@ from -5.6% to +2.2e11% at tt and measure nothing that a figure of the cell depen
 of these devices are also outside the tables. The dump switches see VGS = -0.76 V at tt,
 and the regeneration nfets a VSB of 1.31 V. A bias outside the tables is clamped onto them
 for the prediction. Such a device whose simulated or predicted current reaches 1 nA is
-marked FAIL outside and fails the check, since its prediction is not a lookup. The floor
-does not stand for a loss of table accuracy at low current. In the rows of the accuracy
-study on commit e08cc72 with W and L on table nodes, the largest ``id`` or ``gm`` error of
-the devices with VDS of 0.1 V or more is 8.7% below 1 pA, 6.2% from 1 pA to 1 nA, 6.1% from
-1 nA to 1 uA and 7.1% above, by simulated drain current. A check in which every device is
-below the floor fails, because it compared nothing.
+marked FAIL outside and fails the check, since its prediction is not a lookup. A check in
+which every device is below the floor fails, because it compared nothing.
 
 The latch
 ~~~~~~~~~
 
 The results below come from ``.venv/bin/python -m bagrel.cli opcheck
-cells/flash4_latch.spice``, run on commit e08cc72. The three corners took 30 s in all.
+cells/flash4_latch.spice``, run on commit e08cc72 and again on f150d40 with the same
+figures. The three corners took 30 s in all.
 
 =======  ========  =====  ================  =================  =================
 Corner   Compared  Floor  Worst             Largest id error   Largest gm error
