@@ -18,7 +18,7 @@ and VDS and writes the saved operating point quantities to binary raw files. Job
 to ``--workers`` threads, each one ngspice process on one thread in its own run folder
 under ``build/tables/runs``.
 
-``bash .ci/run`` on a clean clone of commit 60e9a7e built the seven tables in 151.9 s with 8
+``bash .ci/run`` on a clean clone of commit 9cdc5ac built the seven tables in 124.1 s with 8
 workers on 8 otherwise idle cores.
 
 Besides the corners of ``signoff/flash4.limits.toml``, the nfet is also swept at ss and
@@ -333,8 +333,8 @@ Run time
 
 The figures above come from ``bagrel mismatch --workers 3`` on a machine with 8 cores
 shared with other work, where the 32 decks took 93.9 s in all. ``bash .ci/run`` on a clean
-clone of commit 60e9a7e, on 8 otherwise idle cores, gave the same fit from the same seeds
-in 40.8 s with 8 workers.
+clone of commit 9cdc5ac, on 8 otherwise idle cores, gave the same fit from the same seeds
+in 50.3 s with 8 workers.
 
 Operating point check
 ---------------------
