@@ -227,6 +227,46 @@ bias, so it is recorded here before the change was made.
        ``benches/preamp.sp`` feeds it from its own diode. The bias cell is planned with
        the block.
 
+Latch track phase
+-----------------
+
+A fifth review came from the preamplifier bench at ss, where both large steps ended in a
+wrong decision although the preamplifier output had the right sign early enough. It
+changes the latch, so it is recorded here before the change was made. The runs are
+``benches/preamp.sp`` at ss on commit fe8af93, with the extracted latch netlist edited as
+stated (not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - 14
+     - The latch input stage recovers from overload too slowly at ss
+     - After the step from +600 mV to 522 mV the output crosses zero 2.30 ns before the
+       edge, and the odd latch still decides wrong. While the preamplifier is
+       overloaded one side of the latch input stage carries no current, so its node
+       ``xn`` rises to the cut-off level of the isolation switch, 0.87 V, and the 5 uA
+       of the turning-on input device then needs about 2 ns to pull it back to 0.37 V.
+       Until then that side passes no current to ``ln``, and ``lp - ln`` is 1.3 mV of
+       the wrong sign at the edge. The 0.42/1 um isolation and dump switches need about
+       1.25 V of gate drive at ss, which makes the swing large. A shorter track load
+       (0.42/0.15 um) changed nothing, and doubling the tail alone left the down step
+       wrong.
+     - A bleed sink of one tail unit (2/1 um, about 5 uA) on ``xp`` and on ``xn`` keeps
+       both switches conducting, and the switches are shortened to 0.42/0.15 um. With
+       both, all four steps decide right at tt, ss and ff, and at ss also at 1.5 mV past
+       the threshold. The preamplifier's up step crosses 1.39 ns before the edge
+       instead of 0.45 ns, because the latch inputs no longer swing between cut-off and
+       conduction. The cost is 75 uA of supply for 15 latches and the bleed mismatch in
+       the latch offset.
+     - Applied to flash4_latch (``doc/latch.rst``); the preamplifier bench and the
+       latch benches are rerun on the extracted latch.
+
 Shared latch tail
 -----------------
 
