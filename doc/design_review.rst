@@ -262,7 +262,7 @@ stated (not committed).
        both, all four steps decide right at tt, ss and ff, and at ss also at 1.5 mV past
        the threshold. The preamplifier's up step crosses 1.39 ns before the edge
        instead of 0.45 ns, because the latch inputs no longer swing between cut-off and
-       conduction. The cost is 75 uA of supply for 15 latches and the bleed mismatch in
+       conduction. The cost is 150 uA of supply for 15 latches and the bleed mismatch in
        the latch offset.
      - Applied to flash4_latch (``doc/latch.rst``); the preamplifier bench and the
        latch benches are rerun on the extracted latch.
