@@ -11,11 +11,14 @@ ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 
 * preamplifier stand-in, differential input set by the bisection
+* spread sets the halves apart as at an even threshold, where each preamplifier is 37.5 mV
+* from balance
+.param spread=0
 vdiff diff 0 dc 0
-btpa src_tpa 0 v={vcm}+v(diff)/2
-btna src_tna 0 v={vcm}-v(diff)/2
-btpb src_tpb 0 v={vcm}+v(diff)/2
-btnb src_tnb 0 v={vcm}-v(diff)/2
+btpa src_tpa 0 v={vcm}+(v(diff)+spread)/2
+btna src_tna 0 v={vcm}-(v(diff)+spread)/2
+btpb src_tpb 0 v={vcm}+(v(diff)-spread)/2
+btnb src_tnb 0 v={vcm}-(v(diff)-spread)/2
 rtpa src_tpa tpa 17k
 rtna src_tna tna 17k
 rtpb src_tpb tpb 17k

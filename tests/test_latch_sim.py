@@ -107,18 +107,32 @@ def test_latch_bench_gives_its_figures(tmp_path):
     assert values["d25"] > 0.9 > values["d15"]
 
 
+STAND_IN = {"tpa": ("+", "+"), "tna": ("-", "+"), "tpb": ("+", "-"), "tnb": ("-", "-")}
+
+
+def planted_offset(planted):
+    """Lines of the stand-in with an input offset of planted volts added to both halves."""
+    return [(f"b{node} src_{node} 0 v={{vcm}}{sign}(v(diff){spread}spread)/2",
+             f"b{node} src_{node} 0 v={{vcm}}{sign}(v(diff){spread}spread)/2{sign}{planted / 2}")
+            for node, (sign, spread) in STAND_IN.items()]
+
+
 # an input offset planted in the stand-in moves the threshold by the same amount the other way
 @pytest.mark.parametrize("planted, bracketed", [(0.0635, True), (-0.0635, True), (0.0645, False), (-0.0645, False)])
 def test_offset_search_brackets_only_inside_its_window(tmp_path, planted, bracketed):
-    shift = [(f"btp{half} src_tp{half} 0 v={{vcm}}+v(diff)/2", f"btp{half} src_tp{half} 0 v={{vcm}}+v(diff)/2+{planted / 2}")
-             for half in "ab"]
-    shift += [(f"btn{half} src_tn{half} 0 v={{vcm}}-v(diff)/2", f"btn{half} src_tn{half} 0 v={{vcm}}-v(diff)/2-{planted / 2}")
-              for half in "ab"]
-    values = bench(tmp_path, "latch_offset.sp", shift)
+    values = bench(tmp_path, "latch_offset.sp", planted_offset(planted))
     if bracketed:
         assert values["offset_mv"] == pytest.approx(-planted * 1000, abs=0.2)
     else:
         assert "offset_mv" not in values
+
+
+# with the halves 150 mV apart only one device of each half conducts, and the search still
+# finds a planted offset
+@pytest.mark.parametrize("planted", [0.02, -0.02])
+def test_offset_search_with_halves_apart(tmp_path, planted):
+    values = bench(tmp_path, "latch_offset.sp", planted_offset(planted) + [(".param spread=0", ".param spread=150m")])
+    assert values["offset_mv"] == pytest.approx(-planted * 1000, abs=0.5)
 
 
 HEADROOM = """input stage headroom of the latch

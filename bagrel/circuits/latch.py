@@ -21,6 +21,10 @@ TOPOLOGY = (
     # hold xp and xn up until the isolation switches are on again and lp and ln have begun to rise
     ("mdump_p", "nfet", "vdd", "clkd", "xp"),
     ("mdump_n", "nfet", "vdd", "clkd", "xn"),
+    # bleed sinks keep both switches conducting, so that the side an overload turned off
+    # does not rise to the switch's cut-off level and need most of the track phase to return
+    ("mbleed_p", "nfet", "xp", "vbn", "vss"),
+    ("mbleed_n", "nfet", "xn", "vbn", "vss"),
     # track loads
     ("mload_p", "pfet", "lp", "clk", "vdd"),
     ("mload_n", "pfet", "ln", "clk", "vdd"),
