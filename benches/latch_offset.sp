@@ -42,9 +42,11 @@ let step = window/2
 let ones = 0
 let zeros = 0
 let k = 1
-let pause = 9.9n
+* the first period starts from the operating point, from which the extracted latch can decide
+* against the input, so the search reads its first decision one period later
+let pause = 19.9n
 stop when time > $&pause
-tran 10p 150n
+tran 10p 160n
 while k <= steps
   let half = v(vdd)[length(v(vdd))-1]/2
   let decision = v(d)[length(v(d))-1]
@@ -60,7 +62,7 @@ while k <= steps
   let k = k + 1
   if k <= steps
     delete all
-    let pause = k*10n - 0.1n
+    let pause = (k+1)*10n - 0.1n
     stop when time > $&pause
     resume
   end
@@ -73,14 +75,14 @@ foreach side -1 1
   let level = vin + $side*window/2
   alter vdiff dc = $&level
   delete all
-  let pause = k*10n - 0.1n
+  let pause = (k+1)*10n - 0.1n
   stop when time > $&pause
   resume
   let k = k + 1
   let level = vin - $side*margin
   alter vdiff dc = $&level
   delete all
-  let pause = k*10n - 0.1n
+  let pause = (k+1)*10n - 0.1n
   stop when time > $&pause
   resume
   let k = k + 1
