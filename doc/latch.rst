@@ -39,6 +39,17 @@ The pair regenerates from the difference stored on ``lp`` and ``ln``, with no he
 the inputs. The node that carried more input current falls, so a positive input pulls
 ``lp`` low.
 
+The bleed sinks ``mbleed_p`` and ``mbleed_n`` draw a fixed current from ``xp`` and
+``xn`` to ``vss``. Each is a 2/1 um nfet on ``vbn``, the size of one finger of
+``mtail``, and takes the same 5 uA as a tail unit. While the latch tracks, the bleed
+current flows through the isolation switches with the input current, so both switches
+keep conducting even when an overloaded preamplifier turns one side of the input stage
+off. That side then does not rise to the cut-off level of its switch. Without the sinks
+it did, and at ss it needed about 2 ns of the track phase to return (finding 14 in
+``doc/design_review.rst``). While the latch regenerates, the bleed current returns
+through the dump switches. The sinks add 10 uA to each latch, and their mismatch adds to
+the latch offset.
+
 The NAND latch ``q = nand(lp, qb)``, ``qb = nand(ln, q)`` holds the decision while
 ``lp`` and ``ln`` are reset, and ``mout`` drives ``d`` from ``qb``. With ``lp`` low,
 ``q`` goes high, ``qb`` low and ``d`` high, so ``tpa > tna`` gives ``d = 1``. An equal
@@ -55,7 +66,9 @@ switches are on and the track loads have lifted the low node to about 0.44 V at 
 ``clk``, and the charge per edge is about half. At tt ``clkb`` rises 256 ps after
 ``clk`` falls and ``clkd`` falls 157 ps later. At the rising edge ``clkb`` falls 43 ps
 after ``clk`` and ``clkd`` rises 37 ps after ``clkb``, so the hand-over from the
-isolation to the dump switches takes about 40 ps.
+isolation to the dump switches takes about 40 ps. The levels and delays in this
+paragraph date from commit c955820, with the 1 um switches and no bleed sinks, and were
+not measured again on b4ba98f.
 
 In each NAND the device gated by the regenerating node is the lower one, with its source
 on ``vss``. With that device on top, its channel charge depended on the held state,
@@ -86,13 +99,15 @@ operating point with all four inputs tied.
 ======  ==================  ====================================
 Corner  Common mode (V)     Least margin above saturation (mV)
 ======  ==================  ====================================
-ss      0.9 to 1.02         78 (tail at 0.9 V), 142 (inputs at 1.02 V)
-tt      0.9 to 1.35         85 (tail at 0.9 V), 98 (inputs at 1.35 V)
-ff      0.9 to 1.45         91 (tail at 0.9 V), 236 (inputs at 1.45 V)
+ss      0.9 to 1.02         78 (tail at 0.9 V), 155 (inputs at 1.02 V)
+tt      0.9 to 1.35         85 (tail at 0.9 V), 143 (inputs at 1.35 V)
+ff      0.9 to 1.45         91 (tail at 0.9 V), 311 (inputs at 1.45 V)
 ======  ==================  ====================================
 
-The long isolation switches hold ``xp`` and ``xn`` near 0.59 V at ss, so there the input
-devices leave saturation not far above the listed range.
+The margins are from commit b4ba98f, read from the logs of ``pytest
+tests/test_latch_sim.py -k saturation``. At ss the isolation switches, each carrying the
+input current of its side and the bleed current, hold ``xp`` and ``xn`` near 0.6 V, so
+there the input devices leave saturation not far above the listed range.
 
 Sizes
 -----
@@ -105,8 +120,9 @@ Devices                             Type  W (um)  L (um)  Fingers
 ==================================  ====  ======  ======  =======
 mtail                               nfet  2.0     1.0     2
 mina_p, mina_n, minb_p, minb_n      nfet  2.0     0.5     2
-miso_p, miso_n                      nfet  0.42    1.0     1
-mdump_p, mdump_n                    nfet  0.42    1.0     1
+miso_p, miso_n                      nfet  0.42    0.15    1
+mdump_p, mdump_n                    nfet  0.42    0.15    1
+mbleed_p, mbleed_n                  nfet  2.0     1.0     1
 mload_p, mload_n                    pfet  0.42    0.3     1
 mreg_np, mreg_nn                    nfet  2.0     0.3     1
 mreg_pp, mreg_pn                    pfet  1.0     0.15    1
@@ -124,14 +140,16 @@ mdly_p                              pfet  1.0     0.15    1
 mdly_n                              nfet  0.42    0.5     1
 ==================================  ====  ======  ======  =======
 
-The isolation and dump switches are 1 um long to limit the current that an isolation
+The isolation and dump switches are 0.15 um long because a short switch needs less gate
+drive for its current, so ``xp`` and ``xn`` swing less between the phases and recover
+faster. The former 1 um switches needed about 1.25 V of gate drive at ss. The weak
+``mclk_p`` turns the isolation switches on slowly to limit the current that an isolation
 switch pulls from ``xp`` or ``xn`` into a regenerating node that is still near ``vss``
-at the start of the reset phase, and the weak ``mclk_p`` turns them on slowly for the
-same reason. ``mdly_p`` is strong so that the dump switches take over soon after the
-isolation switches open, and the long ``mdly_n`` lengthens the overlap at the falling
-edge. The track load sets both the gain and the settling of ``lp`` and ``ln``
-within the track phase. The 0.3 um load settles faster than the former 0.5 um load and
-halves the hysteresis at ss, at the cost of track gain.
+at the start of the reset phase. ``mdly_p`` is strong so that the dump switches take
+over soon after the isolation switches open, and the long ``mdly_n`` lengthens the
+overlap at the falling edge. The track load sets both the gain and the settling of
+``lp`` and ``ln`` within the track phase. The 0.3 um load settles faster than the former
+0.5 um load and halves the hysteresis at ss, at the cost of track gain.
 
 Benches
 -------
@@ -161,58 +179,92 @@ set span of zero input.
 Measured figures
 ----------------
 
-The figures below are from commit 262cc03. The extracted ones come from one run of
-``signoff run signoff/flash4.toml`` (the signoff step of ``make test``), which extracts
-the layout and runs the benches at tt, ss and ff and the offset bench over 40 mismatch
-samples at tt. ``kick_mv`` is printed by the post step of the bench in the same run but
-has no row in ``signoff/flash4.toml``. The offset without mismatch comes from ``signoff
-sim signoff/flash4.toml latch_offset --samples 0`` on the same extraction.
+The figures below are from commit b4ba98f, built with ``make rebuilt layout``. The
+extracted ones come from one run of ``signoff run signoff/flash4.toml`` (the signoff step
+of ``make test``), which extracts the layout and runs the benches at tt, ss and ff and
+the offset bench over 40 mismatch samples at tt, once with both halves at the same input
+and once with the halves 150 mV apart as at an even threshold (row
+``latch_offset_even_sigma``, ``spread`` = 150 mV). ``kick_mv`` is printed by the post
+step of the bench in the same run but has no row in ``signoff/flash4.toml``. The offsets
+without mismatch come from ``signoff sim signoff/flash4.toml latch_offset --samples 0``
+on the same extraction, and with the halves apart from the same command with ``--at
+spread=150m``, both with the offset bench of commit 78d2d48, which does not use the
+first decision of the search.
 
-======================  ======  ======  =====  =========  =====
-Figure                  tt      ss      ff     Row limit  Met
-======================  ======  ======  =====  =========  =====
-delay_ps                1170.0  1812.2  799.4  300        no
-charge_fc               1.038   1.093   0.880  0.5        no
-kick_mv                 20.7    14.9    20.1
-wall_s_per_period       0.27    0.49    0.33   1.0        yes
-hysteresis_mv           0.81    0.69    0.63   1.0        yes
-offset sigma (mV)       6.25                   12         yes
-offset_mv, no mismatch  -1.34   -2.91   0.03
-======================  ======  ======  =====  =========  =====
+====================================  ======  ======  =====  =========  =====
+Figure                                tt      ss      ff     Row limit  Met
+====================================  ======  ======  =====  =========  =====
+delay_ps                              1184.6  1726.8  808.7  300        no
+charge_fc                             0.865   1.051   0.802  0.5        no
+kick_mv                               15.5    20.8    14.7
+wall_s_per_period                     0.55    0.69    0.67   1.0        yes
+hysteresis_mv                         0.44    0.94    0.25   1.0        yes
+offset sigma (mV)                     7.31                   12         yes
+offset sigma, 150 mV apart (mV)       8.47                   12         yes
+offset_mv, no mismatch                -2.34   -2.09   -2.66
+offset_mv, no mismatch, 150 mV apart  -2.66   -2.66   -2.66
+====================================  ======  ======  =====  =========  =====
 
 On the schematic, from ``signoff sim`` with ``--schematic`` in a clone of the same commit:
 
-======================  =====  =====  =====  ==============================================================================
-Figure                  tt     ss     ff     Command
-======================  =====  =====  =====  ==============================================================================
-delay_ps                363.4  527.8  251.2  ``signoff sim signoff/flash4.toml latch --schematic``
-charge_fc               0.289  0.347  0.259  same run
-kick_mv                 5.42   5.99   5.15   same run
-hysteresis_mv           0.44   0.44   0.69   ``signoff sim signoff/flash4.toml latch_hysteresis --schematic``
-offset_mv, no mismatch  0.03   0.16   -0.03  ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0``
-offset sigma (mV)       6.15                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
-======================  =====  =====  =====  ==============================================================================
+====================================  =====  =====  =====  =========================================================================================
+Figure                                tt     ss     ff     Command
+====================================  =====  =====  =====  =========================================================================================
+delay_ps                              365.4  528.5  252.4  ``signoff sim signoff/flash4.toml latch --schematic``
+charge_fc                             0.326  0.432  0.293  same run
+kick_mv                               6.75   8.31   6.29   same run
+hysteresis_mv                         0.19   0.06   0.56   ``signoff sim signoff/flash4.toml latch_hysteresis --schematic``
+offset_mv, no mismatch                -0.09  -0.16  0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0`` (78d2d48)
+offset_mv, no mismatch, 150 mV apart  -0.09  -0.16  -0.03  ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0 --at spread=150m`` (78d2d48)
+offset sigma (mV)                     7.09                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
+offset sigma, 150 mV apart (mV)       8.08                 same run
+====================================  =====  =====  =====  =========================================================================================
 
-The sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
-bracketed its offset and passed the confirmation, and the samples range from -9.3 mV
-to 14.7 mV on the schematic and from -15.3 mV to 13.3 mV extracted. The time per period
-is the processor time of the transient on one thread. signoff runs the benches side by
-side, so it varies with the load of the machine.
+The run with ``--samples 40`` judges both offset rows, each at its own ``spread``.
+``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt --at
+spread=150m`` gave the same 8.08 mV. Note that ``--at`` sets ``spread`` for every row, so
+that run reports the row ``latch_offset_sigma`` at 150 mV as well.
 
-The extracted latch decides right at 15 mV at every corner and meets its offset sigma
-and hysteresis rows. It misses the 300 ps delay row and the 0.5 fC charge row at every
-corner. On the schematic the delay misses its row at tt and ss, since the headers add
-series resistance to the cross-coupled pfets and turn on only after ``clkb`` falls. The
-wiring of the channel adds about 16 fF to each of ``lp``, ``ln``, ``q`` and ``qb``,
-which is most of the difference between the two views.
+Every sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
+bracketed its offset and passed the confirmation. With both halves at the same input the
+samples range from -13.3 mV to 13.8 mV on the schematic and from -17.3 mV to 13.3 mV
+extracted, and with the halves 150 mV apart from -18.6 mV to 16.6 mV on the schematic and
+from -20.3 mV to 16.3 mV extracted. The time per period is the processor time of the
+transient on one thread. signoff runs the benches side by side, so it varies with the
+load of the machine.
+
+The extracted latch decides right at 15 mV at every corner and meets its hysteresis row
+and both offset sigma rows. It misses the 300 ps delay row and the 0.5 fC charge row at
+every corner. On the schematic the delay misses its row at tt and ss, since the headers
+add series resistance to the cross-coupled pfets and turn on only after ``clkb`` falls,
+and the charge meets its row at every corner. The wiring of the channel adds about 16 fF
+to each of ``lp``, ``ln``, ``q`` and ``qb``, which is most of the difference between the
+two views.
+
+Against commit 262cc03, which had the 1 um switches and no bleed sinks, the same
+commands gave an offset sigma of 6.25 mV extracted and 6.15 mV on the schematic, against
+7.31 mV and 7.09 mV now. Finding 14 of the design review names the mismatch of the bleed
+sinks as a cost in offset, and no run here separates it from the effect of the shorter
+switches. The extracted hysteresis at ss rose from 0.69 mV to 0.94 mV, close to its 1 mV
+row. The extracted charge per edge fell at every corner (1.038 fC to 0.865 fC at tt),
+while on the schematic it rose at every corner (0.347 fC to 0.432 fC at ss). The delay
+moved by less than 90 ps at every corner in both views.
 
 ``benches/latch_hysteresis.sp`` finds the threshold twice, from a previous 1 and from a
 previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
 follows a period at 32 mV of the given sign. The hysteresis is the difference of the
-two. The extracted offset without mismatch is largest at ss because the track phase
-settles least there, so small capacitance differences between ``lp`` and ``ln`` weigh
-more against the stored input. Behind a preamplifier gain of 4 to 6 the -2.9 mV at ss is
-under 1 mV at the ADC input.
+two. The extracted offset without mismatch is -2.3 mV at tt, -2.1 mV at ss and -2.7 mV at
+ff, and -2.7 mV at every corner with the halves 150 mV apart. On the schematic it stays within 0.2 mV,
+so it comes from the extracted wiring. Behind a preamplifier gain of 4 to 6 the -2.7 mV
+is under 0.7 mV at the ADC input.
+
+The offset bench of commit b4ba98f read 0.03 mV at ff extracted, in both rows, while the
+hysteresis bench of the same signoff run found thresholds of -2.66 mV and -2.41 mV there.
+The first period of its search starts from the operating point and decided 0 at zero
+input, every later step decided 1, and the bisection ended one step above zero. The
+confirmation at 3 mV either side could not catch this, because the threshold lies within
+3 mV of zero. The bench now reads its first decision one period later, and gives the
+-2.66 mV in the table above.
 
 Memory of the previous decision
 -------------------------------
@@ -245,16 +297,17 @@ against 5323108, same command).
 Time per period and the offset bench
 ------------------------------------
 
-One clock period of the extracted latch takes 0.27 s to 0.49 s of one core in the signoff
-run, depending on the load of the machine. The block holds 15 latches, 8 preamplifiers and the ladder, about 20 times the
-devices of one latch, so one period of the extracted block will take several seconds.
-Within the 20 s that one offset run may take, the block can be clocked for only a few
-periods. Every latch sees the same input, so a clocked bisection of each threshold in
-turn would need about 15 x 6 periods, which does not fit. The offset bench of the block
-must therefore locate each threshold by the DC sweep of the continuously biased stages
-with the clock held in reset, and spend its few clocked periods on a check of all 15
-decisions at once on either side of the located thresholds. The time of one period on
-the extracted preamplifier and on the block will fix the count.
+One clock period of the extracted latch took 0.55 s to 0.69 s of one core in the signoff
+run of commit b4ba98f and 0.27 s to 0.49 s in that of 262cc03. The figure depends on the
+load of the machine. The block holds 15 latches, 8 preamplifiers and the ladder, about
+20 times the devices of one latch, so one period of the extracted block will take
+several seconds. Within the 20 s that one offset run may take, the block can be clocked
+for only a few periods. Every latch sees the same input, so a clocked bisection of each
+threshold in turn would need about 15 x 6 periods, which does not fit. The offset bench
+of the block must therefore locate each threshold by the DC sweep of the continuously
+biased stages with the clock held in reset, and spend its few clocked periods on a check
+of all 15 decisions at once on either side of the located thresholds. The time of one
+period on the extracted preamplifier and on the block will fix the count.
 
 Extracted latch
 ---------------
