@@ -12,7 +12,7 @@ import numpy
 from .corners import Corner, load_corners
 from .gmid import VGS, load_tables
 from .mismatch import load_mismatch
-from .spice import corner_header, run_ngspice
+from .spice import ROOT, corner_header, run_deck, run_ngspice
 
 # block figures that the preamplifier works to
 VCM = 1.1
@@ -34,12 +34,14 @@ OUTPUT_MIN = 0.9
 OFFSET_MAX_MV = 3.6
 # half of the 4 mV kickback row, the other half being the latches' own kick and margin
 KICK_MAX_MV = 2.0
-# 2.0 mA less the latch input stages, latches and clock, ladder and bias of the current budget
-CURRENT_MAX = 2.0e-3 - 0.38e-3
+# 2.0 mA less the latch input stages with their bleed (0.30 mA), latches and clock, ladder
+# and bias of the current budget
+CURRENT_MAX = 2.0e-3 - 0.53e-3
 
-# the even latch sees 8.8 mV of its own offset with its halves 170 mV apart, and its threshold
-# moves 1 mV for each mV of common-mode difference between neighbouring preamplifier outputs
-LATCH_OFFSET_MV = 8.8
+# the extracted latch's offset sigma with its halves 150 mV apart, as at an even threshold
+# (signoff row latch_offset_even_sigma), and the move of the even threshold for each mV of
+# common-mode difference between neighbouring preamplifier outputs
+LATCH_OFFSET_MV = 8.47
 CM_SENSITIVITY = 1.0
 
 # devices: the tails and the preamplifiers' own bias diode, fed with IBIAS, are fingers of one
@@ -54,6 +56,20 @@ OVERLAP = 0.245e-15
 DIFFUSION = 0.29
 SWITCH_LENGTH = 0.15
 SWITCH_FINGER = 2.0
+# the bench's output pole was 1.23, 1.19 and 1.24 times the model's at tt, ss and ff on the
+# candidate of commit e08cc72 with the bled latch, so the summed loads are scaled by their mean
+CAPACITANCE_FACTOR = 1.22
+# the crossing model only screens candidates for the bench; on 16 candidates run at ss every
+# one that the bench passed had a model margin of at least 0.12 ns, and the bench margins ran
+# 0.5 to 2.5 ns above the model's
+CROSSING_SLACK_NS = 1.2
+# A0 on the bench was up to 2% below the model's
+GAIN_GUARD = 1.0
+
+# the bench verifies candidates in order of area, at most this many
+VERIFIED = 40
+BENCH = ROOT / "benches/preamp.sp"
+DECISIONS = ("right_up", "right_down", "right_below", "right_above")
 
 # the search
 WAYS = ("equaliser", "pole", "clamp")
@@ -162,6 +178,9 @@ class Candidate:
         sizes = {"way": self.way, "ma_in": dict(pair), "ma_ref": dict(pair), "mb_in": dict(pair),
                  "mb_ref": dict(pair), "mtail_a": dict(tail), "mtail_b": dict(tail),
                  "rload_p": dict(load), "rload_n": dict(load)}
+        if self.way == "clamp":
+            for name in ("mclamp_p", "mclamp_n"):
+                sizes[name] = {"w": SWITCH_FINGER, "l": SWITCH_LENGTH, "fingers": self.switches}
         if self.way == "equaliser":
             sizes["meq"] = {"w": SWITCH_FINGER, "l": SWITCH_LENGTH, "fingers": self.switches}
             sizes["mclk_p"] = {"w": 1.0, "l": 0.15, "fingers": 1}
@@ -224,17 +243,41 @@ def switch_on(tables, corner, vsg):
     return 0.01 / point["id"], point["cgg"]
 
 
+def mirrored(tables, corner, candidate, common_mode):
+    """Tail current at one corner with the tail's drain at the pair's source.
+
+    The tails sit at 0.35 to 0.4 V where the diode sits at its gate voltage, so they carry a few
+    percent less than the finger ratio."""
+    return mirror_current(tables, corner, candidate.length, candidate.finger, candidate.fingers,
+                          candidate.diodes, candidate.tails, common_mode)
+
+
+@functools.lru_cache(maxsize=None)
+def mirror_current(tables, corner, length, finger, fingers, diodes, tails, common_mode):
+    nominal = IBIAS * tails / diodes
+    current = nominal
+    for _ in range(2):
+        source, _, _ = pair_model(tables, corner, length, finger, fingers, current, common_mode)
+        unit = tail_unit(tables, corner, diodes, round(max(source, 0.0), 3))
+        # a pair with its source at ground has no headroom, which its own check reports
+        if tails * unit["id"] < 0.1 * nominal:
+            break
+        current = round(tails * unit["id"], 12)
+    return current
+
+
 def evaluate(candidate, tables, mismatch, loads, corners):
     """Every figure and constraint of one candidate; failed lists the constraints missed."""
     figures, failed = candidate.figures, candidate.failed
-    current = candidate.tail_current
+    currents = {corner.name: mirrored(tables, corner.name, candidate, VCM) for corner in corners}
 
     # the load: the shortest strip that gives the candidate's A0 at every corner
     needed = 0.0
     for corner in corners:
+        current = currents[corner.name]
         source, pair, _ = pair_model(tables, corner.name, candidate.length, candidate.finger, candidate.fingers,
                                      current, VCM)
-        conductance = pair["gm"] / candidate.gain - 2 * pair["gds"]
+        conductance = pair["gm"] / (candidate.gain * GAIN_GUARD) - 2 * pair["gds"]
         if conductance <= 0:
             failed.append(f"A0 of {candidate.gain:g} out of reach at {corner.name}")
             return candidate
@@ -243,6 +286,7 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     candidate.load_length = max(LOAD_STEP, math.ceil(needed / LOAD_STEP) * LOAD_STEP)
 
     for corner in corners:
+        current = currents[corner.name]
         load = loads[corner.name]
         resistance = load.resistance(candidate.load_length)
         output = corner.vdd - current * resistance
@@ -257,9 +301,9 @@ def evaluate(candidate, tables, mismatch, loads, corners):
             switch = candidate.switches * SWITCH_FINGER * (gate / 2 + OVERLAP + DIFFUSION * 1e-15)
         elif candidate.way == "clamp":
             switch = candidate.switches * SWITCH_FINGER * (OVERLAP + DIFFUSION * 1e-15) * 2
-        capacitance = LATCH_INPUTS * load.latch_input + drains + strip + switch
+        capacitance = CAPACITANCE_FACTOR * (LATCH_INPUTS * load.latch_input + drains + strip + switch)
         figures[corner.name] = {
-            "resistance": resistance, "output": output, "a0": pair["gm"] * parallel,
+            "current": current, "resistance": resistance, "output": output, "a0": pair["gm"] * parallel,
             "a0_edge": steered * parallel / (2 * INTERPOLATION), "tau_ns": 1e9 * parallel * capacitance,
             "capacitance_ff": 1e15 * capacitance, "gm": pair["gm"], "source": source,
             "gate_ff": 1e15 * (pair["cgg"] + OVERLAP * candidate.fingers * candidate.finger)}
@@ -272,7 +316,9 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     if slow["tau_ns"] > TAU_MAX_NS:
         failed.append(f"tau {slow['tau_ns']:.2f} ns at ss")
 
-    # track phase at ss: the far pair's source slews, then the output recovers towards A0 x 3 mV
+    # track phase at ss: while the far pair's source slews that pair is off, so the output decays
+    # towards zero, and then it recovers towards A0 x 3 mV
+    current = currents["ss"]
     final = slow["a0"] * OVERDRIVE
     overload = min(2 * current * slow["resistance"], slow["output"] + current * slow["resistance"] - 0.2)
     if candidate.way == "equaliser":
@@ -286,10 +332,11 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     # sparse bias makes wide
     width = 2 * candidate.fingers * candidate.finger + candidate.tails * UNIT["w"]
     slew_ns = 1e9 * width * loads["ss"].drain_per_um * STEP / current
-    crossing = slew_ns + slow["tau_ns"] * math.log((start + final) / final)
+    residue = start * math.exp(-slew_ns / slow["tau_ns"])
+    crossing = slew_ns + slow["tau_ns"] * math.log((residue + final) / final)
     figures["track"] = {"start_v": start, "final_mv": 1e3 * final, "slew_ns": slew_ns, "crossing_ns": crossing,
                         "margin_ns": HALF_PERIOD_NS - crossing}
-    if HALF_PERIOD_NS - crossing < MARGIN_NS:
+    if HALF_PERIOD_NS - crossing < MARGIN_NS - CROSSING_SLACK_NS:
         failed.append(f"crossing {HALF_PERIOD_NS - crossing:.2f} ns before the edge at ss")
 
     # kick at INP of a clocked equaliser: the overloaded outputs of seven preamplifiers return to
@@ -297,7 +344,7 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     if candidate.way == "equaliser":
         overlap = OVERLAP * candidate.fingers * candidate.finger
         gates = PREAMPS * figures["tt"]["gate_ff"] * 1e-15
-        kick = (PREAMPS - 1) * overlap * current * figures["tt"]["resistance"] / gates
+        kick = (PREAMPS - 1) * overlap * currents["tt"] * figures["tt"]["resistance"] / gates
     else:
         kick = 0.0
     figures["kick_mv"] = 1e3 * kick
@@ -309,6 +356,7 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     pair_mv = 2 * mismatch.sigma_vt("nfet", candidate.finger, candidate.length, candidate.fingers)
     strip = math.hypot(RES_BODY_MISMATCH / math.sqrt(LOAD_WIDTH * candidate.load_length),
                        RES_HEAD_MISMATCH / math.sqrt(LOAD_WIDTH) * loads["tt"].head / typical["resistance"])
+    current = currents["tt"]
     load_mv = math.sqrt(2) * strip * current / typical["gm"] * 1e3
     gain_edge = min(figures[corner.name]["a0_edge"] for corner in corners)
     latch_mv = LATCH_OFFSET_MV / gain_edge
@@ -327,14 +375,15 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     # headroom of the outer pair at 0.8375 V above the saturation voltage of its tail
     figures["headroom_mv"] = {}
     for corner in corners + [Corner("ss_cold", "ss", loads["ss"].corner.vdd, -40.0)]:
+        outer = mirrored(tables, corner.name, candidate, HEADROOM_CM)
         source, _, _ = pair_model(tables, corner.name, candidate.length, candidate.finger, candidate.fingers,
-                                  current, HEADROOM_CM)
+                                  outer, HEADROOM_CM)
         saturation = tail_unit(tables, corner.name, candidate.diodes, round(max(source, 0.0), 3))["vdsat"]
         figures["headroom_mv"][corner.name] = 1e3 * (source - saturation)
         if source - saturation < HEADROOM_MARGIN:
             failed.append(f"headroom {1e3 * (source - saturation):.0f} mV at {corner.name}")
 
-    total = 2 * PREAMPS * current
+    total = 2 * PREAMPS * max(currents.values())
     figures["current_ma"] = 1e3 * total
     if total > CURRENT_MAX:
         failed.append(f"current {1e3 * total:.2f} mA")
@@ -386,6 +435,92 @@ def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=2, workers
     return loads, evaluated, best
 
 
+def bench_deck(candidate, corner, latch, netlist):
+    """benches/preamp.sp at one corner on the candidate's netlist, with its own bias diode."""
+    text = BENCH.read_text()
+    replaced = {
+        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt": corner_header(corner),
+        ".include ../cells/flash4_latch.spice": f".include {Path(latch).resolve()}",
+        ".include ../cells/flash4_preamp.spice": f".include {Path(netlist).resolve()}",
+        ".param vdd=1.8": f".param vdd={corner.vdd:g}",
+    }
+    for line, replacement in replaced.items():
+        if text.count(line) != 1:
+            raise ValueError(f"{BENCH}: expected one line with {line!r}")
+        text = text.replace(line, replacement)
+    text, count = re.subn(r"(?m)^(xbiasp .*) m=\d+ mult=\d+$", rf"\1 m={candidate.diodes} mult={candidate.diodes}", text)
+    if count != 1:
+        raise ValueError(f"{BENCH}: expected one xbiasp line with m= and mult=")
+    return text
+
+
+def bench_figures(candidate, corner, latch, folder):
+    """What the preamplifier bench prints for a candidate at one corner."""
+    from .circuits.preamp import preamp_cell
+    from .netlist import netlist_text
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "flash4_preamp.spice"
+    netlist.write_text(netlist_text(preamp_cell(candidate.sizes()), "a candidate of bagrel size"))
+    return run_deck(folder, bench_deck(candidate, corner, latch, netlist))
+
+
+def bench_misses(figures):
+    """The constraints that the bench shows a candidate missing, from its figures by corner."""
+    missed = []
+    for corner, printed in figures.items():
+        gain = printed.get("a0")
+        if gain is None or gain < A0_MIN:
+            missed.append(f"bench A0 {gain if gain is None else round(gain, 2)} at {corner}")
+        wrong = [name for name in DECISIONS if printed.get(name) != 1.0]
+        if wrong:
+            missed.append(f"bench decision {', '.join(wrong)} at {corner}")
+    slow = figures.get("ss", {})
+    tau = slow.get("tau_ns")
+    if tau is None or tau > TAU_MAX_NS:
+        missed.append(f"bench tau {tau if tau is None else round(tau, 2)} ns at ss")
+    for case in ("up", "down"):
+        margin = slow.get(f"margin_{case}_ns")
+        if margin is None or margin < MARGIN_NS:
+            missed.append(f"bench crossing {case} {margin if margin is None else round(margin, 2)} ns at ss")
+    return missed
+
+
+def verify(pool, latch, folder, corners, workers=8, limit=VERIFIED):
+    """The least-area candidate of pool that the bench passes at every corner, or None.
+
+    Candidates are run at ss in order of area, a batch at a time, and those that pass there
+    at the other corners. Each keeps its bench figures and misses in figures["bench"] and
+    figures["bench_missed"]."""
+    slow = next((corner for corner in corners if corner.name == "ss"), None)
+    if slow is None:
+        raise ValueError("the bench verification needs the ss corner")
+    others = [corner for corner in corners if corner is not slow]
+    ordered = sorted(pool, key=lambda candidate: candidate.area)[:limit]
+
+    def run(jobs):
+        with ThreadPoolExecutor(max_workers=workers) as executor:
+            printed = list(executor.map(
+                lambda job: bench_figures(job[1], job[2], latch, Path(folder) / f"bench{job[0]}" / job[2].name),
+                jobs))
+        for (_, candidate, corner), values in zip(jobs, printed):
+            candidate.figures.setdefault("bench", {})[corner.name] = values
+
+    for start in range(0, len(ordered), workers):
+        group = ordered[start:start + workers]
+        run([(index, candidate, slow) for index, candidate in enumerate(group, start)])
+        fast = [candidate for candidate in group if not bench_misses(candidate.figures["bench"])]
+        run([(ordered.index(candidate), candidate, corner) for candidate in fast for corner in others])
+        for candidate in group:
+            candidate.figures["bench_missed"] = bench_misses(candidate.figures["bench"])
+        passed = [candidate for candidate in group
+                  if not candidate.figures["bench_missed"] and len(candidate.figures["bench"]) == len(corners)]
+        if passed:
+            return min(passed, key=lambda candidate: candidate.area)
+    return None
+
+
 def closest(evaluated):
     """The candidate with the fewest missed constraints, then the least area, of those evaluated in full."""
     return min(evaluated, key=lambda candidate: ("track" not in candidate.figures, len(candidate.failed),
@@ -413,8 +548,9 @@ def candidate_rows(candidate):
                      f"{values['output'] - OUTPUT_MIN:+.3f}"))
     rows.append(("tau at ss (ns)", f"{figures['ss']['tau_ns']:.2f}", f"<= {TAU_MAX_NS:g}",
                  f"{TAU_MAX_NS - figures['ss']['tau_ns']:+.2f}"))
-    rows.append(("crossing before the edge at ss (ns)", f"{figures['track']['margin_ns']:.2f}", f">= {MARGIN_NS:g}",
-                 f"{figures['track']['margin_ns'] - MARGIN_NS:+.2f}"))
+    screen = MARGIN_NS - CROSSING_SLACK_NS
+    rows.append(("crossing before the edge at ss, screen (ns)", f"{figures['track']['margin_ns']:.2f}",
+                 f">= {screen:g}", f"{figures['track']['margin_ns'] - screen:+.2f}"))
     rows.append(("offset at an even threshold (mV)", f"{figures['offset']['total_mv']:.2f}",
                  f"<= {OFFSET_MAX_MV:g}", f"{OFFSET_MAX_MV - figures['offset']['total_mv']:+.2f}"))
     for part, label in (("pairs_mv", "pairs"), ("load_mv", "loads"), ("latch_mv", "latch over A0"),
@@ -471,8 +607,10 @@ def report_text(evaluated, best, command):
                      f"{figures.get('track', {}).get('margin_ns', float('nan')):.2f}", str(len(shown[way].failed))))
     lines += table_lines(("Way", "Feasible", "Area (um2)", "Current (mA)", "Kick (mV)", "Margin (ns)", "Missed"),
                          rows)
+    lines += [f"The margin is the model's, which screens candidates for the bench at "
+              f"{MARGIN_NS - CROSSING_SLACK_NS:g} ns.", ""]
     way = chosen_way(best)
-    lines += [f"Chosen: {way}." if way else "No way meets every constraint, so none is chosen.", ""]
+    lines += [f"Least area in the model: {way}." if way else "No way meets every constraint, so none is chosen.", ""]
     for name, candidate in shown.items():
         title = f"{name}, {'least area' if best[name] else 'closest candidate'}"
         lines += [title, "-" * len(title), "", describe(candidate) + ".", ""]
@@ -482,28 +620,63 @@ def report_text(evaluated, best, command):
     return "\n".join(lines)
 
 
+def bench_lines(verified, chosen):
+    """The report's table of the candidates run on the bench."""
+    if not verified:
+        return []
+    lines = ["Bench", "-----", "",
+             f"The candidates that the model passes were run on ``benches/preamp.sp`` with the extracted "
+             f"latch in order of area, at most {VERIFIED} of them, at ss first and at tt and ff when ss passed.", ""]
+    rows = []
+    for candidate in verified:
+        bench = candidate.figures["bench"]
+        slow = bench.get("ss", {})
+        rows.append((candidate.way, describe(candidate), f"{candidate.area:.0f}",
+                     " / ".join(f"{bench.get(corner, {}).get('a0', float('nan')):.2f}" for corner in ("tt", "ss", "ff")),
+                     f"{slow.get('tau_ns', float('nan')):.2f}",
+                     f"{slow.get('margin_up_ns', float('nan')):.2f} / {slow.get('margin_down_ns', float('nan')):.2f}",
+                     "passed" if candidate is chosen else "; ".join(candidate.figures["bench_missed"])))
+    lines += table_lines(("Way", "Candidate", "Area (um2)", "A0 tt / ss / ff", "tau ss (ns)", "Margin ss up / down (ns)",
+                          "Result"), rows)
+    if chosen is None:
+        return lines + ["No candidate passed the bench.", ""]
+    title = f"Chosen: {chosen.way}"
+    lines += [title, "-" * len(title), "", describe(chosen) + ".", ""]
+    return lines + table_lines(("Constraint", "Value", "Limit", "Margin"), candidate_rows(chosen))
+
+
 def command(args):
+    from .circuits.preamp import WAYS as DRAWN
     from .kit import check_kit
     from .sizing import load_sizing, update_section
 
     check_kit(args.kit)
     latch_tail = load_sizing(args.sizing)["latch"]["mtail"]["fingers"]
     loads, evaluated, best = size_preamp(args.tables, args.latch, args.folder, args.limits, latch_tail)
-    text = report_text(evaluated, best, "bagrel size")
+    pool = [candidate for candidate in evaluated if not candidate.failed]
+    for way in sorted({candidate.way for candidate in pool}):
+        if way not in DRAWN or way == "equaliser":
+            raise ValueError(f"the {way} way cannot run on benches/preamp.sp, which clocks no preamplifier")
+    corners = load_corners(args.limits) if args.limits else load_corners()
+    chosen = verify(pool, args.latch, Path(args.folder) / "bench", corners) if pool else None
+    verified = sorted((candidate for candidate in pool if "bench" in candidate.figures),
+                      key=lambda candidate: candidate.area)
+    text = report_text(evaluated, best, "bagrel size") + "\n\n" + "\n".join(bench_lines(verified, chosen))
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text(text)
+    Path(args.report).write_text(text.rstrip("\n") + "\n")
     print(f"wrote {args.report}")
-    way = chosen_way(best)
-    if way is None:
+    if chosen is None:
         for name in WAYS:
             shown = closest([candidate for candidate in evaluated if candidate.way == name])
             if shown is not None:
-                print(f"{name}: closest candidate misses {'; '.join(shown.failed)}")
+                print(f"{name}: closest candidate misses {'; '.join(shown.failed) or 'nothing in the model'}")
+        for candidate in verified:
+            print(f"bench: {describe(candidate)} misses {'; '.join(candidate.figures['bench_missed'])}")
         print("bagrel size: no candidate meets every constraint; the sizing file is left as it is")
         return 1
-    sizes = best[way].sizes()
-    sizes["diode_fingers"] = best[way].diodes
+    sizes = chosen.sizes()
+    sizes["diode_fingers"] = chosen.diodes
     sizes["source"] = "bagrel size"
     update_section(args.sizing, "preamp", sizes)
-    print(f"wrote the preamp section of {args.sizing}: {way}, {describe(best[way])}")
+    print(f"wrote the preamp section of {args.sizing}: {chosen.way}, {describe(chosen)}")
     return 0

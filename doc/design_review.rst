@@ -172,9 +172,11 @@ a stand-in DDA. Its findings and their status in this project:
        edge, and a 1.0 ns output pole crosses 4.9 to 5.3 ns after the step.
      - One serial budget at ss, the output right in sign 1.2 ns before the rising edge,
        met by an equaliser, a faster pole or a clamp.
-     - ``bagrel size`` holds the crossing as a constraint and compares the three ways
-       (``doc/sizing_preamp.rst``). ``benches/preamp.sp`` measures the crossing with drawn
-       latches as load. Planned: the front-end bench with the ladder (ladder step) and the
+     - ``bagrel size`` compares the three ways and runs its candidates on
+       ``benches/preamp.sp`` with the extracted latches as load until one crosses 1.2 ns
+       before the edge at ss and decides right at every corner (``doc/sizing.rst``). The
+       chosen pole crosses 1.32 ns before the edge at ss, after the latch change of
+       finding 14. Planned: the front-end bench with the ladder (ladder step) and the
        decision bench (bench step).
    * - 11
      - The single-tap settling rule neither holds nor bounds the decision error
@@ -188,9 +190,12 @@ a stand-in DDA. Its findings and their status in this project:
      - The latch term grows to about 8.8 mV with its halves 170 mV apart, and strip
        mismatch adds about 0.9 mV.
      - Both terms are in the offset budget.
-     - ``bagrel size`` carries 8.8 mV over the gain at 37.5 mV from balance and the
-       common-mode difference of neighbours. Planned: the latch offset measured with its
-       halves 170 mV apart, and the ladder term in the offset bench (bench step).
+     - The latch offset with its halves 150 mV apart is the signoff row
+       latch_offset_even_sigma, 8.47 mV on the extracted latch (``doc/latch.rst``).
+       ``bagrel size`` carries it over the gain at 37.5 mV from balance, and the
+       common-mode difference of neighbours, which ``benches/preamp_offset.sp`` measures
+       over 40 mismatch samples. Planned: the ladder term in the offset bench (bench
+       step).
 
 Preamplifier bias
 -----------------
@@ -219,11 +224,11 @@ bias, so it is recorded here before the change was made.
        the wider latch tail raised the extracted latch's hysteresis to 2.1 mV at ss and
        its offset sigma to 158 mV (``signoff run signoff/flash4.toml`` on the working tree
        of 281c2d7 with that change, not committed).
-     - The preamplifiers get a bias diode of their own, 16 fingers of 2/1 um at 10 uA,
-       fed by a copy of IBIAS through a pfet mirror in the block's bias. The latch keeps
-       its diode of 2 fingers. The copy costs 20 uA of supply current, within the 20 uA
-       bias budget.
-     - The preamplifier is sized for it (``doc/sizing_preamp.rst``) and
+     - The preamplifiers get a bias diode of their own, 2/1 um fingers at 10 uA, fed by a
+       copy of IBIAS through a pfet mirror in the block's bias. ``bagrel size`` chooses
+       its finger count among 2, 4, 8 and 16. The latch keeps its diode of 2 fingers.
+       The copy costs 20 uA of supply current, within the 20 uA bias budget.
+     - The preamplifier is sized for it (``doc/sizing_preamp.rst``, 8 fingers) and
        ``benches/preamp.sp`` feeds it from its own diode. The bias cell is planned with
        the block.
 
@@ -264,8 +269,8 @@ stated (not committed).
        instead of 0.45 ns, because the latch inputs no longer swing between cut-off and
        conduction. The cost is 150 uA of supply for 15 latches and the bleed mismatch in
        the latch offset.
-     - Applied to flash4_latch (``doc/latch.rst``); the preamplifier bench and the
-       latch benches are rerun on the extracted latch.
+     - Applied to flash4_latch in commit b4ba98f (``doc/latch.rst``), and the preamplifier
+       was sized again against the extracted latch (``doc/sizing.rst``).
 
 Shared latch tail
 -----------------

@@ -24,7 +24,7 @@ def setting(tmp_path_factory):
 
 
 def reference(way="pole", **change):
-    values = dict(way=way, length=0.5, finger=2.0, fingers=16, diodes=16, tails=112, switches=4, gain=4.0)
+    values = dict(way=way, length=0.5, finger=2.0, fingers=20, diodes=8, tails=64, switches=4, gain=4.0)
     values.update(change)
     return preamp.Candidate(**values)
 
@@ -34,12 +34,7 @@ def evaluated(setting, candidate=None):
     return preamp.evaluate(candidate or reference(), tables, mismatch, loads, corners)
 
 
-# no candidate closes the track phase at ss under the present model, so the reference is
-# held to every other constraint, and to the crossing with its limit moved below its figure
-def test_reference_meets_every_other_constraint(setting, monkeypatch):
-    candidate = evaluated(setting)
-    assert [reason for reason in candidate.failed if not reason.startswith("crossing")] == []
-    monkeypatch.setattr(preamp, "MARGIN_NS", candidate.figures["track"]["margin_ns"] - 0.01)
+def test_reference_meets_every_constraint(setting):
     assert evaluated(setting).failed == []
 
 
@@ -57,6 +52,7 @@ LIMITS = [
 @pytest.mark.parametrize("name, value, sense, word", LIMITS)
 @pytest.mark.parametrize("past", [False, True])
 def test_constraint_just_either_side_of_its_limit(setting, monkeypatch, name, value, sense, word, past):
+    monkeypatch.setattr(preamp, "CROSSING_SLACK_NS", 0.0)
     figure = value(evaluated(setting).figures)
     step = 1e-3 * abs(figure)
     tighter = (figure - step) if sense == "max" else (figure + step)
@@ -64,6 +60,15 @@ def test_constraint_just_either_side_of_its_limit(setting, monkeypatch, name, va
     monkeypatch.setattr(preamp, name, tighter if past else looser)
     failed = evaluated(setting).failed
     assert any(reason.startswith(word) for reason in failed) == past, failed
+
+
+# the model's crossing only screens for the bench, so its limit sits the slack below the bench's
+@pytest.mark.parametrize("past", [False, True])
+def test_crossing_screen_just_either_side_of_its_slack(setting, monkeypatch, past):
+    figure = evaluated(setting).figures["track"]["margin_ns"]
+    monkeypatch.setattr(preamp, "MARGIN_NS", figure + preamp.CROSSING_SLACK_NS + (1e-3 if past else -1e-3))
+    failed = evaluated(setting).failed
+    assert any(reason.startswith("crossing") for reason in failed) == past
 
 
 @pytest.mark.parametrize("past", [False, True])
@@ -93,14 +98,14 @@ def test_gain_against_a_hand_calculation(setting):
     figures = candidate.figures["tt"]
     source = figures["source"]
     point = tables.table("nfet", "tt").at(2.0, 0.5, 0.6, source, vgs=preamp.VCM - source)
-    gm = point["gm_id"] * candidate.tail_current / 2
+    gm = point["gm_id"] * figures["current"] / 2
     # res_high_po: 325 ohm a square over the strip's length plus its head
     resistance = 325 * (candidate.load_length + 0.247) / preamp.LOAD_WIDTH + 345.8 / (preamp.LOAD_WIDTH + 0.156)
     assert figures["a0"] == pytest.approx(gm * resistance, rel=0.08)
 
 
 def unequal():
-    small, large = reference(), reference(fingers=20)
+    small, large = reference(), reference(fingers=22)
     small.load_length = large.load_length = 20.0
     return small, large
 
@@ -150,14 +155,15 @@ def test_infeasible_target_leaves_the_sizing_alone(tmp_path, monkeypatch, capsys
 def test_feasible_target_writes_the_preamp_section(tmp_path, monkeypatch):
     sizing = tmp_path / "sizing.json"
     shutil.copy(SIZING, sizing)
-    monkeypatch.setattr(preamp, "candidates", lambda: iter([reference(), reference(fingers=20)]))
+    monkeypatch.setattr(preamp, "candidates", lambda: iter([reference(), reference(fingers=22)]))
     monkeypatch.setattr(preamp, "MARGIN_NS", -5.0)
     code = main(["--sizing", str(sizing), "size", "--latch", str(LATCH), "--folder", str(tmp_path / "size"),
                  "--report", str(tmp_path / "report.rst")])
     assert code == 0
     written = json.loads(sizing.read_text())["preamp"]
-    assert written["way"] == "pole" and written["ma_in"]["fingers"] == 16 and written["source"] == "bagrel size"
-    assert written["diode_fingers"] == 16
+    assert written["way"] == "pole" and written["ma_in"]["fingers"] == 20 and written["source"] == "bagrel size"
+    assert written["diode_fingers"] == 8
+    assert "passed" in (tmp_path / "report.rst").read_text()
 
 
 def test_size_refuses_nokit(tmp_path, capsys):
@@ -165,10 +171,104 @@ def test_size_refuses_nokit(tmp_path, capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bench", ["preamp.sp", "flash4_preamp_op.sp"])
+@pytest.mark.parametrize("bench", ["preamp.sp", "flash4_preamp_op.sp", "preamp_offset.sp"])
 def test_bench_diode_has_the_sized_fingers(bench):
     fingers = json.loads(SIZING.read_text())["preamp"]["diode_fingers"]
     text = (ROOT / "benches" / bench).read_text()
     diode = "xbiasp" if bench == "preamp.sp" else "xbias"
     line = next(line for line in text.splitlines() if line.startswith(f"{diode} "))
     assert f" m={fingers} mult={fingers}" in line
+
+
+# bench figures of a candidate that passes, and the same just past each limit
+def printed(**change):
+    figures = {corner: {"a0": 4.1, "right_up": 1.0, "right_down": 1.0, "right_below": 1.0, "right_above": 1.0}
+               for corner in ("tt", "ss", "ff")}
+    figures["ss"].update(tau_ns=0.9, margin_up_ns=1.3, margin_down_ns=2.0)
+    for key, value in change.items():
+        corner, name = key.split("__")
+        if value is None:
+            figures[corner].pop(name)
+        else:
+            figures[corner][name] = value
+    return figures
+
+
+BENCH_LIMITS = [
+    ("ff__a0", preamp.A0_MIN - 1e-3, preamp.A0_MIN + 1e-3, "bench A0"),
+    ("ss__tau_ns", preamp.TAU_MAX_NS + 1e-3, preamp.TAU_MAX_NS - 1e-3, "bench tau"),
+    ("ss__margin_up_ns", preamp.MARGIN_NS - 1e-3, preamp.MARGIN_NS + 1e-3, "bench crossing up"),
+    ("ss__margin_down_ns", preamp.MARGIN_NS - 1e-3, preamp.MARGIN_NS + 1e-3, "bench crossing down"),
+    ("tt__right_below", 0.0, 1.0, "bench decision right_below"),
+]
+
+
+@pytest.mark.parametrize("key, past, inside, word", BENCH_LIMITS)
+def test_bench_limit_just_either_side(key, past, inside, word):
+    assert preamp.bench_misses(printed(**{key: inside})) == []
+    missed = preamp.bench_misses(printed(**{key: past}))
+    assert len(missed) == 1 and missed[0].startswith(word)
+
+
+@pytest.mark.parametrize("key", ["ss__margin_up_ns", "ss__tau_ns", "tt__a0", "ff__right_up"])
+def test_missing_bench_figure_fails(key):
+    assert preamp.bench_misses(printed(**{key: None}))
+
+
+def test_missing_ss_run_fails():
+    figures = printed()
+    figures.pop("ss")
+    assert any("tau" in reason for reason in preamp.bench_misses(figures))
+
+
+def stub_bench(monkeypatch, results):
+    """bench_figures replaced by the printed figures of each candidate, keyed by its fingers."""
+    runs = []
+
+    def figures(candidate, corner, latch, folder):
+        runs.append((candidate.fingers, corner.name))
+        return results[candidate.fingers][corner.name]
+
+    monkeypatch.setattr(preamp, "bench_figures", figures)
+    return runs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_verify_takes_the_least_area_that_passes(monkeypatch, order):
+    small, middle, large = reference(fingers=18), reference(fingers=20), reference(fingers=22)
+    for candidate, length in ((small, 20.0), (middle, 21.0), (large, 22.0)):
+        candidate.load_length = length
+    runs = stub_bench(monkeypatch, {18: printed(ss__margin_up_ns=1.0), 20: printed(), 22: printed()})
+    chosen = preamp.verify([small, middle, large][::order], LATCH, "unused", load_corners(), workers=8)
+    assert chosen is middle
+    assert small.figures["bench_missed"] and not large.figures["bench_missed"]
+    # the candidate that failed at ss is not run at the other corners
+    assert sorted(corner for fingers, corner in runs if fingers == 18) == ["ss"]
+
+
+def test_verify_gives_none_when_the_bench_fails_every_one(monkeypatch):
+    small, large = unequal()
+    stub_bench(monkeypatch, {20: printed(ss__right_up=0.0), 22: printed(ff__a0=3.9)})
+    assert preamp.verify([small, large], LATCH, "unused", load_corners()) is None
+    assert large.figures["bench_missed"] == ["bench A0 3.9 at ff"]
+
+
+def test_verify_stops_at_its_count(monkeypatch):
+    small, large = unequal()
+    runs = stub_bench(monkeypatch, {20: printed(ss__tau_ns=1.5), 22: printed()})
+    assert preamp.verify([small, large], LATCH, "unused", load_corners(), workers=1, limit=1) is None
+    assert {fingers for fingers, _ in runs} == {20}
+
+
+def test_bench_deck_needs_the_bias_diode(monkeypatch, tmp_path):
+    garbled = tmp_path / "preamp.sp"
+    garbled.write_text(preamp.BENCH.read_text().replace("xbiasp ", "xdiode "))
+    monkeypatch.setattr(preamp, "BENCH", garbled)
+    with pytest.raises(ValueError, match="xbiasp"):
+        preamp.bench_deck(reference(), load_corners()[0], LATCH, tmp_path / "netlist.spice")
+
+
+def test_bench_deck_takes_the_candidate_diode():
+    text = preamp.bench_deck(reference(diodes=4, tails=32), load_corners()[0], LATCH, "netlist.spice")
+    line = next(line for line in text.splitlines() if line.startswith("xbiasp "))
+    assert line.endswith(" m=4 mult=4")

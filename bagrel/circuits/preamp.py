@@ -4,7 +4,7 @@ from . import Cell, Device, Resistor
 
 NAME = "flash4_preamp"
 PORTS = ("vdd", "vss", "vbn", "inp", "inn", "reft", "refc", "tp", "tn")
-WAYS = ("equaliser", "pole")
+WAYS = ("equaliser", "pole", "clamp")
 
 # name, kind, drain, gate, source; every nfet body is vss and every pfet body vdd
 # pair a compares inp with reft and pair b inn with refc, and their drains cross, so that
@@ -32,11 +32,18 @@ EQUALISER = (
     ("mclk_n", "nfet", "clkb", "clk", "vss"),
 )
 
+# the clamp's diode-connected pair across tp and tn conducts only beyond the interpolation
+# range, and limits the overload from which the output must recover
+CLAMP = (
+    ("mclamp_p", "nfet", "tp", "tp", "tn"),
+    ("mclamp_n", "nfet", "tn", "tn", "tp"),
+)
+
 
 def topology(way):
     if way not in WAYS:
         raise ValueError(f"{NAME}: way {way!r} is not one of {', '.join(WAYS)}")
-    return TOPOLOGY + (EQUALISER if way == "equaliser" else ())
+    return TOPOLOGY + {"equaliser": EQUALISER, "pole": (), "clamp": CLAMP}[way]
 
 
 def ports(way):
