@@ -20,6 +20,8 @@ PREAMPS = 8
 LATCH_INPUTS = 4
 HALF_PERIOD_NS = 5.0
 OVERDRIVE = 3e-3
+# at an even threshold the input is 75 mV from the threshold of either neighbour, so each
+# pair of a DDA sees 37.5 mV across its gates
 INTERPOLATION = 0.0375
 STEP = 0.564
 IBIAS = 10e-6
@@ -38,10 +40,10 @@ KICK_MAX_MV = 2.0
 # and bias of the current budget
 CURRENT_MAX = 2.0e-3 - 0.53e-3
 
-# the extracted latch's offset sigma with its halves 150 mV apart, as at an even threshold
+# the extracted latch's offset sigma with its halves at +-300 mV, as at an even threshold
 # (signoff row latch_offset_even_sigma), and the move of the even threshold for each mV of
 # common-mode difference between neighbouring preamplifier outputs
-LATCH_OFFSET_MV = 8.47
+LATCH_OFFSET_MV = 8.96
 CM_SENSITIVITY = 1.0
 
 # devices: the tails and the preamplifiers' own bias diode, fed with IBIAS, are fingers of one
@@ -198,8 +200,8 @@ def vgs_on_curve(curve, current):
 
 @functools.lru_cache(maxsize=None)
 def pair_model(tables, corner, length, finger, fingers, current, common_mode, vds=0.6):
-    """One pair device at balance, and the current steered by +-37.5 mV, with the source where
-    the tail holds the pair's current."""
+    """One pair device at balance, and the current steered by 37.5 mV across the gates, with the
+    source where the tail holds the pair's current."""
     table = tables.table("nfet", corner)
     per_finger = current / 2 / fingers
     source = 0.3
@@ -217,12 +219,12 @@ def pair_model(tables, corner, length, finger, fingers, current, common_mode, vd
     low, high = source - 0.3, source + 0.3
     for _ in range(60):
         middle = (low + high) / 2
-        if on(common_mode + INTERPOLATION - middle) + on(common_mode - INTERPOLATION - middle) > 2 * per_finger:
+        if on(common_mode + INTERPOLATION / 2 - middle) + on(common_mode - INTERPOLATION / 2 - middle) > 2 * per_finger:
             low = middle
         else:
             high = middle
     node = (low + high) / 2
-    steered = fingers * (on(common_mode + INTERPOLATION - node) - on(common_mode - INTERPOLATION - node))
+    steered = fingers * (on(common_mode + INTERPOLATION / 2 - node) - on(common_mode - INTERPOLATION / 2 - node))
     return source, device, steered
 
 
@@ -304,7 +306,7 @@ def evaluate(candidate, tables, mismatch, loads, corners):
         capacitance = CAPACITANCE_FACTOR * (LATCH_INPUTS * load.latch_input + drains + strip + switch)
         figures[corner.name] = {
             "current": current, "resistance": resistance, "output": output, "a0": pair["gm"] * parallel,
-            "a0_edge": steered * parallel / (2 * INTERPOLATION), "tau_ns": 1e9 * parallel * capacitance,
+            "a0_edge": steered * parallel / INTERPOLATION, "tau_ns": 1e9 * parallel * capacitance,
             "capacitance_ff": 1e15 * capacitance, "gm": pair["gm"], "source": source,
             "gate_ff": 1e15 * (pair["cgg"] + OVERLAP * candidate.fingers * candidate.finger)}
         if figures[corner.name]["a0"] < A0_MIN * 0.999:

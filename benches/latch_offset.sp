@@ -11,8 +11,8 @@ ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 
 * preamplifier stand-in, differential input set by the bisection
-* spread sets the halves apart as at an even threshold, where each preamplifier is 37.5 mV
-* from balance
+* spread puts half a at +spread and half b at -spread, as at an even threshold, where the
+* input is 75 mV from the threshold of each neighbouring preamplifier
 .param spread=0
 vdiff diff 0 dc 0
 btpa src_tpa 0 v={vcm}+(v(diff)+spread)/2

@@ -59,9 +59,9 @@ cd_above d_above 0 10f
 .control
 set num_threads=1
 
-* gain around the threshold, clock low
-let lo = threshold - 40m
-let hi = threshold + 40m
+* gain around the threshold, clock low, out to the even thresholds 75 mV either side
+let lo = threshold - 80m
+let hi = threshold + 80m
 dc vdiff $&lo $&hi 2.5m
 let out = v(tp) - v(tn)
 let from_threshold_mv = (v(src_inp) - v(src_inn) - threshold)*1e3
@@ -75,10 +75,16 @@ meas dc out_minus find out at=$&at_minus
 meas dc out_mid find out at=$&threshold
 meas dc out_plus find out at=$&at_plus
 meas dc out_hi find out at=$&at_hi
+let at_even_lo = threshold - 75m
+let at_even_hi = threshold + 75m
+meas dc out_even_lo find out at=$&at_even_lo
+meas dc out_even_hi find out at=$&at_even_hi
 let a0 = (out_plus - out_minus)/5m
 let a0_lo = (out_mid - out_lo)/37.5m
 let a0_hi = (out_hi - out_mid)/37.5m
-print a0 a0_lo a0_hi
+let a0_even_lo = (out_mid - out_even_lo)/75m
+let a0_even_hi = (out_even_hi - out_mid)/75m
+print a0 a0_lo a0_hi a0_even_lo a0_even_hi
 let common = (v(tp) + v(tn))/2
 meas dc common_mode find common at=$&threshold
 alter vmid dc = $&common_mode

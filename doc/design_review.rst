@@ -190,8 +190,10 @@ a stand-in DDA. Its findings and their status in this project:
      - The latch term grows to about 8.8 mV with its halves 170 mV apart, and strip
        mismatch adds about 0.9 mV.
      - Both terms are in the offset budget.
-     - The latch offset with its halves 150 mV apart is the signoff row
-       latch_offset_even_sigma, 8.47 mV on the extracted latch (``doc/latch.rst``).
+     - At an even threshold each half of the latch sees about A0 x 75 mV, +300 and
+       -300 mV, not 170 mV between them, since the input is 75 mV from either
+       neighbour's threshold. The latch offset at that spread is the signoff row
+       latch_offset_even_sigma, 8.96 mV on the extracted latch (``doc/latch.rst``).
        ``bagrel size`` carries it over the gain at 37.5 mV from balance, and the
        common-mode difference of neighbours, which ``benches/preamp_offset.sp`` measures
        over 40 mismatch samples. Planned: the ladder term in the offset bench (bench

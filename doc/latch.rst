@@ -182,14 +182,20 @@ Measured figures
 The figures below are from commit b4ba98f, built with ``make rebuilt layout``. The
 extracted ones come from one run of ``signoff run signoff/flash4.toml`` (the signoff step
 of ``make test``), which extracts the layout and runs the benches at tt, ss and ff and
-the offset bench over 40 mismatch samples at tt, once with both halves at the same input
-and once with the halves 150 mV apart as at an even threshold (row
-``latch_offset_even_sigma``, ``spread`` = 150 mV). ``kick_mv`` is printed by the post
-step of the bench in the same run but has no row in ``signoff/flash4.toml``. The offsets
-without mismatch come from ``signoff sim signoff/flash4.toml latch_offset --samples 0``
-on the same extraction, and with the halves apart from the same command with ``--at
-spread=150m``, both with the offset bench of commit 78d2d48, which does not use the
-first decision of the search.
+the offset bench over 40 mismatch samples at tt with both halves at the same input.
+``kick_mv`` is printed by the post step of the bench in the same run but has no row in
+``signoff/flash4.toml``. The offsets without mismatch come from ``signoff sim
+signoff/flash4.toml latch_offset --samples 0`` on the same extraction, with the offset
+bench of commit 78d2d48, which does not use the first decision of the search.
+
+At an even threshold the input is 75 mV from the threshold of either neighbouring
+preamplifier, so their outputs sit near +A0 x 75 mV and -A0 x 75 mV, about 300 mV each.
+The row ``latch_offset_even_sigma`` puts half a at +300 mV and half b at -300 mV
+(``spread`` = 300 mV). Its figures, marked "halves at +-300 mV", come from ``signoff sim
+signoff/flash4.toml latch_offset --samples 40 --corner tt --at spread=300m`` and the same
+with ``--samples 0`` (and with ``--schematic``) on the same extraction and the bench of
+78d2d48. The plan and the third review put the halves about 170 mV apart, which
+understates the spread by a factor of about 3.5.
 
 ====================================  ======  ======  =====  =========  =====
 Figure                                tt      ss      ff     Row limit  Met
@@ -200,9 +206,9 @@ kick_mv                               15.5    20.8    14.7
 wall_s_per_period                     0.55    0.69    0.67   1.0        yes
 hysteresis_mv                         0.44    0.94    0.25   1.0        yes
 offset sigma (mV)                     7.31                   12         yes
-offset sigma, 150 mV apart (mV)       8.47                   12         yes
+offset sigma, +-300 mV (mV)           8.96                   12         yes
 offset_mv, no mismatch                -2.34   -2.09   -2.66
-offset_mv, no mismatch, 150 mV apart  -2.66   -2.66   -2.66
+offset_mv, no mismatch, +-300 mV      -2.66   -3.34   -2.66
 ====================================  ======  ======  =====  =========  =====
 
 On the schematic, from ``signoff sim`` with ``--schematic`` in a clone of the same commit:
@@ -215,21 +221,19 @@ charge_fc                             0.326  0.432  0.293  same run
 kick_mv                               6.75   8.31   6.29   same run
 hysteresis_mv                         0.19   0.06   0.56   ``signoff sim signoff/flash4.toml latch_hysteresis --schematic``
 offset_mv, no mismatch                -0.09  -0.16  0.03   ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0`` (78d2d48)
-offset_mv, no mismatch, 150 mV apart  -0.09  -0.16  -0.03  ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0 --at spread=150m`` (78d2d48)
+offset_mv, no mismatch, +-300 mV      -0.09  0.28   -0.03  ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 0 --at spread=300m`` (78d2d48)
 offset sigma (mV)                     7.09                 ``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt``
-offset sigma, 150 mV apart (mV)       8.08                 same run
+offset sigma, +-300 mV (mV)           8.35                 the same with ``--at spread=300m`` (78d2d48)
 ====================================  =====  =====  =====  =========================================================================================
 
-The run with ``--samples 40`` judges both offset rows, each at its own ``spread``.
-``signoff sim signoff/flash4.toml latch_offset --schematic --samples 40 --corner tt --at
-spread=150m`` gave the same 8.08 mV. Note that ``--at`` sets ``spread`` for every row, so
-that run reports the row ``latch_offset_sigma`` at 150 mV as well.
+Note that ``--at`` sets ``spread`` for every row, so a run with ``--at spread=300m``
+reports the row ``latch_offset_sigma`` at 300 mV as well.
 
 Every sigma is over 40 mismatch samples with signoff's fixed seeds. Every sample
 bracketed its offset and passed the confirmation. With both halves at the same input the
 samples range from -13.3 mV to 13.8 mV on the schematic and from -17.3 mV to 13.3 mV
-extracted, and with the halves 150 mV apart from -18.6 mV to 16.6 mV on the schematic and
-from -20.3 mV to 16.3 mV extracted. The time per period is the processor time of the
+extracted, and with the halves at +-300 mV from -19.4 mV to 16.7 mV on the schematic and
+from -21.3 mV to 18.3 mV extracted. The time per period is the processor time of the
 transient on one thread. signoff runs the benches side by side, so it varies with the
 load of the machine.
 
@@ -254,9 +258,9 @@ moved by less than 90 ps at every corner in both views.
 previous 0, each by a bisection of 9 steps over ±16 mV in which every test period
 follows a period at 32 mV of the given sign. The hysteresis is the difference of the
 two. The extracted offset without mismatch is -2.3 mV at tt, -2.1 mV at ss and -2.7 mV at
-ff, and -2.7 mV at every corner with the halves 150 mV apart. On the schematic it stays within 0.2 mV,
-so it comes from the extracted wiring. Behind a preamplifier gain of 4 to 6 the -2.7 mV
-is under 0.7 mV at the ADC input.
+ff, and -2.7 to -3.3 mV with the halves at +-300 mV. On the schematic it stays within
+0.3 mV, so it comes from the extracted wiring. Behind a preamplifier gain of 4 to 6 the
+-3.3 mV is under 0.9 mV at the ADC input.
 
 The offset bench of commit b4ba98f read 0.03 mV at ff extracted, in both rows, while the
 hysteresis bench of the same signoff run found thresholds of -2.66 mV and -2.41 mV there.

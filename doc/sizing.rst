@@ -29,71 +29,118 @@ Sizing
 
 ``bagrel size`` (``bagrel/preamp.py``) searches pair length, finger count, tail current,
 the finger count of the bias diode, the gain target and the way of closing the track
-phase, and keeps the feasible candidate of least summed gate, switch and resistor area.
+phase. Each candidate is first judged by a model built on the gm/ID tables, and the
+candidates that the model passes are then run on the preamplifier bench in order of area.
+The first that the bench passes is written to ``design/flash4.sizing.json``.
+
 For each candidate the load is the shortest res_high_po strip that gives the gain target
-at tt, ss and ff. The pair devices are looked up in the gm/ID tables at balance, with the
-source where the tail holds the pair's current. The latch input capacitance, the drain
-capacitance of a pair finger and the load strip's resistance are measured in one ngspice
-run per corner, with the latch taken from its extraction (``signoff extract
-signoff/flash4.toml flash4_latch``), so that the wiring of the drawn latch is in the load.
+at tt, ss and ff. The pair devices are looked up in the tables at balance, with the source
+where the tail holds the pair's current, and each tail carries the current of its fingers
+with its drain at that source, a few percent under the finger ratio. The latch input
+capacitance, the drain capacitance of a pair finger and the load strip's resistance are
+measured in one ngspice run per corner, with the latch taken from its extraction
+(``signoff extract signoff/flash4.toml flash4_latch``), so that the wiring of the drawn
+latch is in the load.
 
 ==================================  ==========================================================
 Constraint                          Model
 ==================================  ==========================================================
 A0 at tt, ss, ff                    gm (R_L || r_o / 2) at least 4
 output common mode                  VDD - I_tail R_L at least 0.9 V at every corner
-output pole at ss                   (R_L || r_o / 2) C at most 1.0 ns, C = 4 latch inputs, 2
-                                    pair drains and half the strip's capacitance
-crossing at ss                      slew of the far pair's source over 0.564 V, then
-                                    tau ln((V0 + A0 x 3 mV) / (A0 x 3 mV)), at least 1.2 ns
-                                    before the edge; V0 is the overload (pole), the closed
-                                    equaliser's residue, or the clamp level
+output pole at ss                   (R_L || r_o / 2) C at most 1.0 ns, with C = 1.22 times
+                                    the sum of 4 latch inputs, 2 pair drains and half the
+                                    strip's capacitance
+crossing at ss (screen)             the far pair's source slews over 0.564 V while the
+                                    output decays towards zero, then the output recovers
+                                    towards A0 x 3 mV with the output pole; the crossing
+                                    must come at least 0 ns before the edge
 offset at an even threshold         root sum of squares of both pairs (2 sigma_vt per
-                                    finger), the loads, 8.8 mV of latch over A0 at 37.5 mV
+                                    finger), the loads, 8.47 mV of latch over A0 at 37.5 mV
                                     from balance, and the common-mode difference of two
                                     neighbours (tail and load mismatch) over the same gain,
                                     at most 3.6 mV, leaving 0.9 mV of ladder within 4 mV
 headroom at 0.8375 V                pair source less the tail's ``vdsat`` at least 30 mV at
                                     tt, ss, ff and ss at -40 C
-current                             16 tails at most 1.62 mA, the 2.0 mA budget less the
-                                    latches, clock, ladder and bias
+current                             16 tails at most 1.47 mA, the 2.0 mA budget less the
+                                    latch input stages with their bleed sinks (0.30 mA),
+                                    latches and clock, ladder and bias
 kick at INP (equaliser only)        bound: seven preamplifiers' outputs returning to their
                                     common mode through the input devices' overlap onto the
                                     input gates, at most 2 mV of the 4 mV kickback row
 ==================================  ==========================================================
 
-The report of the last run follows. The equaliser way misses its kick bound, and the pole
-and clamp ways meet every constraint at the same area, so the pole is chosen, since it adds
-no device.
+The bench then decides. ``benches/preamp.sp`` runs each candidate with the extracted
+latches as load, first at ss and, if it passes there, at tt and ff. It must give A0 of at
+least 4 and four right decisions at every corner, an output time constant of at most
+1.0 ns at ss, and a zero crossing at least 1.2 ns before the rising edge at ss for both
+large steps. At most 40 candidates are run, eight at a time, one ngspice thread each.
+
+The model was set against the bench on 16 candidates of the pole way, drawn at random
+from the lengths 0.5, 0.75 and 1 um, 8 to 20 fingers, diodes of 8 and 16 fingers and
+tails of 50 to 90 uA, each run at ss (commit 7054fd6 without the screen, a study script
+outside the repository). The bench's output pole was 1.19 to 1.24 times the sum of the
+measured loads, which sets the factor 1.22, after which the model's time constant was
+within 7% of the bench's on every candidate. The crossing model was not usable as a
+constraint. The bench crossed 0.5 to 2.5 ns earlier than the model, most for long pairs
+on sparse diodes, and a slewing source does not delay the crossing as much as the model
+takes. Every candidate that the bench passed had a model margin of at least 0.12 ns, so
+the model only screens at 0 ns, and the bench holds the 1.2 ns.
+
+The report of the last run follows.
 
 .. include:: sizing_preamp.rst
+
+The three ways
+--------------
+
+The equaliser misses its kick bound by a factor of 20 at every size, since the
+overloaded outputs of seven preamplifiers swing back to their common mode through the
+input devices' overlap at each rising edge. It would also need a clocked instance, which
+the bench does not have, so it was not run.
+
+The clamp costs one to four 2/0.15 um nfet pairs across TP and TN, 1 to 2 um² more than
+the pole of the same pairs, tails and load, and no current. On the bench every clamp
+candidate crossed later than the pole of the same size: 1.10 ns against 1.32 ns before
+the edge for the chosen sizes, and 0.76 ns against 1.01 ns for the smallest. The clamp's
+capacitance on the outputs costs more than the smaller overload saves, and the clamp
+candidates that decided right at ss missed the 1.2 ns.
+
+The pole way closes the track phase with the bled latch of finding 14 at 80 uA a tail
+(77 uA through the mirror), 1.24 mA for the eight preamplifiers. The first candidate of
+least area that the bench passed is the pole at 408 um², against 600 um² for the
+candidate of commit e08cc72. The four smaller pole candidates, at 65 to 75 uA, crossed
+0.90 to 1.19 ns before the edge at ss, and three of them decided wrong there.
 
 The committed preamplifier
 --------------------------
 
 The preamp section of ``design/flash4.sizing.json`` was written by ``bagrel size`` at
-commit e08cc72: the pole way, pairs of 16 fingers of 2/0.5 um, tails of 112 units on a
-diode of 16 fingers (70 uA each), and loads of 1.41 x 29 um. That run's track-phase model
-left the drain of the tail out of the slewing source node. With it in, as now, the same
-candidate misses the crossing by 1.37 ns, and no candidate meets every constraint, so the
-report above chooses nothing and the section is kept as written until the models and the
-bench agree.
+commit 7054fd6 (``make size``).
 
-The operating point (``bagrel opcheck cells/flash4_preamp.spice``, on commit e08cc72) puts
-every device within 2.2% of the tables at each corner. The mirror gives 67.3, 68.3 and
-66.3 uA a tail at tt, ss and ff against the 70 uA of its ratio, because the tails sit at
-0.35 to 0.39 V where the diode sits at its gate voltage, so the sizer's 34.7 uA a pair
-device is 3 to 4% high.
+=================================  ====  ======  ======  =======  =====================
+Devices                            Type  W (um)  L (um)  Fingers  Current at tt
+=================================  ====  ======  ======  =======  =====================
+ma_in, ma_ref, mb_in, mb_ref       nfet  2.0     0.5     20       38.4 uA at balance
+mtail_a, mtail_b                   nfet  2.0     1.0     64       76.8 uA
+bias diode (in the block's bias)   nfet  2.0     1.0     8        10 uA
+rload_p, rload_n                   res   1.41    25.5             6.15 kOhm at tt
+=================================  ====  ======  ======  =======  =====================
+
+The gate area is 336 um² (pairs 80 um², tails 256 um²) and the load strips add 72 um².
+
+The operating point (``bagrel opcheck cells/flash4_preamp.spice`` on commit 7054fd6) puts
+every device within 2% of the tables at each corner. The tails carry 76.8, 77.8 and
+75.9 uA at tt, ss and ff against 77.1, 77.8 and 76.5 uA in the model.
 
 =======  ==========  =========  ======  ======  ==========  =========
 Corner   Device      id sim     id err  gm err  VGS (V)     VDS (V)
 =======  ==========  =========  ======  ======  ==========  =========
-tt       Xma_in      33.65 uA   -1.05%  -2.12%  0.734       0.966
-tt       Xmtail_a    67.29 uA   -0.23%  -0.34%  0.596       0.366
-ss       Xma_in      34.14 uA   -0.68%  -1.46%  0.707       0.728
-ss       Xmtail_a    68.29 uA   -0.14%  -0.23%  0.554       0.393
-ff       Xma_in      33.16 uA   -0.89%  -2.06%  0.753       1.181
-ff       Xmtail_a    66.32 uA   -0.03%  -0.04%  0.625       0.347
+tt       Xma_in      38.42 uA   -0.88%  -1.90%  0.730       0.958
+tt       Xmtail_a    76.83 uA   -0.39%  -0.53%  0.631       0.370
+ss       Xma_in      38.90 uA   -0.49%  -1.19%  0.702       0.719
+ss       Xmtail_a    77.79 uA   -0.13%  -0.20%  0.597       0.398
+ff       Xma_in      37.95 uA   -0.57%  -1.64%  0.750       1.173
+ff       Xmtail_a    75.89 uA   -0.43%  -0.60%  0.656       0.350
 =======  ==========  =========  ======  ======  ==========  =========
 
 The other pair devices and tail equal these by symmetry.
@@ -102,45 +149,58 @@ Bench against prediction
 ------------------------
 
 ``benches/preamp.sp`` drives preamplifier 8 (threshold 15) on ideal taps with three
-latches as its load, and ``signoff run signoff/flash4.toml`` runs it on the preamplifier's
-schematic with the extracted latches. The figures below come from that run on commit
-e08cc72, against the present model's prediction for the same candidate.
+latches as its load, and ``benches/preamp_offset.sp`` runs preamplifiers 7 and 8 over 40
+mismatch samples at tt. ``signoff run signoff/flash4.toml`` runs both on the
+preamplifier's schematic with the extracted latches. The figures below come from that run
+on commit 7054fd6 (``make signoff``), against the model's prediction for the same
+candidate.
 
 ====================================  =============  =============  =============
 Figure                                tt             ss             ff
 ====================================  =============  =============  =============
-A0, bench (predicted)                 4.14 (4.18)    4.06 (4.12)    3.98 (4.06)
-A0 at +-37.5 mV, bench                4.11, 4.11     4.04, 4.03     3.94, 3.93
-output pole (ns), bench (predicted)   0.79 (0.59)    0.93 (0.75)    0.63 (0.48)
-crossing before the edge (ns), up     1.26           0.45           1.98
-crossing before the edge (ns), down   2.97           2.30           3.40
-crossing, predicted (ns)              --             -0.17          --
-decisions right after the 4 steps     4 of 4         2 of 4         4 of 4
-charge from REFT, REFC (fC)           -8.1, +18.0    -26.4, +17.1   -6.9, +16.6
-kick at INP (mV)                      1.72           0.92           2.67
-wall time a period (s)                0.56           0.45           0.46
+A0, bench (predicted)                 4.23 (4.16)    4.13 (4.12)    4.07 (4.01)
+A0 at -37.5 mV, +37.5 mV, bench       4.21, 4.19     4.12, 4.10     4.03, 4.02
+output pole (ns), bench (predicted)   0.73 (0.70)    0.89 (0.88)    0.58 (0.55)
+crossing before the edge (ns), up     1.78           1.32           2.49
+crossing before the edge (ns), down   2.85           2.34           3.24
+crossing, model screen (ns)           --             0.97           --
+decisions right after the 4 steps     4 of 4         4 of 4         4 of 4
+charge from REFT, REFC (fC)           -9.4, +22.5    -32.9, +21.2   -8.0, +20.8
+kick at INP (mV)                      1.57           0.94           2.43
+wall time a period (s)                0.59           0.65           0.67
 ====================================  =============  =============  =============
 
-A0 agrees within 2%, which holds equation 7 and the load strip. A0 sits just under 4 at
-ff on the bench, because the mirror runs the tails 5% low. The pole is about 25% slower
-than the model's, so the model misses about a quarter of the capacitance on the outputs.
-The crossing model is pessimistic for the up step (from -600 mV, where pair B's source must
-fall 0.56 V onto a wide tail) and knows nothing of the faster down step. At ss both large
-steps end in a wrong decision although the output has the right sign 0.45 and 2.30 ns
-before the edge. That points at the drawn latch rather than the preamplifier: on the
-extracted latch its tail node swings by 0.43 to 0.64 V at each clock edge and steps the
-common mode of TP and TN, which the schematic latch does less. The kick at INP here is the
-latches' own, through the preamplifier, since the pole way clocks nothing.
+A0 agrees within 2% and the output pole within 6%, the latter after the factor that the
+16-candidate study set. The crossing comes 0.35 ns later than the model's screen at ss,
+which is the pessimism that the study found. The kick at INP is the latches' own, through
+the preamplifier, since the pole way clocks nothing. The charge from REFT at ss is the
+largest per step and sizes the ladder.
+
+=============================================  ===========  =========
+Figure (tt, 40 mismatch samples)               Bench sigma  Predicted
+=============================================  ===========  =========
+input offset of one preamplifier, pairs and    1.56 mV      2.04 mV
+loads (``balance_mv``)
+output common-mode difference of preamplifiers 3.48 mV      4.08 mV
+7 and 8 at threshold 14 (``cm_difference_mv``)
+the same at the input, through A0 at 37.5 mV   0.94 mV      1.08 mV
+from balance (3.69 at tt)
+=============================================  ===========  =========
+
+The model is 15% to 30% pessimistic on both, which keeps its offset total of 3.39 mV at
+an even threshold an upper estimate. Without mismatch the two common modes differ by
+1.8 mV at threshold 14, because the tails of the two preamplifiers sit at different
+drain voltages. That moves threshold 14 by about 0.5 mV and belongs to the threshold
+budget, not the offset.
 
 Open
 ----
 
-- No way closes the track phase at ss under the present model, and the committed candidate
-  misses the 1.2 ns crossing margin on the bench for the up step (0.45 ns).
-- The output pole and the crossing models disagree with the bench by 25% and by up to
-  0.6 ns, and need the output capacitance and the step's own path measured, not estimated.
-- The equaliser's kick bound (seven preamplifiers through their overlap) is coarse; a
-  bench run of an equaliser netlist would set it.
-- Both large-step decisions at ss are wrong with the extracted latches.
-- The preamplifiers' own bias diode and its IBIAS copy are not drawn; they come with the
+- The outer preamplifier drives only one even latch in the block, and the bench loads it
+  as an inner one.
+- The preamplifiers' bias diode and its IBIAS copy are not drawn. They come with the
   block's bias.
+- The headroom at ss and -40 C is 30 mV in the model, exactly the margin of the
+  constraint. It rests on the tables alone until the crossings run (``bagrel:study:crossings``).
+- The crossing model is only a screen. The bench is the constraint, so ``bagrel size``
+  takes a few minutes of simulation after the search.

@@ -127,11 +127,11 @@ def test_offset_search_brackets_only_inside_its_window(tmp_path, planted, bracke
         assert "offset_mv" not in values
 
 
-# with the halves 150 mV apart only one device of each half conducts, and the search still
+# with the halves at +-300 mV only one device of each half conducts, and the search still
 # finds a planted offset
 @pytest.mark.parametrize("planted", [0.02, -0.02])
 def test_offset_search_with_halves_apart(tmp_path, planted):
-    values = bench(tmp_path, "latch_offset.sp", planted_offset(planted) + [(".param spread=0", ".param spread=150m")])
+    values = bench(tmp_path, "latch_offset.sp", planted_offset(planted) + [(".param spread=0", ".param spread=300m")])
     assert values["offset_mv"] == pytest.approx(-planted * 1000, abs=0.5)
 
 

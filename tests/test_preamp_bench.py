@@ -49,7 +49,7 @@ def committed(tmp_path_factory):
 
 def test_gain_and_time_constant_are_plausible(committed):
     _, values = committed
-    for name in ("a0", "a0_lo", "a0_hi"):
+    for name in ("a0", "a0_lo", "a0_hi", "a0_even_lo", "a0_even_hi"):
         assert 2 < values[name] < 10, name
     assert 0.1 < values["tau_ns"] < 5
 
@@ -92,7 +92,7 @@ def test_output_that_never_crosses_fails_the_crossing_measures(tmp_path):
 
 def test_linear_stand_in_reads_its_own_gain_and_pole(tmp_path):
     values = stand_in_run(tmp_path, ".param standin_gain=4 standin_tau=1n")
-    for name in ("a0", "a0_lo", "a0_hi"):
+    for name in ("a0", "a0_lo", "a0_hi", "a0_even_lo", "a0_even_hi"):
         assert values[name] == pytest.approx(4, rel=1e-3), name
     assert values["tau_ns"] == pytest.approx(1, rel=0.01)
     assert values["delay_up_ns"] == pytest.approx(5.93, abs=0.02)
