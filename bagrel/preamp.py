@@ -65,8 +65,6 @@ CAPACITANCE_FACTOR = 1.22
 # one that the bench passed had a model margin of at least 0.12 ns, and the bench margins ran
 # 0.5 to 2.5 ns above the model's
 CROSSING_SLACK_NS = 1.2
-# A0 on the bench was up to 2% below the model's
-GAIN_GUARD = 1.0
 
 # the bench verifies candidates in order of area, at most this many
 VERIFIED = 40
@@ -279,7 +277,7 @@ def evaluate(candidate, tables, mismatch, loads, corners):
         current = currents[corner.name]
         source, pair, _ = pair_model(tables, corner.name, candidate.length, candidate.finger, candidate.fingers,
                                      current, VCM)
-        conductance = pair["gm"] / (candidate.gain * GAIN_GUARD) - 2 * pair["gds"]
+        conductance = pair["gm"] / candidate.gain - 2 * pair["gds"]
         if conductance <= 0:
             failed.append(f"A0 of {candidate.gain:g} out of reach at {corner.name}")
             return candidate

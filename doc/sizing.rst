@@ -55,7 +55,7 @@ crossing at ss (screen)             the far pair's source slews over 0.564 V whi
                                     towards A0 x 3 mV with the output pole; the crossing
                                     must come at least 0 ns before the edge
 offset at an even threshold         root sum of squares of both pairs (2 sigma_vt per
-                                    finger), the loads, 8.47 mV of latch over A0 at 37.5 mV
+                                    finger), the loads, 8.96 mV of latch over A0 at 75 mV
                                     from balance, and the common-mode difference of two
                                     neighbours (tail and load mismatch) over the same gain,
                                     at most 3.6 mV, leaving 0.9 mV of ladder within 4 mV
@@ -75,12 +75,13 @@ least 4 and four right decisions at every corner, an output time constant of at 
 1.0 ns at ss, and a zero crossing at least 1.2 ns before the rising edge at ss for both
 large steps. At most 40 candidates are run, eight at a time, one ngspice thread each.
 
-The model was set against the bench on 16 candidates of the pole way, drawn at random
-from the lengths 0.5, 0.75 and 1 um, 8 to 20 fingers, diodes of 8 and 16 fingers and
-tails of 50 to 90 uA, each run at ss (commit 7054fd6 without the screen, a study script
-outside the repository). The bench's output pole was 1.19 to 1.24 times the sum of the
-measured loads, which sets the factor 1.22, after which the model's time constant was
-within 7% of the bench's on every candidate. The crossing model was not usable as a
+On the candidate of commit e08cc72 with the bled latch, the bench's output pole was 1.23,
+1.19 and 1.24 times the model's at tt, ss and ff, which sets the factor 1.22. The model
+with that factor was then set against the bench on 16 candidates of the pole way, drawn
+at random from the lengths 0.5, 0.75 and 1 um, 8 to 20 fingers, diodes of 8 and 16
+fingers and tails of 50 to 90 uA, each run at ss. That study used the model of commit
+7054fd6 and a script that is not in the repository. The model's time constant was within
+8% of the bench's on every candidate. The crossing model was not usable as a
 constraint. The bench crossed 0.5 to 2.5 ns earlier than the model, most for long pairs
 on sparse diodes, and a slewing source does not delay the crossing as much as the model
 takes. Every candidate that the bench passed had a model margin of at least 0.12 ns, so
@@ -114,8 +115,9 @@ candidate of commit e08cc72. The four smaller pole candidates, at 65 to 75 uA, c
 The committed preamplifier
 --------------------------
 
-The preamp section of ``design/flash4.sizing.json`` was written by ``bagrel size`` at
-commit 7054fd6 (``make size``).
+The preamp section of ``design/flash4.sizing.json`` was written by ``bagrel size``
+(``make size``) at commit 7054fd6, and the run of commit a83bfa5, with the latch offset
+at +-300 mV and the gain at the even thresholds, chose the same candidate.
 
 =================================  ====  ======  ======  =======  =====================
 Devices                            Type  W (um)  L (um)  Fingers  Current at tt
@@ -152,7 +154,7 @@ Bench against prediction
 latches as its load, and ``benches/preamp_offset.sp`` runs preamplifiers 7 and 8 over 40
 mismatch samples at tt. ``signoff run signoff/flash4.toml`` runs both on the
 preamplifier's schematic with the extracted latches. The figures below come from that run
-on commit 7054fd6 (``make signoff``), against the model's prediction for the same
+on commit a83bfa5 (``make signoff``), against the model's prediction for the same
 candidate.
 
 ====================================  =============  =============  =============
@@ -160,6 +162,8 @@ Figure                                tt             ss             ff
 ====================================  =============  =============  =============
 A0, bench (predicted)                 4.23 (4.16)    4.13 (4.12)    4.07 (4.01)
 A0 at -37.5 mV, +37.5 mV, bench       4.21, 4.19     4.12, 4.10     4.03, 4.02
+A0 at -75 mV, +75 mV, bench           4.12, 4.09     4.05, 4.02     3.92, 3.89
+A0 at 75 mV, predicted                4.08           4.07           3.87
 output pole (ns), bench (predicted)   0.73 (0.70)    0.89 (0.88)    0.58 (0.55)
 crossing before the edge (ns), up     1.78           1.32           2.49
 crossing before the edge (ns), down   2.85           2.34           3.24
@@ -167,28 +171,31 @@ crossing, model screen (ns)           --             0.97           --
 decisions right after the 4 steps     4 of 4         4 of 4         4 of 4
 charge from REFT, REFC (fC)           -9.4, +22.5    -32.9, +21.2   -8.0, +20.8
 kick at INP (mV)                      1.57           0.94           2.43
-wall time a period (s)                0.59           0.65           0.67
+wall time a period (s)                0.72           0.76           0.81
 ====================================  =============  =============  =============
 
-A0 agrees within 2% and the output pole within 6%, the latter after the factor that the
-16-candidate study set. The crossing comes 0.35 ns later than the model's screen at ss,
+A0 agrees within 2% and the output pole within 6%, the latter after the factor of 1.22.
+At the even thresholds, 75 mV from balance, A0 falls by 3% to 4% on the bench and the
+model follows it within 1%. The wall time was 0.59 to 0.67 s a period in the run of
+7054fd6 on a less loaded machine. The crossing comes 0.35 ns later than the model's screen at ss,
 which is the pessimism that the study found. The kick at INP is the latches' own, through
 the preamplifier, since the pole way clocks nothing. The charge from REFT at ss is the
 largest per step and sizes the ladder.
 
-=============================================  ===========  =========
-Figure (tt, 40 mismatch samples)               Bench sigma  Predicted
-=============================================  ===========  =========
-input offset of one preamplifier, pairs and    1.56 mV      2.04 mV
-loads (``balance_mv``)
-output common-mode difference of preamplifiers 3.48 mV      4.08 mV
-7 and 8 at threshold 14 (``cm_difference_mv``)
-the same at the input, through A0 at 37.5 mV   0.94 mV      1.08 mV
-from balance (3.69 at tt)
-=============================================  ===========  =========
+==================================================  ===========  =========
+Figure (tt, 40 mismatch samples)                    Bench sigma  Predicted
+==================================================  ===========  =========
+input offset of preamplifier 8 (``balance_mv``)     1.56 mV      2.04 mV
+output common-mode difference of preamplifiers 7    3.48 mV      3.67 mV
+and 8 at threshold 14 (``cm_difference_mv``)
+the same at the input, over A0 at 75 mV             0.85 mV      0.95 mV
+==================================================  ===========  =========
 
-The model is 15% to 30% pessimistic on both, which keeps its offset total of 3.39 mV at
-an even threshold an upper estimate. Without mismatch the two common modes differ by
+The predicted offset is the root sum of squares of the pairs (1.94 mV) and the loads
+(0.63 mV). The common-mode difference is predicted at the outputs as the model's input
+figure times its least gain at 75 mV (3.87 at ff), and the bench's is referred to the
+input over its own gain at 75 mV at tt (4.1). The model is 5% to 30% pessimistic on
+these, which keeps its offset total of 3.23 mV at an even threshold an upper estimate. Without mismatch the two common modes differ by
 1.8 mV at threshold 14, because the tails of the two preamplifiers sit at different
 drain voltages. That moves threshold 14 by about 0.5 mV and belongs to the threshold
 budget, not the offset.

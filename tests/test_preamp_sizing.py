@@ -272,3 +272,14 @@ def test_bench_deck_takes_the_candidate_diode():
     text = preamp.bench_deck(reference(diodes=4, tails=32), load_corners()[0], LATCH, "netlist.spice")
     line = next(line for line in text.splitlines() if line.startswith("xbiasp "))
     assert line.endswith(" m=4 mult=4")
+
+
+def test_a_feasible_equaliser_cannot_be_benched(tmp_path, monkeypatch, capsys):
+    sizing = tmp_path / "sizing.json"
+    shutil.copy(SIZING, sizing)
+    monkeypatch.setattr(preamp, "candidates", lambda: iter([reference("equaliser")]))
+    monkeypatch.setattr(preamp, "KICK_MAX_MV", 1e3)
+    code = main(["--sizing", str(sizing), "size", "--latch", str(LATCH), "--folder", str(tmp_path / "size"),
+                 "--report", str(tmp_path / "report.rst")])
+    assert code == 1
+    assert "equaliser way cannot run on benches/preamp.sp" in capsys.readouterr().err
