@@ -66,8 +66,8 @@ CAPACITANCE_FACTOR = 1.22
 # 0.5 to 2.5 ns above the model's
 CROSSING_SLACK_NS = 1.2
 
-# the bench verifies candidates in order of area, at most this many
-VERIFIED = 40
+# candidates run on the bench in order of area, at most this many
+BENCHED_MAX = 40
 BENCH = ROOT / "benches/preamp.sp"
 DECISIONS = ("right_up", "right_down", "right_below", "right_above")
 
@@ -487,7 +487,7 @@ def bench_misses(figures):
     return missed
 
 
-def verify(pool, latch, folder, corners, workers=8, limit=VERIFIED):
+def bench_pick(pool, latch, folder, corners, workers=8, limit=BENCHED_MAX):
     """The least-area candidate of pool that the bench passes at every corner, or None.
 
     Candidates are run at ss in order of area, a batch at a time, and those that pass there
@@ -495,7 +495,7 @@ def verify(pool, latch, folder, corners, workers=8, limit=VERIFIED):
     figures["bench_missed"]."""
     slow = next((corner for corner in corners if corner.name == "ss"), None)
     if slow is None:
-        raise ValueError("the bench verification needs the ss corner")
+        raise ValueError("the bench check needs the ss corner")
     others = [corner for corner in corners if corner is not slow]
     ordered = sorted(pool, key=lambda candidate: candidate.area)[:limit]
 
@@ -620,15 +620,15 @@ def report_text(evaluated, best, command):
     return "\n".join(lines)
 
 
-def bench_lines(verified, chosen):
+def bench_lines(benched, chosen):
     """The report's table of the candidates run on the bench."""
-    if not verified:
+    if not benched:
         return []
     lines = ["Bench", "-----", "",
              f"The candidates that the model passes were run on ``benches/preamp.sp`` with the extracted "
-             f"latch in order of area, at most {VERIFIED} of them, at ss first and at tt and ff when ss passed.", ""]
+             f"latch in order of area, at most {BENCHED_MAX} of them, at ss first and at tt and ff when ss passed.", ""]
     rows = []
-    for candidate in verified:
+    for candidate in benched:
         bench = candidate.figures["bench"]
         slow = bench.get("ss", {})
         rows.append((candidate.way, describe(candidate), f"{candidate.area:.0f}",
@@ -658,10 +658,10 @@ def command(args):
         if way not in DRAWN or way == "equaliser":
             raise ValueError(f"the {way} way cannot run on benches/preamp.sp, which clocks no preamplifier")
     corners = load_corners(args.limits) if args.limits else load_corners()
-    chosen = verify(pool, args.latch, Path(args.folder) / "bench", corners) if pool else None
-    verified = sorted((candidate for candidate in pool if "bench" in candidate.figures),
+    chosen = bench_pick(pool, args.latch, Path(args.folder) / "bench", corners) if pool else None
+    benched = sorted((candidate for candidate in pool if "bench" in candidate.figures),
                       key=lambda candidate: candidate.area)
-    text = report_text(evaluated, best, "bagrel size") + "\n\n" + "\n".join(bench_lines(verified, chosen))
+    text = report_text(evaluated, best, "bagrel size") + "\n\n" + "\n".join(bench_lines(benched, chosen))
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text.rstrip("\n") + "\n")
     print(f"wrote {args.report}")
@@ -670,7 +670,7 @@ def command(args):
             shown = closest([candidate for candidate in evaluated if candidate.way == name])
             if shown is not None:
                 print(f"{name}: closest candidate misses {'; '.join(shown.failed) or 'nothing in the model'}")
-        for candidate in verified:
+        for candidate in benched:
             print(f"bench: {describe(candidate)} misses {'; '.join(candidate.figures['bench_missed'])}")
         print("bagrel size: no candidate meets every constraint; the sizing file is left as it is")
         return 1

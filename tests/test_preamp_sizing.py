@@ -234,29 +234,29 @@ def stub_bench(monkeypatch, results):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_verify_takes_the_least_area_that_passes(monkeypatch, order):
+def test_bench_pick_takes_the_least_area_that_passes(monkeypatch, order):
     small, middle, large = reference(fingers=18), reference(fingers=20), reference(fingers=22)
     for candidate, length in ((small, 20.0), (middle, 21.0), (large, 22.0)):
         candidate.load_length = length
     runs = stub_bench(monkeypatch, {18: printed(ss__margin_up_ns=1.0), 20: printed(), 22: printed()})
-    chosen = preamp.verify([small, middle, large][::order], LATCH, "unused", load_corners(), workers=8)
+    chosen = preamp.bench_pick([small, middle, large][::order], LATCH, "unused", load_corners(), workers=8)
     assert chosen is middle
     assert small.figures["bench_missed"] and not large.figures["bench_missed"]
     # the candidate that failed at ss is not run at the other corners
     assert sorted(corner for fingers, corner in runs if fingers == 18) == ["ss"]
 
 
-def test_verify_gives_none_when_the_bench_fails_every_one(monkeypatch):
+def test_bench_pick_gives_none_when_the_bench_fails_every_one(monkeypatch):
     small, large = unequal()
     stub_bench(monkeypatch, {20: printed(ss__right_up=0.0), 22: printed(ff__a0=3.9)})
-    assert preamp.verify([small, large], LATCH, "unused", load_corners()) is None
+    assert preamp.bench_pick([small, large], LATCH, "unused", load_corners()) is None
     assert large.figures["bench_missed"] == ["bench A0 3.9 at ff"]
 
 
-def test_verify_stops_at_its_count(monkeypatch):
+def test_bench_pick_stops_at_its_count(monkeypatch):
     small, large = unequal()
     runs = stub_bench(monkeypatch, {20: printed(ss__tau_ns=1.5), 22: printed()})
-    assert preamp.verify([small, large], LATCH, "unused", load_corners(), workers=1, limit=1) is None
+    assert preamp.bench_pick([small, large], LATCH, "unused", load_corners(), workers=1, limit=1) is None
     assert {fingers for fingers, _ in runs} == {20}
 
 
