@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from .circuits.ladder import ladder_cell
 from .circuits.latch import latch_cell
 from .circuits.preamp import preamp_cell
 from .sizing import load_sizing
@@ -10,7 +11,7 @@ from .sizing import load_sizing
 
 def cells_from(sizing_path):
     sizing = load_sizing(sizing_path)
-    return [latch_cell(sizing["latch"]), preamp_cell(sizing["preamp"])]
+    return [latch_cell(sizing["latch"]), preamp_cell(sizing["preamp"]), ladder_cell(sizing["ladder"])]
 
 
 def run_netlist(args):

@@ -7,7 +7,9 @@ from .circuits import preamp
 from .files import read_mapping
 from .circuits.latch import TOPOLOGY
 
-MINIMUM = {"nfet": {"w": 0.42, "l": 0.15}, "pfet": {"w": 0.42, "l": 0.15}, "high_po": {"w": 0.35, "l": 0.5}}
+MINIMUM = {"nfet": {"w": 0.42, "l": 0.15}, "pfet": {"w": 0.42, "l": 0.15}, "high_po": {"w": 0.35, "l": 0.5},
+           "mim_m3_2": {"w": 1.0, "l": 1.0}}
+COUNTS = ("fingers", "strips", "count")
 
 
 def load_sizing(path):
@@ -15,7 +17,7 @@ def load_sizing(path):
     path = Path(path)
     sizing = read_mapping(path, "sizing file not found")
 
-    for section in ("latch", "preamp"):
+    for section in ("latch", "preamp", "ladder"):
         if not isinstance(sizing.get(section), dict):
             raise ValueError(f"{path}: no section {section}")
     for name, kind, *_ in TOPOLOGY:
@@ -30,6 +32,10 @@ def load_sizing(path):
         checked_size(path, "preamp", name, kind, sizes.get(name))
     for name, kind, *_ in preamp.LOADS:
         checked_size(path, "preamp", name, kind, sizes.get(name), keys=("w", "l"))
+
+    for name in ("unit", "end"):
+        checked_size(path, "ladder", name, "high_po", sizing["ladder"].get(name), keys=("w", "l", "strips"))
+    checked_size(path, "ladder", "bypass", "mim_m3_2", sizing["ladder"].get("bypass"), keys=("w", "l", "count"))
     return sizing
 
 
@@ -44,8 +50,9 @@ def checked_size(path, section, name, kind, size, keys=("w", "l", "fingers")):
             raise ValueError(f"{where}: {key} missing or not a number")
         if value <= 0:
             raise ValueError(f"{where}: {key} = {value} is not positive")
-    if "fingers" in keys and int(size["fingers"]) != size["fingers"]:
-        raise ValueError(f"{where}: fingers = {size['fingers']} is not a whole number")
+    for key in COUNTS:
+        if key in keys and int(size[key]) != size[key]:
+            raise ValueError(f"{where}: {key} = {size[key]} is not a whole number")
 
     for key in ("w", "l"):
         least = MINIMUM[kind][key]

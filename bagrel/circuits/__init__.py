@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 RESISTORS = {"high_po": "sky130_fd_pr__res_high_po"}
+CAPACITORS = {"mim_m3_2": "sky130_fd_pr__cap_mim_m3_2"}
 
 
 @dataclass(frozen=True)
@@ -48,6 +49,24 @@ class Resistor:
     @property
     def terminals(self):
         return (self.first, self.second, self.body)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    kind: str
+    first: str
+    second: str
+    width: float
+    length: float
+
+    @property
+    def model(self):
+        return CAPACITORS[self.kind]
+
+    @property
+    def terminals(self):
+        return (self.first, self.second)
 
 
 @dataclass(frozen=True)
