@@ -53,6 +53,8 @@ LOAD_WIDTH = 1.41
 LOAD_STEP = 0.5
 RES_BODY_MISMATCH = 0.0206
 RES_HEAD_MISMATCH = 0.063
+# lengths of the two strips that give a strip's head and per_um
+STRIPS = (10.0, 40.0)
 POLY_CAP = 0.106e-15
 OVERLAP = 0.245e-15
 DIFFUSION = 0.29
@@ -97,10 +99,7 @@ vdrain drain 0 dc {vcm} ac 1
 vgate gate 0 {vgate}
 vsource source 0 0.3
 xdrain drain gate source 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=1 ad={area} as={area} pd={perimeter} ps={perimeter} mult=1
-vshort rs 0 1
-xshort rs 0 0 sky130_fd_pr__res_high_po W={load_width} L=10 mult=1
-vlong rl 0 1
-xlong rl 0 0 sky130_fd_pr__res_high_po W={load_width} L=40 mult=1
+{strips}
 .control
 op
 print i(vshort) i(vlong)
@@ -114,16 +113,46 @@ print clatch cdrain
 
 
 @dataclass
-class Loads:
-    """Measured at one corner: the load strip as R = head + per_um x L, and capacitances in F."""
+class Strip:
+    """A res_high_po strip measured at one corner, as R = head + per_um x L."""
     corner: Corner
     head: float
     per_um: float
-    latch_input: float
-    drain_per_um: float
 
     def resistance(self, length):
         return self.head + self.per_um * length
+
+
+@dataclass
+class Loads(Strip):
+    """The load strip at one corner, with the latch input and pair drain capacitances in F."""
+    latch_input: float
+    drain_per_um: float
+
+
+def strip_lines(width):
+    """Deck lines of two strips of width and the lengths of STRIPS, each across 1 V."""
+    short, long = STRIPS
+    return (f"vshort rs 0 1\nxshort rs 0 0 sky130_fd_pr__res_high_po W={width:g} L={short:g} mult=1\n"
+            f"vlong rl 0 1\nxlong rl 0 0 sky130_fd_pr__res_high_po W={width:g} L={long:g} mult=1")
+
+
+def strip_fit(values):
+    """Head and resistance per um of a strip from the printed currents of strip_lines."""
+    short, long = 1.0 / values["i(vshort)"], 1.0 / values["i(vlong)"]
+    per_um = (long - short) / (STRIPS[1] - STRIPS[0])
+    return short - STRIPS[0] * per_um, per_um
+
+
+def printed_values(output, names, deck):
+    """Magnitudes of the values that ngspice printed as name = value, by name."""
+    values = {}
+    for name in names:
+        found = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
+        if not found:
+            raise RuntimeError(f"{deck}: no {name} printed")
+        values[name] = abs(float(found.group(1)))
+    return values
 
 
 def measure_loads(corner, latch, folder, latch_tail=2):
@@ -133,17 +162,11 @@ def measure_loads(corner, latch, folder, latch_tail=2):
     text = MEASURE.format(name=corner.name, header=corner_header(corner), latch=Path(latch).resolve(),
                           latch_tail=latch_tail,
                           vdd=corner.vdd, vcm=corner.vdd - 0.6, vgate=1.0, area=area,
-                          perimeter=2 * (UNIT["w"] + DIFFUSION), load_width=LOAD_WIDTH)
+                          perimeter=2 * (UNIT["w"] + DIFFUSION), strips=strip_lines(LOAD_WIDTH))
     output = run_ngspice(folder, text)
-    values = {}
-    for name in ("i(vshort)", "i(vlong)", "clatch", "cdrain"):
-        found = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
-        if not found:
-            raise RuntimeError(f"{Path(folder) / 'deck.sp'}: no {name} printed")
-        values[name] = abs(float(found.group(1)))
-    short, long = 1.0 / values["i(vshort)"], 1.0 / values["i(vlong)"]
-    per_um = (long - short) / 30.0
-    return Loads(corner, short - 10.0 * per_um, per_um, values["clatch"], values["cdrain"] / UNIT["w"])
+    values = printed_values(output, ("i(vshort)", "i(vlong)", "clatch", "cdrain"), Path(folder) / "deck.sp")
+    head, per_um = strip_fit(values)
+    return Loads(corner, head, per_um, values["clatch"], values["cdrain"] / UNIT["w"])
 
 
 @dataclass
