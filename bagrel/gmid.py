@@ -37,7 +37,7 @@ VGS_SWEEPS = ((0.0, 1.0, 0.025), (1.05, 2.0, 0.05))
 VDS_SWEEPS = ((0.0, 0.1, 0.01), (0.15, 1.0, 0.05), (1.2, 2.0, 0.2))
 VGS = sweep_points(VGS_SWEEPS)
 VDS = sweep_points(VDS_SWEEPS)
-VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
 LINEAR_VDS = 0.1
 
 # ngspice names of the operating point quantities, stored as positive magnitudes in the

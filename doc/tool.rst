@@ -34,7 +34,7 @@ length (um)         0.15, 0.16, 0.1799, 0.18, 0.2, 0.2499, 0.25, 0.3, 0.35, 0.49
 VGS (V)             0 to 1 in 25 mV steps, 1.05 to 2 in 50 mV steps
 VDS (V)             0 to 0.1 in 10 mV steps, 0.15 to 1 in 50 mV steps, 1.2 to 2 in
                     0.2 V steps
-VSB (V)             0 to 1 in 0.25 V steps
+VSB (V)             0 to 1.25 in 0.25 V steps
 ==================  ==================================================================
 
 The kit's models are binned (bin edges at widths of 0.55, 1 and 3 um and lengths of 0.18,
