@@ -24,11 +24,13 @@ mismatch: $(MISMATCH)
 $(MISMATCH): bagrel/mismatch.py
 	$(BAGREL) mismatch --out build/tables
 
-# the preamplifier sized against the extracted latch; exits 1 and leaves the sizing file
-# alone while no candidate meets every constraint
+# the preamplifier sized against the extracted latch, then the ladder on the front end; each
+# exits 1 and leaves its part of the sizing file alone while no candidate meets every constraint
 size: $(TABLES) $(MISMATCH) layout
 	signoff extract $(CONFIG) flash4_latch
-	$(BAGREL) size --report doc/sizing_preamp.rst
+	$(BAGREL) size --part preamp
+	$(BAGREL) netlist --out cells
+	$(BAGREL) size --part ladder
 
 netlist:
 	$(BAGREL) netlist --out cells

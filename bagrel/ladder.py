@@ -1,7 +1,9 @@
 """The reference ladder modelled for the sizer, on res_high_po strips measured in ngspice."""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -167,3 +169,256 @@ def mismatch_offset_mv(unit_length, strips, strip, source=SOURCE, top=TOP, botto
     segments = numpy.arange(1, SEGMENTS + 1)[None, :]
     jacobian = (top - bottom) * ((segments <= taps) / total - below[:, None] / total ** 2)
     return 1e3 * numpy.sqrt((((THRESHOLDS @ jacobian) * sigma) ** 2).sum(axis=1))
+
+
+# limits of the ladder sizing
+# the ladder's share of the 2.0 mA budget, beside 1.30 mA of preamplifiers, 0.30 mA of latch
+# input stages, 0.15 mA of latches and clock and 0.04 mA of bias
+CURRENT_MAX = 0.21e-3
+ERROR_MAX_MV = 0.5
+# the reference source residual of the threshold budget, at the corners of the limits file;
+# short end strips are mostly head, which does not follow the body's corner, so they break it
+RESIDUAL_MAX_MV = 3.6
+# the stretch offset row, shared with the preamplifier's own 3.23 mV at an even threshold
+# (doc/sizing_preamp.rst, commit a83bfa5)
+OFFSET_ROW_MV = 4.0
+PREAMP_OFFSET_MV = 3.23
+
+# the front-end bench at ss ran cases 1 to 4 with ladders of 11.6, 5.6 and 4.4 kOhm and gave
+# 1.76, 0.45 and 0.29 mV, about the square of the resistance; the screen passes candidates to
+# the bench that it predicts within twice the limit
+SCREEN_MV = 0.45
+SCREEN_OHM = 5.6e3
+SCREEN_POWER = 1.9
+SCREEN_FACTOR = 2.0
+
+# the search
+UNIT_LENGTHS = tuple(round(0.5 + 0.05 * step, 2) for step in range(391))
+STRIP_COUNTS = (1, 2, 3, 4)
+BYPASS = {"w": 30.0, "l": 30.0, "count": 1}
+BENCHED_MAX = 4
+FRONT = Path(__file__).resolve().parents[1] / "benches/front.sp"
+STARTS = ("-600m", "600m")
+SIDES = ("3m", "-3m")
+
+
+@dataclass
+class LadderCandidate:
+    unit_length: float
+    strips: int
+    end: float = 0.0
+    figures: dict = field(default_factory=dict)
+    failed: list = field(default_factory=list)
+
+    @property
+    def area(self):
+        resistors = WIDTH * (self.strips * ((SEGMENTS - 2) * self.unit_length + 2 * self.end) + 2 * self.unit_length)
+        return resistors + 2 * BYPASS["count"] * BYPASS["w"] * BYPASS["l"]
+
+    def sizes(self):
+        return {"unit": {"w": WIDTH, "l": self.unit_length, "strips": self.strips},
+                "end": {"w": WIDTH, "l": round(self.end, 3), "strips": self.strips}, "bypass": dict(BYPASS)}
+
+
+def evaluate_ladder(candidate, measured, limits=LIMITS):
+    """Every modelled figure and constraint of one ladder; failed lists the constraints missed."""
+    figures, failed = candidate.figures, candidate.failed
+    nominal = next(strip for strip in measured.values() if strip.corner.res == "nominal")
+    try:
+        candidate.end = end_length(candidate.unit_length, nominal, strips=candidate.strips)
+    except ValueError as error:
+        failed.append(f"end segment: {error}")
+        return candidate
+    ohms = corner_ohms(candidate.unit_length, candidate.end, measured, candidate.strips, limits)
+    figures["ohms"] = ohms
+    figures["current_ua"] = {name: 1e6 * ladder_current(*pair) for name, pair in ohms.items()}
+    figures["residual_mv"] = residuals(ohms)
+    offsets = mismatch_offset_mv(candidate.unit_length, candidate.strips, nominal)
+    figures["offset_mv"] = [float(value) for value in offsets]
+    worst = float(max(offsets))
+    figures["offset_total_mv"] = math.hypot(PREAMP_OFFSET_MV, worst)
+    slow = ohms["ss"]
+    total = (SEGMENTS - 2) * slow[0] + 2 * slow[1]
+    figures["screen_mv"] = SCREEN_MV * (total / SCREEN_OHM) ** SCREEN_POWER
+
+    largest = max(figures["current_ua"].values())
+    if largest > 1e6 * CURRENT_MAX:
+        failed.append(f"current {largest:.1f} uA")
+    for corner in load_corners(limits):
+        error, threshold = figures["residual_mv"][corner.name]
+        if abs(error) > RESIDUAL_MAX_MV:
+            failed.append(f"residual {error:+.2f} mV at T_{threshold} at {corner.name}")
+    if figures["offset_total_mv"] > OFFSET_ROW_MV:
+        failed.append(f"offset {figures['offset_total_mv']:.2f} mV with the preamplifier's")
+    if figures["screen_mv"] > SCREEN_FACTOR * ERROR_MAX_MV:
+        failed.append(f"error screen {figures['screen_mv']:.2f} mV")
+    return candidate
+
+
+def ladder_candidates():
+    for strips in STRIP_COUNTS:
+        for length in UNIT_LENGTHS:
+            yield LadderCandidate(length, strips)
+
+
+def front_deck(corner, start, past, cells, latch):
+    """benches/front.sp at one corner and one step case, with the cells of folder cells."""
+    text = FRONT.read_text()
+    replaced = {
+        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt": corner_header(corner),
+        ".include ../cells/flash4_latch.spice": f".include {Path(latch).resolve()}",
+        ".include ../cells/flash4_preamp.spice": f".include {(Path(cells) / 'flash4_preamp.spice').resolve()}",
+        ".include ../cells/flash4_ladder.spice": f".include {(Path(cells) / 'flash4_ladder.spice').resolve()}",
+        ".param vdd=1.8": f".param vdd={corner.vdd:g}",
+        ".param start=-600m": f".param start={start}",
+        ".param past=3m": f".param past={past}",
+    }
+    for line, replacement in replaced.items():
+        if text.count(line) != 1:
+            raise ValueError(f"{FRONT}: expected one line with {line!r}")
+        text = text.replace(line, replacement)
+    return text
+
+
+def front_figures(corner, start, past, cells, latch, folder):
+    """The errors and decisions that the front-end bench prints for one step case, in order of threshold."""
+    output = run_ngspice(folder, front_deck(corner, start, past, cells, latch), timeout=3600)
+    # a failed measure leaves the figure of the previous case in place, so it voids the run
+    broken = re.search(r"^(.* failed!|Error: .*)$", output, re.M)
+    if broken:
+        raise RuntimeError(f"{Path(folder) / 'deck.sp'}: {broken.group(1).strip()}")
+    return {name: [float(value) for value in re.findall(rf"^{name} = (\S+)$", output, re.M)]
+            for name in ("error_mv", "correct")}
+
+
+def front_misses(cases):
+    """The step cases whose error or decision misses, from the front-end figures of each case."""
+    missed = []
+    for case, printed in cases.items():
+        errors, decisions = printed.get("error_mv", []), printed.get("correct", [])
+        if len(errors) != SEGMENTS - 1 or len(decisions) != SEGMENTS - 1:
+            missed.append(f"{case}: {len(errors)} errors and {len(decisions)} decisions printed")
+            continue
+        worst = max(range(len(errors)), key=lambda index: errors[index])
+        if errors[worst] > ERROR_MAX_MV:
+            missed.append(f"{case}: error {errors[worst]:.2f} mV at T_{worst + 1}")
+        wrong = [str(index + 1) for index, value in enumerate(decisions) if value != 1.0]
+        if wrong:
+            missed.append(f"{case}: wrong decision at T_{', T_'.join(wrong)}")
+    return missed
+
+
+def bench_pick(pool, corner, preamp, latch, folder, workers=4, limit=BENCHED_MAX):
+    """The least-area ladder of pool that the front-end bench passes at corner, or None."""
+    from .circuits.ladder import ladder_cell
+    from .netlist import netlist_text
+
+    cases = [(start, past) for start in STARTS for past in SIDES]
+    # the error grows with the strip length, so a length that failed rules out the longer ones
+    # of its strip count
+    failed = {}
+    ordered = sorted(pool, key=lambda candidate: candidate.area)
+    runs = 0
+    for candidate in ordered:
+        if candidate.unit_length >= failed.get(candidate.strips, math.inf):
+            continue
+        if runs == limit:
+            break
+        runs += 1
+        index = runs
+        cells = Path(folder) / f"bench{index}"
+        cells.mkdir(parents=True, exist_ok=True)
+        (cells / "flash4_ladder.spice").write_text(netlist_text(ladder_cell(candidate.sizes()),
+                                                                "a candidate of bagrel size"))
+        (cells / "flash4_preamp.spice").write_text(Path(preamp).read_text())
+        with ThreadPoolExecutor(max_workers=workers) as executor:
+            printed = list(executor.map(
+                lambda case: front_figures(corner, *case, cells, latch, cells / f"{case[0]}_{case[1]}"), cases))
+        candidate.figures["bench"] = {f"from {start} to {past}": values
+                                      for (start, past), values in zip(cases, printed)}
+        candidate.figures["bench_missed"] = front_misses(candidate.figures["bench"])
+        if not candidate.figures["bench_missed"]:
+            return candidate
+        failed[candidate.strips] = min(failed.get(candidate.strips, math.inf), candidate.unit_length)
+    return None
+
+
+def describe(candidate):
+    return (f"{candidate.strips} strip{'s' if candidate.strips > 1 else ''} of 1.41 x {candidate.unit_length:g} um "
+            f"a segment, ends of {candidate.end:.3f} um")
+
+
+def report_lines(candidate, measured):
+    """The constraints and reported figures of one ladder as report lines."""
+    from .preamp import table_lines
+
+    figures = candidate.figures
+    rows = [(f"current at {name} (uA)", f"{value:.1f}", f"<= {1e6 * CURRENT_MAX:g}")
+            for name, value in figures["current_ua"].items()]
+    rows += [(f"residual at {corner.name} (mV)", f"{figures['residual_mv'][corner.name][0]:+.2f}",
+              f"within {RESIDUAL_MAX_MV:g}") for corner in load_corners()]
+    rows.append(("offset with the preamplifier's (mV)", f"{figures['offset_total_mv']:.2f}", f"<= {OFFSET_ROW_MV:g}"))
+    rows.append(("error screen at ss (mV)", f"{figures['screen_mv']:.2f}",
+                 f"<= {SCREEN_FACTOR * ERROR_MAX_MV:g}"))
+    lines = table_lines(("Constraint", "Value", "Limit"), rows)
+    rows = [(name, f"{1e-3 * ohms[0]:.3f}", f"{1e-3 * ohms[1]:.3f}", f"{figures['residual_mv'][name][0]:+.2f}",
+             f"T_{figures['residual_mv'][name][1]}") for name, ohms in figures["ohms"].items()]
+    lines += table_lines(("Corner", "Unit (kOhm)", "End (kOhm)", "Residual (mV)", "At"), rows)
+    offsets = figures["offset_mv"]
+    rows = [(f"T_{index + 1}", f"{value:.2f}") for index, value in enumerate(offsets)]
+    lines += table_lines(("Threshold", "Strip mismatch sigma (mV)"), rows)
+    return lines
+
+
+def report_text(evaluated, benched, chosen, measured, command):
+    from .preamp import table_lines
+
+    lines = [f".. generated by {command}; do not edit", "", "Ladder sizing result", "====================", "",
+             f"{len(evaluated)} ladders were evaluated, "
+             f"{sum(1 for candidate in evaluated if not candidate.failed)} passed the model.", ""]
+    if benched:
+        rows = []
+        for candidate in benched:
+            rows.append((describe(candidate), f"{candidate.area:.0f}", f"{worst_bench_error(candidate):.2f}",
+                         "passed" if candidate is chosen else "; ".join(candidate.figures["bench_missed"])))
+        lines += ["Front-end bench at ss", "---------------------", ""]
+        lines += table_lines(("Ladder", "Area (um2)", "Worst error (mV)", "Result"), rows)
+    if chosen is None and not benched:
+        return "\n".join(lines + ["No ladder passed the model.", ""])
+    shown = chosen or min(benched, key=worst_bench_error)
+    title = "Chosen" if chosen else "Closest"
+    lines += ([] if chosen else ["No ladder passed the front-end bench, and the one of least error follows.", ""])
+    lines += [title, "-" * len(title), "", describe(shown) + ".", ""]
+    return "\n".join(lines + report_lines(shown, measured))
+
+
+def worst_bench_error(candidate):
+    return max(max(values.get("error_mv", [math.inf])) for values in candidate.figures["bench"].values())
+
+
+def command(args):
+    from .corners import corner_named
+    from .kit import check_kit
+    from .sizing import update_section
+
+    check_kit(args.kit)
+    if not Path(args.latch).is_file():
+        raise FileNotFoundError(f"{args.latch}: latch netlist not found")
+    measured = strips_at_corners(Path(args.folder) / "strips", args.limits)
+    evaluated = [evaluate_ladder(candidate, measured, args.limits) for candidate in ladder_candidates()]
+    pool = [candidate for candidate in evaluated if not candidate.failed]
+    chosen = bench_pick(pool, corner_named("ss", args.limits), args.preamp, args.latch, Path(args.folder) / "front")
+    benched = [candidate for candidate in sorted(pool, key=lambda candidate: candidate.area)
+               if "bench" in candidate.figures]
+    Path(args.report).write_text(report_text(evaluated, benched, chosen, measured, "bagrel size --part ladder"))
+    print(f"wrote {args.report}")
+    if chosen is None:
+        for candidate in benched:
+            print(f"bench: {describe(candidate)} misses {'; '.join(candidate.figures['bench_missed'])}")
+        print("bagrel size: no ladder meets every constraint; the sizing file is left as it is")
+        return 1
+    sizes = chosen.sizes()
+    sizes["source"] = "bagrel size"
+    update_section(args.sizing, "ladder", sizes)
+    print(f"wrote the ladder section of {args.sizing}: {describe(chosen)}")
+    return 0

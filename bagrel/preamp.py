@@ -36,9 +36,9 @@ OUTPUT_MIN = 0.9
 OFFSET_MAX_MV = 3.6
 # half of the 4 mV kickback row, the other half being the latches' own kick and margin
 KICK_MAX_MV = 2.0
-# 2.0 mA less the latch input stages with their bleed (0.30 mA), latches and clock, ladder
-# and bias of the current budget
-CURRENT_MAX = 2.0e-3 - 0.53e-3
+# 2.0 mA less the latch input stages with their bleed (0.30 mA), latches and clock (0.15 mA),
+# the ladder's share (0.21 mA) and bias (0.04 mA) of the current budget
+CURRENT_MAX = 2.0e-3 - 0.70e-3
 
 # the extracted latch's offset sigma with its halves at +-300 mV, as at an even threshold
 # (signoff row latch_offset_even_sigma), and the move of the even threshold for each mV of

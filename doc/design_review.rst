@@ -176,15 +176,18 @@ a stand-in DDA. Its findings and their status in this project:
        ``benches/preamp.sp`` with the extracted latches as load until one crosses 1.2 ns
        before the edge at ss and decides right at every corner (``doc/sizing.rst``). The
        chosen pole crosses 1.32 ns before the edge at ss, after the latch change of
-       finding 14. Planned: the front-end bench with the ladder (ladder step) and the
-       decision bench (bench step).
+       finding 14. The front-end bench then shows wrong decisions at ss on ideal taps
+       (finding 15), so the budget is not closed in the front end. Planned: the decision
+       bench (bench step).
    * - 11
      - The single-tap settling rule neither holds nor bounds the decision error
      - The ladder's slowest mode is 3.1 ns, and the DDAs keep pulling charge while they
        recover, which costs about 0.7 mV of overdrive at ss.
      - The ladder is judged at the preamplifier output at the decision instant, within
        0.5 mV input-referred at ss, with all eight preamplifiers switching.
-     - Planned: the front-end bench (ladder step).
+     - ``benches/front.sp`` measures it against ideal taps at tt, ss and ff. Not met: the
+       least error found is 1.33 mV at ss, and the 0.5 mV is out of reach with
+       compensated ends within the current share (``doc/sizing.rst``, Ladder).
    * - 12
      - Two terms missing from the offset budget at the even thresholds
      - The latch term grows to about 8.8 mV with its halves 170 mV apart, and strip
@@ -290,3 +293,30 @@ neighbouring preamplifiers shifts the even thresholds, at 0.22 mV per mV at the 
 The preamplifier sizing must hold that difference, from load and tail mismatch, within
 the threshold and offset budgets, and the threshold bench measures it on the block. The
 input stage still sees no clock step, so the kickback budget is unchanged.
+
+Front end
+---------
+
+The first runs of the front-end bench gave a finding that changes no part of the plan yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - 15
+     - The track phase does not close at ss in the front end, even on ideal taps
+     - With eight preamplifiers and 15 latches on ideal taps at ss, the latch of the
+       stepped threshold decides wrong after the steps from -600 mV to 3 mV above T_7 to
+       T_15 and from +600 mV to 3 mV below T_1 to T_14, while every decision is right at
+       tt. The preamplifier bench, with one preamplifier, passes the step to T_15 with
+       1.32 ns to spare at ss.
+     - Not chosen yet. The candidates are the loading of the input node by eight
+       preamplifiers behind 200 ohm, the even latches with one half on an overloaded
+       neighbour, and the preamplifier's margin itself.
+     - Open, listed in the pending row of bagrel:tool:size_preamp.
+

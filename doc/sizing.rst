@@ -200,6 +200,95 @@ these, which keeps its offset total of 3.23 mV at an even threshold an upper est
 drain voltages. That moves threshold 14 by about 0.5 mV and belongs to the threshold
 budget, not the offset.
 
+Ladder
+------
+
+The reference ladder (``bagrel/circuits/ladder.py``) is 16 res_high_po segments of W =
+1.41 um in series from REFBOT to REFTOP, each of one or more strips in parallel, with a
+dummy strip on vss beyond each end and a cap_mim_m3_2 bypass from REFTOP and from REFBOT to
+vss. No tap carries a capacitor. The two end segments are shorter than a unit by the 200 ohm
+source resistance at nominal, so that an end segment and its source equal one unit.
+
+``bagrel size --part ladder`` (``bagrel/ladder.py``) measures the strip at each corner and
+at the two resistor crossings, and searches unit lengths from 0.5 to 20 um with one to four
+strips a segment, the end length following from the compensation. Its model holds:
+
+=====================================  ==========================================================
+Constraint                             Model
+=====================================  ==========================================================
+end strip                              at least the kit's 0.5 um
+current                                at most 0.21 mA at every corner and crossing, the
+                                       ladder's share of the 2.0 mA budget
+reference source residual              the worst threshold error of the unloaded ladder against
+                                       the ideal source voltages within 3.6 mV at tt, ss and ff
+offset                                 the ladder's worst strip-mismatch sigma, with the
+                                       preamplifier's 3.23 mV at an even threshold in root sum
+                                       of squares, at most the 4 mV stretch row
+settling error (screen)                0.45 mV x (R_ss / 5.6 kOhm)^1.9 at most 1.0 mV
+=====================================  ==========================================================
+
+Candidates that the model passes then run on ``benches/front.sp`` at ss in order of area,
+at most four, where the error must stay within 0.5 mV and every decision must be right.
+The residual, each threshold's strip-mismatch sigma and the current at every corner are
+reported.
+
+The front-end bench drives two copies of the front end from one input, each through its
+own 200 ohm sources: eight preamplifiers and 15 latches on the ladder, and the same on ideal
+taps that the control block sets to the ladder's own DC voltages, so that the difference
+at the rising edge is the ladder's settling alone. The reference reaches the ladder through
+200 ohm from ideal 1.4 V and 0.8 V sources. Each run steps the input from one end of the
+range to 3 mV past the static threshold of each tap pair, one threshold after the other,
+each case one period at the end and one at the target. It prints the error at each rising
+edge referred to the input over A0 = 4, the decision of the stepped latch on both copies,
+every junction voltage and the static threshold errors. signoff runs it at tt, ss and ff
+from both ends and on both sides (rows front_ladder_error, front_decisions and
+front_tap_threshold).
+
+Results
+~~~~~~~
+
+No ladder meets every constraint. The runs below are ``bagrel size --part ladder`` and
+single runs of the bench through ``bagrel.ladder.front_deck``, at ss with the extracted
+latch, made on the uncommitted working tree after commit 3ccce24, before the residual
+constraint was added. The sizer's runs stepped past the ideal thresholds, the two runs of
+the last line past the static ones as the committed bench does.
+
+=====================================  =========  ===========  ============  ================
+Ladder                                 R at ss    Worst error  Residual at   Decisions wrong,
+                                       (kOhm)     at ss (mV)   ss (mV)       ladder (ideal)
+=====================================  =========  ===========  ============  ================
+1 strip of 2.05 um, ends of 1.18 um    13.6       3.99 (T_11)  -3.02         9 (9)
+2 strips of 2.25 um, ends of 0.513 um  7.0        1.83 (T_11)  -5.64         10 (not run)
+3 strips of 3.15 um, ends of 0.545 um  5.8        1.50 (T_11)  -6.70         10 (not run)
+4 strips of 4.0 um, ends of 0.526 um   5.2        1.33 (T_11)  -7.47         11 and 14 (10
+                                                                             and 14)
+=====================================  =========  ===========  ============  ================
+
+The first line is the step from -600 mV to 3 mV above each threshold, and the last line's
+decisions are that step and the one from +600 mV to 3 mV below. R is the sum of the 16
+segments, and the residuals of the second and third lines are the model's. The error falls
+slowly with the resistance, about as R^1.1 over these ladders, and the compensated ends keep the unit above 200 ohm whatever the number of strips,
+so that the ladder cannot go below 3.2 kOhm at nominal (3.8 kOhm at ss); extrapolated
+there the error is about 0.9 mV.
+A ladder of several strips needs end strips of about 0.5 um, which are mostly head, and
+the head does not follow the corner of the body, so the residual grows to 5 to 7.5 mV at ss
+and ff, over its 3.6 mV budget. The 0.5 mV error is therefore out of reach with 200 ohm
+sources and compensated ends within the current share, on the present preamplifier. The
+committed ladder stays the first estimate of 750 ohm units.
+
+Front end at ss
+~~~~~~~~~~~~~~~
+
+The same runs show that the front end decides wrong at ss with ideal taps too. After the
+steps from -600 mV to 3 mV above the static thresholds T_7 to T_15, and from +600 mV to
+3 mV below T_1 to T_14, the latch of the stepped threshold decides wrong on both copies,
+while at tt every decision is right on both. The preamplifier bench, with one preamplifier
+and its neighbours' halves on a fixed source, passes the same kind of step at T_15 with
+1.32 ns to spare. In the front end every preamplifier and latch switches at once, the
+input node carries eight preamplifiers behind its 200 ohm source, and each even latch has
+its other half on an overloaded neighbour. Which of these costs the margin at ss is not
+measured yet (finding 15 in ``doc/design_review.rst``).
+
 Open
 ----
 
@@ -211,3 +300,5 @@ Open
   constraint. It rests on the tables alone until the crossings run (``bagrel:study:crossings``).
 - The crossing model is only a screen. The bench is the constraint, so ``bagrel size``
   takes a few minutes of simulation after the search.
+- The front end decides wrong at ss after large steps with ideal taps (finding 15), and no
+  ladder meets the 0.5 mV settling error within the current share and the residual budget.
