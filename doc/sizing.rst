@@ -61,9 +61,10 @@ offset at an even threshold         root sum of squares of both pairs (2 sigma_v
                                     at most 3.6 mV, leaving 0.9 mV of ladder within 4 mV
 headroom at 0.8375 V                pair source less the tail's ``vdsat`` at least 30 mV at
                                     tt, ss, ff and ss at -40 C
-current                             16 tails at most 1.47 mA, the 2.0 mA budget less the
+current                             16 tails at most 1.30 mA, the 2.0 mA budget less the
                                     latch input stages with their bleed sinks (0.30 mA),
-                                    latches and clock, ladder and bias
+                                    latches and clock (0.15 mA), the ladder's share
+                                    (0.21 mA) and bias (0.04 mA)
 kick at INP (equaliser only)        bound: seven preamplifiers' outputs returning to their
                                     common mode through the input devices' overlap onto the
                                     input gates, at most 2 mV of the 4 mV kickback row
