@@ -287,7 +287,10 @@ while at tt every decision is right on both. The preamplifier bench, with one pr
 and its neighbours' halves on a fixed source, passes the same kind of step at T_15 with
 1.32 ns to spare. In the front end every preamplifier and latch switches at once, the
 input node carries eight preamplifiers behind its 200 ohm source, and each even latch has
-its other half on an overloaded neighbour. Which of these costs the margin at ss is not
+its other half on an overloaded neighbour. A run with 1 mohm input sources in place of
+200 ohm (the first ladder, from +600 mV to 3 mV below each static threshold, same working
+tree) still had 11 wrong decisions of 15 on ideal taps, against 14 with 200 ohm, so the
+input node is not the main cause. Which of the others costs the margin at ss is not
 measured yet (finding 15 in ``doc/design_review.rst``).
 
 Open
