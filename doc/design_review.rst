@@ -316,7 +316,7 @@ The first runs of the front-end bench gave a finding that changes no part of the
        tt. The preamplifier bench, with one preamplifier, passes the step to T_15 with
        1.32 ns to spare at ss.
      - Not chosen yet. With 1 mohm input sources instead of 200 ohm the ideal copy still
-       decided wrong after 11 of the 15 steps from +600 mV (14 with 200 ohm), so the
+       decided wrong after 10 of the 15 steps from +600 mV (14 with 200 ohm), so the
        input node is not the main cause. The candidates left are the even latches with
        one half on an overloaded neighbour and the preamplifier's margin itself.
      - Open, listed in the pending row of bagrel:tool:size_preamp.

@@ -289,7 +289,7 @@ and its neighbours' halves on a fixed source, passes the same kind of step at T_
 input node carries eight preamplifiers behind its 200 ohm source, and each even latch has
 its other half on an overloaded neighbour. A run with 1 mohm input sources in place of
 200 ohm (the first ladder, from +600 mV to 3 mV below each static threshold, same working
-tree) still had 11 wrong decisions of 15 on ideal taps, against 14 with 200 ohm, so the
+tree) still had 10 wrong decisions of 15 on ideal taps, against 14 with 200 ohm, so the
 input node is not the main cause. Which of the others costs the margin at ss is not
 measured yet (finding 15 in ``doc/design_review.rst``).
 
