@@ -281,9 +281,9 @@ Front end at ss
 ~~~~~~~~~~~~~~~
 
 The same runs show that the front end decides wrong at ss with ideal taps too. After the
-steps from -600 mV to 3 mV above the static thresholds T_7 to T_15, and from +600 mV to
+steps from -600 mV to 3 mV above the static thresholds T_5 and T_7 to T_15, and from +600 mV to
 3 mV below T_1 to T_14, the latch of the stepped threshold decides wrong on both copies,
-while at tt every decision is right on both. The preamplifier bench, with one preamplifier
+while in the one run at tt, from -600 mV, every decision is right on both. The preamplifier bench, with one preamplifier
 and its neighbours' halves on a fixed source, passes the same kind of step at T_15 with
 1.32 ns to spare. In the front end every preamplifier and latch switches at once, the
 input node carries eight preamplifiers behind its 200 ohm source, and each even latch has
