@@ -12,7 +12,7 @@ from .circuits.ladder import SEGMENTS
 from .corners import LIMITS, Corner, load_corners
 from .preamp import RES_BODY_MISMATCH, RES_HEAD_MISMATCH, Strip, printed_values, strip_fit, strip_lines
 from .sizing import MINIMUM
-from .spice import corner_header, run_ngspice
+from .spice import corner_deck, corner_header, run_ngspice
 
 WIDTH = 1.41
 SOURCE = 200.0
@@ -263,21 +263,13 @@ def ladder_candidates():
 
 def front_deck(corner, start, past, cells, latch):
     """benches/front.sp at one corner and one step case, with the cells of folder cells."""
-    text = FRONT.read_text()
-    replaced = {
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt": corner_header(corner),
+    return corner_deck(FRONT, corner, {
         ".include ../cells/flash4_latch.spice": f".include {Path(latch).resolve()}",
         ".include ../cells/flash4_preamp.spice": f".include {(Path(cells) / 'flash4_preamp.spice').resolve()}",
         ".include ../cells/flash4_ladder.spice": f".include {(Path(cells) / 'flash4_ladder.spice').resolve()}",
-        ".param vdd=1.8": f".param vdd={corner.vdd:g}",
         ".param start=-600m": f".param start={start}",
         ".param past=3m": f".param past={past}",
-    }
-    for line, replacement in replaced.items():
-        if text.count(line) != 1:
-            raise ValueError(f"{FRONT}: expected one line with {line!r}")
-        text = text.replace(line, replacement)
-    return text
+    })
 
 
 def front_figures(corner, start, past, cells, latch, folder):

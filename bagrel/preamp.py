@@ -12,7 +12,7 @@ import numpy
 from .corners import Corner, load_corners
 from .gmid import VGS, load_tables
 from .mismatch import load_mismatch
-from .spice import ROOT, corner_header, run_deck, run_ngspice
+from .spice import ROOT, corner_deck, corner_header, run_deck, run_ngspice
 
 # block figures that the preamplifier works to
 VCM = 1.1
@@ -460,17 +460,10 @@ def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=2, workers
 
 def bench_deck(candidate, corner, latch, netlist):
     """benches/preamp.sp at one corner on the candidate's netlist, with its own bias diode."""
-    text = BENCH.read_text()
-    replaced = {
-        ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt": corner_header(corner),
+    text = corner_deck(BENCH, corner, {
         ".include ../cells/flash4_latch.spice": f".include {Path(latch).resolve()}",
         ".include ../cells/flash4_preamp.spice": f".include {Path(netlist).resolve()}",
-        ".param vdd=1.8": f".param vdd={corner.vdd:g}",
-    }
-    for line, replacement in replaced.items():
-        if text.count(line) != 1:
-            raise ValueError(f"{BENCH}: expected one line with {line!r}")
-        text = text.replace(line, replacement)
+    })
     text, count = re.subn(r"(?m)^(xbiasp .*) m=\d+ mult=\d+$", rf"\1 m={candidate.diodes} mult={candidate.diodes}", text)
     if count != 1:
         raise ValueError(f"{BENCH}: expected one xbiasp line with m= and mult=")

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 INCLUDE = ".include ../cells/flash4_latch.spice"
+DECK_LIBRARY = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
 FIGURE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
 # ngspice writes device quantities of current or voltage type as i(@...) and v(@...)
 WRAPPED = re.compile(r"^[iv]\((@.*)\)$")
@@ -50,6 +51,17 @@ def corner_header(corner):
               f".include {kit}/rescap/res_{rescap[corner.res]}__cap_{rescap[corner.cap]}__lin.spice",
               f".temp {corner.temp:g}"]
     return "\n".join(lines)
+
+
+def corner_deck(deck, corner, replaced):
+    """A deck of benches/ at one corner, with each line of replaced found exactly once and swapped."""
+    text = Path(deck).read_text()
+    lines = {DECK_LIBRARY: corner_header(corner), ".param vdd=1.8": f".param vdd={corner.vdd:g}", **replaced}
+    for line, replacement in lines.items():
+        if text.count(line) != 1:
+            raise ValueError(f"{deck}: expected one line with {line!r}")
+        text = text.replace(line, replacement)
+    return text
 
 
 def bench_text(bench, netlist, extra=""):
