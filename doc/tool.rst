@@ -19,7 +19,8 @@ to ``--workers`` threads, each one ngspice process on one thread in its own run 
 under ``build/tables/runs``.
 
 ``bash .ci/run`` on a clean clone of commit 9cdc5ac built the seven tables in 124.1 s with 8
-workers on 8 otherwise idle cores.
+workers on 8 otherwise idle cores. With VSB up to 1.25 V the same command on commit 2bd47fe
+took 144.1 s, while two other simulations ran on the machine.
 
 Besides the corners of ``signoff/flash4.limits.toml``, the nfet is also swept at ss and
 -40 C (``ss_cold``), where the input pairs of the outer preamplifiers have the least
