@@ -311,10 +311,11 @@ The first runs of the front-end bench gave a finding that changes no part of the
    * - 15
      - The track phase does not close at ss in the front end, even on ideal taps
      - With eight preamplifiers and 15 latches on ideal taps at ss, the latch of the
-       stepped threshold decides wrong after the steps from -600 mV to 3 mV above T_5 and T_7 to
-       T_15 and from +600 mV to 3 mV below T_1 to T_14, while in the one run at tt, from
-       -600 mV, every decision is right. The preamplifier bench, with one preamplifier, passes the step to T_15 with
-       1.32 ns to spare at ss.
+       stepped threshold decides wrong after the steps from -600 mV to 3 mV above T_5 and
+       T_7 to T_15, and from +600 mV to 3 mV below T_1 to T_14. At tt three steps from
+       +600 mV decide wrong on ideal taps, and at ff none (``signoff run`` in the CI run
+       of 2bd47fe). The preamplifier bench, with one preamplifier, passes the step to T_15
+       with 1.32 ns to spare at ss.
      - Not chosen yet. With 1 mohm input sources instead of 200 ohm the ideal copy still
        decided wrong after 10 of the 15 steps from +600 mV (14 with 200 ohm), so the
        input node is not the main cause. The candidates left are the even latches with

@@ -280,11 +280,11 @@ committed ladder stays the first estimate of 750 ohm units.
 Front end at ss
 ~~~~~~~~~~~~~~~
 
-The same runs show that the front end decides wrong at ss with ideal taps too. After the
-steps from -600 mV to 3 mV above the static thresholds T_5 and T_7 to T_15, and from +600 mV to
-3 mV below T_1 to T_14, the latch of the stepped threshold decides wrong on both copies,
-while in the one run at tt, from -600 mV, every decision is right on both. The preamplifier bench, with one preamplifier
-and its neighbours' halves on a fixed source, passes the same kind of step at T_15 with
+The front end decides wrong at ss with ideal taps too. After the steps from -600 mV to
+3 mV above the static thresholds T_5 and T_7 to T_15, and from +600 mV to 3 mV below T_1
+to T_14, the latch of the stepped threshold decides wrong on both copies. The preamplifier
+bench, with one preamplifier and its neighbours' halves on a fixed source, passes the same
+kind of step at T_15 with
 1.32 ns to spare. In the front end every preamplifier and latch switches at once, the
 input node carries eight preamplifiers behind its 200 ohm source, and each even latch has
 its other half on an overloaded neighbour. A run with 1 mohm input sources in place of
@@ -292,6 +292,21 @@ its other half on an overloaded neighbour. A run with 1 mohm input sources in pl
 tree) still had 10 wrong decisions of 15 on ideal taps, against 14 with 200 ohm, so the
 input node is not the main cause. Which of the others costs the margin at ss is not
 measured yet (finding 15 in ``doc/design_review.rst``).
+
+signoff runs the bench at every corner on the committed ladder, the first estimate. The
+CI run of commit 2bd47fe gave these figures, the worst over both sides of each start:
+
+=======  ===================  ===================  ==========================  ==========
+Corner   Worst error from     Worst error from     Wrong decisions, ladder     Time a
+         -600 mV (mV)         +600 mV (mV)         (ideal taps), of 60         period (s)
+=======  ===================  ===================  ==========================  ==========
+tt       0.52 (T_5)           0.52 (T_11)          8 (3)                       9.0 to 9.9
+ss       4.03 (T_11)          4.01 (T_5)           20 (24)                     8.6 to 9.0
+ff       0.25 (T_11)          0.25 (T_5)           0 (0)                       8.0 to 8.3
+=======  ===================  ===================  ==========================  ==========
+
+The wrong decisions at tt all come after the steps from +600 mV to 3 mV below the
+thresholds.
 
 Open
 ----
