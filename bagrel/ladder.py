@@ -184,9 +184,9 @@ RESIDUAL_MAX_MV = 3.6
 OFFSET_ROW_MV = 4.0
 PREAMP_OFFSET_MV = 3.23
 
-# the front-end bench at ss ran cases 1 to 4 with ladders of 11.6, 5.6 and 4.4 kOhm and gave
-# 1.76, 0.45 and 0.29 mV, about the square of the resistance; the screen passes candidates to
-# the bench that it predicts within twice the limit
+# the front-end bench at ss ran cases 1 to 4 with ladders of 11.6, 5.6 and 4.4 kOhm at tt and
+# gave 1.76, 0.45 and 0.29 mV, about the square of the resistance; the screen passes
+# candidates to the bench that it predicts within twice the limit
 SCREEN_MV = 0.45
 SCREEN_OHM = 5.6e3
 SCREEN_POWER = 1.9
@@ -237,8 +237,8 @@ def evaluate_ladder(candidate, measured, limits=LIMITS):
     figures["offset_mv"] = [float(value) for value in offsets]
     worst = float(max(offsets))
     figures["offset_total_mv"] = math.hypot(PREAMP_OFFSET_MV, worst)
-    slow = ohms["ss"]
-    total = (SEGMENTS - 2) * slow[0] + 2 * slow[1]
+    typical = ohms["tt"]
+    total = (SEGMENTS - 2) * typical[0] + 2 * typical[1]
     figures["screen_mv"] = SCREEN_MV * (total / SCREEN_OHM) ** SCREEN_POWER
 
     largest = max(figures["current_ua"].values())

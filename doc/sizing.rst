@@ -225,7 +225,8 @@ reference source residual              the worst threshold error of the unloaded
 offset                                 the ladder's worst strip-mismatch sigma, with the
                                        preamplifier's 3.23 mV at an even threshold in root sum
                                        of squares, at most the 4 mV stretch row
-settling error (screen)                0.45 mV x (R_ss / 5.6 kOhm)^1.9 at most 1.0 mV
+settling error at ss (screen)          0.45 mV x (R / 5.6 kOhm)^1.9 at most 1.0 mV, R the
+                                       ladder at tt
 =====================================  ==========================================================
 
 Candidates that the model passes then run on ``benches/front.sp`` at ss in order of area,
