@@ -322,3 +322,49 @@ The first runs of the front-end bench gave a finding that changes no part of the
        one half on an overloaded neighbour and the preamplifier's margin itself.
      - Open, listed in the pending row of bagrel:tool:size_preamp.
 
+
+Track phase at every threshold
+------------------------------
+
+A sixth review came from running ``benches/preamp.sp`` at every odd threshold instead of
+T_15 alone. It moves current from the ladder's share to the preamplifiers, so it is
+recorded here before the change was made. The runs are the bench at ss on commit 83d65ee
+with the extracted latch of b4ba98f, with copies of the preamplifier and latch netlists
+edited as stated (not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - 16
+     - The preamplifier was benched at one threshold, and the drawn latch needs about
+       1.7 ns of the track phase at ss
+     - At T_15 the step from +600 mV is only 78 mV, so the bench held one hard step. At
+       T_7 to T_11 the sized preamplifier crossed zero 1.10 ns before the edge at ss,
+       under the 1.2 ns, and the odd latch decided wrong after the step from +600 mV at
+       T_1 to T_13 (margins 1.10 to 1.55 ns) and after the step from -600 mV at T_9 and
+       T_11. With the schematic latch every decision was right. Copies of the
+       preamplifier with tails and load conductance scaled alike, A0 unchanged, decided
+       right at every threshold from a least margin of 1.72 ns (1.2 times the current),
+       and one step still failed at 1.59 ns (1.15 times). The extracted latch also leans
+       to d = 1. Four coupling capacitors on ``ln`` exceed their mirror images on ``lp``:
+       to ``clk`` 1.629 against 1.607 fF, to ``qb`` 1.780 against 1.726 fF to ``q``, to
+       ``vss`` 1.925 against 1.872 fF, and 0.04 fF from ``clk`` to ``xn`` with none to
+       ``xp``. Averaged in a copy of the netlist, they take the latch offset at ss from
+       -2.09 to -0.16 mV and make the failures symmetric. With every coupling averaged,
+       1.1 times the current decided right at every threshold (least margin 1.42 ns). A
+       faster ``clkb`` (``mclk_p`` at 0.15 um) made it worse, since the reset of the low
+       node then ends early.
+     - The bench and ``bagrel size`` run every odd threshold, and a candidate must decide
+       right after every step, at every corner, with the extracted latch. The model
+       screens at 1.45 ns. The eight preamplifiers may draw 1.45 mA, and the ladder's
+       share goes back to the plan's 60 uA. The crossover of ``lp`` and ``ln`` at the
+       latch's axis and the ``clk`` track beyond the end block are to be drawn
+       symmetric.
+     - Planned: the bench at every threshold, the sizer's bench check and the current
+       split. The latch layout change is not scheduled.
