@@ -37,8 +37,8 @@ OFFSET_MAX_MV = 3.6
 # half of the 4 mV kickback row, the other half being the latches' own kick and margin
 KICK_MAX_MV = 2.0
 # 2.0 mA less the latch input stages with their bleed (0.30 mA), latches and clock (0.15 mA),
-# the ladder's share (0.21 mA) and bias (0.04 mA) of the current budget
-CURRENT_MAX = 2.0e-3 - 0.70e-3
+# the ladder's share (0.06 mA) and bias (0.04 mA) of the current budget
+CURRENT_MAX = 2.0e-3 - 0.55e-3
 
 # the extracted latch's offset sigma with its halves at +-300 mV, as at an even threshold
 # (signoff row latch_offset_even_sigma), and the move of the even threshold for each mV of
@@ -63,15 +63,18 @@ SWITCH_FINGER = 2.0
 # the bench's output pole was 1.23, 1.19 and 1.24 times the model's at tt, ss and ff on the
 # candidate of commit e08cc72 with the bled latch, so the summed loads are scaled by their mean
 CAPACITANCE_FACTOR = 1.22
-# the crossing model only screens candidates for the bench; on 16 candidates run at ss every
-# one that the bench passed had a model margin of at least 0.12 ns, and the bench margins ran
-# 0.5 to 2.5 ns above the model's
-CROSSING_SLACK_NS = 1.2
+# the crossing model only screens candidates for the bench. The extracted latch decided right
+# after every step at ss only where the bench's least margin over the thresholds was about
+# 1.7 ns, and the model's margin ran 0.13 and 0.30 ns below that least margin on the two
+# candidates chosen so far
+TRACK_SCREEN_NS = 1.45
 
 # candidates run on the bench in order of area, at most this many
 BENCHED_MAX = 40
 BENCH = ROOT / "benches/preamp.sp"
 DECISIONS = ("right_up", "right_down", "right_below", "right_above")
+# the thresholds of the preamplifiers, each run on the bench
+THRESHOLDS = tuple(range(1, 16, 2))
 
 # the search
 WAYS = ("equaliser", "pole", "clamp")
@@ -80,7 +83,7 @@ FINGER_WIDTHS = (2.0,)
 FINGERS = tuple(range(2, 25, 2))
 DIODES = (2, 4, 8, 16)
 GAINS = (4.0, 4.5, 5.0, 5.5, 6.0)
-CURRENTS = tuple(step * 5e-6 for step in range(4, 17))
+CURRENTS = tuple(step * 5e-6 for step in range(4, 25))
 SWITCHES = (1, 2, 4, 8)
 
 MEASURE = """loads of the preamplifier at {name}
@@ -359,7 +362,7 @@ def evaluate(candidate, tables, mismatch, loads, corners):
     crossing = slew_ns + slow["tau_ns"] * math.log((residue + final) / final)
     figures["track"] = {"start_v": start, "final_mv": 1e3 * final, "slew_ns": slew_ns, "crossing_ns": crossing,
                         "margin_ns": HALF_PERIOD_NS - crossing}
-    if HALF_PERIOD_NS - crossing < MARGIN_NS - CROSSING_SLACK_NS:
+    if HALF_PERIOD_NS - crossing < TRACK_SCREEN_NS:
         failed.append(f"crossing {HALF_PERIOD_NS - crossing:.2f} ns before the edge at ss")
 
     # kick at INP of a clocked equaliser: the overloaded outputs of seven preamplifiers return to
@@ -458,11 +461,12 @@ def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=2, workers
     return loads, evaluated, best
 
 
-def bench_deck(candidate, corner, latch, netlist):
-    """benches/preamp.sp at one corner on the candidate's netlist, with its own bias diode."""
+def bench_deck(candidate, corner, latch, netlist, threshold=15):
+    """benches/preamp.sp at one corner and threshold on the candidate's netlist, with its own bias diode."""
     text = corner_deck(BENCH, corner, {
         ".include ../cells/flash4_latch.spice": f".include {Path(latch).resolve()}",
         ".include ../cells/flash4_preamp.spice": f".include {Path(netlist).resolve()}",
+        ".param k=15": f".param k={threshold}",
     })
     text, count = re.subn(r"(?m)^(xbiasp .*) m=\d+ mult=\d+$", rf"\1 m={candidate.diodes} mult={candidate.diodes}", text)
     if count != 1:
@@ -470,8 +474,8 @@ def bench_deck(candidate, corner, latch, netlist):
     return text
 
 
-def bench_figures(candidate, corner, latch, folder):
-    """What the preamplifier bench prints for a candidate at one corner."""
+def bench_figures(candidate, corner, latch, folder, threshold=15):
+    """What the preamplifier bench prints for a candidate at one corner and threshold."""
     from .circuits.preamp import preamp_cell
     from .netlist import netlist_text
 
@@ -479,36 +483,51 @@ def bench_figures(candidate, corner, latch, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "flash4_preamp.spice"
     netlist.write_text(netlist_text(preamp_cell(candidate.sizes()), "a candidate of bagrel size"))
-    return run_deck(folder, bench_deck(candidate, corner, latch, netlist))
+    return run_deck(folder, bench_deck(candidate, corner, latch, netlist, threshold))
+
+
+def worst(runs, name, pick):
+    """The least or greatest of a figure over the thresholds run, with its threshold; None if any run lacks it."""
+    values = [(runs[threshold].get(name), threshold) for threshold in sorted(runs)]
+    if not values or any(value is None for value, _ in values):
+        return None, None
+    return pick(values)
 
 
 def bench_misses(figures):
-    """The constraints that the bench shows a candidate missing, from its figures by corner."""
+    """The constraints that the bench shows a candidate missing, from its figures by corner and threshold."""
     missed = []
-    for corner, printed in figures.items():
-        gain = printed.get("a0")
+    for corner, runs in figures.items():
+        absent = [threshold for threshold in THRESHOLDS if threshold not in runs]
+        if absent:
+            missed.append(f"bench run missing at T_{absent[0]} at {corner}")
+            continue
+        gain, threshold = worst(runs, "a0", min)
         if gain is None or gain < A0_MIN:
-            missed.append(f"bench A0 {gain if gain is None else round(gain, 2)} at {corner}")
-        wrong = [name for name in DECISIONS if printed.get(name) != 1.0]
+            missed.append(f"bench A0 {gain if gain is None else f'{gain:.2f} at T_{threshold}'} at {corner}")
+        wrong = [f"{name} at T_{threshold}" for threshold in THRESHOLDS for name in DECISIONS
+                 if runs[threshold].get(name) != 1.0]
         if wrong:
             missed.append(f"bench decision {', '.join(wrong)} at {corner}")
     slow = figures.get("ss", {})
-    tau = slow.get("tau_ns")
+    if len(slow) < len(THRESHOLDS):
+        return missed + ([] if "ss" in figures else ["bench tau, crossings and decisions not run at ss"])
+    tau, threshold = worst(slow, "tau_ns", max)
     if tau is None or tau > TAU_MAX_NS:
-        missed.append(f"bench tau {tau if tau is None else round(tau, 2)} ns at ss")
+        missed.append(f"bench tau {tau if tau is None else f'{tau:.2f} ns at T_{threshold}'} at ss")
     for case in ("up", "down"):
-        margin = slow.get(f"margin_{case}_ns")
+        margin, threshold = worst(slow, f"margin_{case}_ns", min)
         if margin is None or margin < MARGIN_NS:
-            missed.append(f"bench crossing {case} {margin if margin is None else round(margin, 2)} ns at ss")
+            missed.append(f"bench crossing {case} {margin if margin is None else f'{margin:.2f} ns at T_{threshold}'} at ss")
     return missed
 
 
 def bench_pick(pool, latch, folder, corners, workers=8, limit=BENCHED_MAX):
-    """The least-area candidate of pool that the bench passes at every corner, or None.
+    """The least-area candidate of pool that the bench passes at every corner and threshold, or None.
 
     Candidates are run at ss in order of area, a batch at a time, and those that pass there
-    at the other corners. Each keeps its bench figures and misses in figures["bench"] and
-    figures["bench_missed"]."""
+    at the other corners. Each keeps its bench figures, by corner and threshold, in
+    figures["bench"] and its misses in figures["bench_missed"]."""
     slow = next((corner for corner in corners if corner.name == "ss"), None)
     if slow is None:
         raise ValueError("the bench check needs the ss corner")
@@ -518,16 +537,19 @@ def bench_pick(pool, latch, folder, corners, workers=8, limit=BENCHED_MAX):
     def run(jobs):
         with ThreadPoolExecutor(max_workers=workers) as executor:
             printed = list(executor.map(
-                lambda job: bench_figures(job[1], job[2], latch, Path(folder) / f"bench{job[0]}" / job[2].name),
+                lambda job: bench_figures(job[1], job[2], latch,
+                                          Path(folder) / f"bench{job[0]}" / job[2].name / f"t{job[3]:02d}", job[3]),
                 jobs))
-        for (_, candidate, corner), values in zip(jobs, printed):
-            candidate.figures.setdefault("bench", {})[corner.name] = values
+        for (_, candidate, corner, threshold), values in zip(jobs, printed):
+            candidate.figures.setdefault("bench", {}).setdefault(corner.name, {})[threshold] = values
 
     for start in range(0, len(ordered), workers):
         group = ordered[start:start + workers]
-        run([(index, candidate, slow) for index, candidate in enumerate(group, start)])
+        run([(index, candidate, slow, threshold) for index, candidate in enumerate(group, start)
+             for threshold in THRESHOLDS])
         fast = [candidate for candidate in group if not bench_misses(candidate.figures["bench"])]
-        run([(ordered.index(candidate), candidate, corner) for candidate in fast for corner in others])
+        run([(ordered.index(candidate), candidate, corner, threshold) for candidate in fast for corner in others
+             for threshold in THRESHOLDS])
         for candidate in group:
             candidate.figures["bench_missed"] = bench_misses(candidate.figures["bench"])
         passed = [candidate for candidate in group
@@ -564,7 +586,7 @@ def candidate_rows(candidate):
                      f"{values['output'] - OUTPUT_MIN:+.3f}"))
     rows.append(("tau at ss (ns)", f"{figures['ss']['tau_ns']:.2f}", f"<= {TAU_MAX_NS:g}",
                  f"{TAU_MAX_NS - figures['ss']['tau_ns']:+.2f}"))
-    screen = MARGIN_NS - CROSSING_SLACK_NS
+    screen = TRACK_SCREEN_NS
     rows.append(("crossing before the edge at ss, screen (ns)", f"{figures['track']['margin_ns']:.2f}",
                  f">= {screen:g}", f"{figures['track']['margin_ns'] - screen:+.2f}"))
     rows.append(("offset at an even threshold (mV)", f"{figures['offset']['total_mv']:.2f}",
@@ -624,7 +646,7 @@ def report_text(evaluated, best, command):
     lines += table_lines(("Way", "Feasible", "Area (um2)", "Current (mA)", "Kick (mV)", "Margin (ns)", "Missed"),
                          rows)
     lines += [f"The margin is the model's, which screens candidates for the bench at "
-              f"{MARGIN_NS - CROSSING_SLACK_NS:g} ns.", ""]
+              f"{TRACK_SCREEN_NS:g} ns.", ""]
     way = chosen_way(best)
     lines += [f"Least area in the model: {way}." if way else "No way meets every constraint, so none is chosen.", ""]
     for name, candidate in shown.items():
@@ -636,24 +658,31 @@ def report_text(evaluated, best, command):
     return "\n".join(lines)
 
 
+def worst_text(runs, name, pick):
+    value, threshold = worst(runs, name, pick)
+    return "n/a" if value is None else f"{value:.2f} (T_{threshold})"
+
+
 def bench_lines(benched, chosen):
     """The report's table of the candidates run on the bench."""
     if not benched:
         return []
     lines = ["Bench", "-----", "",
              f"The candidates that the model passes were run on ``benches/preamp.sp`` with the extracted "
-             f"latch in order of area, at most {BENCHED_MAX} of them, at ss first and at tt and ff when ss passed.", ""]
+             f"latch in order of area, at most {BENCHED_MAX} of them, at each odd threshold, at ss first and at tt "
+             f"and ff when ss passed.", ""]
     rows = []
     for candidate in benched:
         bench = candidate.figures["bench"]
         slow = bench.get("ss", {})
+
         rows.append((candidate.way, describe(candidate), f"{candidate.area:.0f}",
-                     " / ".join(f"{bench.get(corner, {}).get('a0', float('nan')):.2f}" for corner in ("tt", "ss", "ff")),
-                     f"{slow.get('tau_ns', float('nan')):.2f}",
-                     f"{slow.get('margin_up_ns', float('nan')):.2f} / {slow.get('margin_down_ns', float('nan')):.2f}",
-                     "passed" if candidate is chosen else "; ".join(candidate.figures["bench_missed"])))
-    lines += table_lines(("Way", "Candidate", "Area (um2)", "A0 tt / ss / ff", "tau ss (ns)", "Margin ss up / down (ns)",
-                          "Result"), rows)
+                     " / ".join(worst_text(bench.get(corner, {}), "a0", min) for corner in ("tt", "ss", "ff")),
+                     worst_text(slow, "tau_ns", max),
+                     f"{worst_text(slow, 'margin_up_ns', min)} / {worst_text(slow, 'margin_down_ns', min)}",
+                     "; ".join(candidate.figures["bench_missed"]) or "passed"))
+    lines += table_lines(("Way", "Candidate", "Area (um2)", "Least A0 tt / ss / ff", "Greatest tau ss (ns)",
+                          "Least margin ss up / down (ns)", "Result"), rows)
     if chosen is None:
         return lines + ["No candidate passed the bench.", ""]
     title = f"Chosen: {chosen.way}"

@@ -43,7 +43,7 @@ rinn_l inn_l_source inn_l 200
 ibias_l vdd vbn_l 10u
 xbias_l vbn_l vbn_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 ibiasp_l vdd vbnp_l 10u
-xbiasp_l vbnp_l vbnp_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=8 mult=8
+xbiasp_l vbnp_l vbnp_l 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=16 mult=16
 einp_i inp_i_source cm diff 0 0.5
 einn_i inn_i_source cm diff 0 -0.5
 rinp_i inp_i_source inp_i 200
@@ -51,7 +51,7 @@ rinn_i inn_i_source inn_i 200
 ibias_i vdd vbn_i 10u
 xbias_i vbn_i vbn_i 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 ibiasp_i vdd vbnp_i 10u
-xbiasp_i vbnp_i vbnp_i 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=8 mult=8
+xbiasp_i vbnp_i vbnp_i 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=16 mult=16
 
 * preamplifier p serves threshold 2p-1 on taps V_(2p-1) and V_(17-2p)
 xpre1_l vdd 0 vbnp_l inp_l inn_l v01 v15 tp1_l tn1_l flash4_preamp

@@ -20,7 +20,7 @@ vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 ibiasp vdd vbnp 10u
-xbiasp vbnp vbnp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=8 mult=8
+xbiasp vbnp vbnp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=16 mult=16
 
 * ideal taps V_k and V_(16-k)
 vreft reft 0 {0.8+k*0.6/16}
@@ -120,6 +120,8 @@ let right_down = d_down lt half
 let right_below = d_below lt half
 let right_above = d_above gt half
 print right_up right_down right_below right_above
+let right = right_up*right_down*right_below*right_above
+print right
 
 * charge drawn from each tap over the period after the larger step
 let drawn_reft = -integ(i(vreft))

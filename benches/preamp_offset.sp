@@ -7,7 +7,7 @@ flash4 preamplifier: input offset at threshold 15, and the output common-mode di
 * supply and the preamplifiers' own diode of the fingers in the sizing
 vsup vdd 0 {vdd}
 ibias vdd vbn 10u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=8 mult=8
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=16 mult=16
 
 * ideal taps of preamplifier 8 (threshold 15) and preamplifier 7 (threshold 13)
 vreft8 reft8 0 {0.8+15*0.6/16}

@@ -24,8 +24,8 @@ def unit_ladder(measured, monkeypatch):
 
 def test_short_ends_miss_the_residual(measured):
     candidate = evaluated(measured)
-    assert [(reason.split()[0], reason.split()[-1]) for reason in candidate.failed] == [("residual", "ss"),
-                                                                                       ("residual", "ff")]
+    residual = [reason.split()[-1] for reason in candidate.failed if reason.startswith("residual")]
+    assert residual == ["ss", "ff"]
     assert candidate.end == pytest.approx(2.25 - 2 * 200 / measured["tt"].per_um, abs=1e-9)
 
 

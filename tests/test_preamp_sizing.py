@@ -24,7 +24,7 @@ def setting(tmp_path_factory):
 
 
 def reference(way="pole", **change):
-    values = dict(way=way, length=0.5, finger=2.0, fingers=20, diodes=8, tails=64, switches=4, gain=4.0)
+    values = dict(way=way, length=0.5, finger=2.0, fingers=16, diodes=16, tails=144, switches=4, gain=4.0)
     values.update(change)
     return preamp.Candidate(**values)
 
@@ -41,7 +41,7 @@ def test_reference_meets_every_constraint(setting):
 # each limit set just inside and just past the reference's own figure
 LIMITS = [
     ("TAU_MAX_NS", lambda figures: figures["ss"]["tau_ns"], "max", "tau"),
-    ("MARGIN_NS", lambda figures: figures["track"]["margin_ns"], "min", "crossing"),
+    ("TRACK_SCREEN_NS", lambda figures: figures["track"]["margin_ns"], "min", "crossing"),
     ("OFFSET_MAX_MV", lambda figures: figures["offset"]["total_mv"], "max", "offset"),
     ("HEADROOM_MARGIN", lambda figures: min(figures["headroom_mv"].values()) / 1e3, "min", "headroom"),
     ("OUTPUT_MIN", lambda figures: min(figures[corner]["output"] for corner in ("tt", "ss", "ff")), "min", "output"),
@@ -52,7 +52,6 @@ LIMITS = [
 @pytest.mark.parametrize("name, value, sense, word", LIMITS)
 @pytest.mark.parametrize("past", [False, True])
 def test_constraint_just_either_side_of_its_limit(setting, monkeypatch, name, value, sense, word, past):
-    monkeypatch.setattr(preamp, "CROSSING_SLACK_NS", 0.0)
     figure = value(evaluated(setting).figures)
     step = 1e-3 * abs(figure)
     tighter = (figure - step) if sense == "max" else (figure + step)
@@ -60,15 +59,6 @@ def test_constraint_just_either_side_of_its_limit(setting, monkeypatch, name, va
     monkeypatch.setattr(preamp, name, tighter if past else looser)
     failed = evaluated(setting).failed
     assert any(reason.startswith(word) for reason in failed) == past, failed
-
-
-# the model's crossing only screens for the bench, so its limit sits the slack below the bench's
-@pytest.mark.parametrize("past", [False, True])
-def test_crossing_screen_just_either_side_of_its_slack(setting, monkeypatch, past):
-    figure = evaluated(setting).figures["track"]["margin_ns"]
-    monkeypatch.setattr(preamp, "MARGIN_NS", figure + preamp.CROSSING_SLACK_NS + (1e-3 if past else -1e-3))
-    failed = evaluated(setting).failed
-    assert any(reason.startswith("crossing") for reason in failed) == past
 
 
 @pytest.mark.parametrize("past", [False, True])
@@ -88,7 +78,7 @@ def test_load_is_the_shortest_for_a0(setting):
 
 def test_denser_bias_costs_headroom(setting):
     sparse = evaluated(setting).figures["headroom_mv"]
-    dense = evaluated(setting, reference(diodes=2, tails=14)).figures["headroom_mv"]
+    dense = evaluated(setting, reference(diodes=2, tails=18)).figures["headroom_mv"]
     assert all(dense[corner] < sparse[corner] for corner in sparse)
 
 
@@ -157,12 +147,14 @@ def test_feasible_target_writes_the_preamp_section(tmp_path, monkeypatch):
     shutil.copy(SIZING, sizing)
     monkeypatch.setattr(preamp, "candidates", lambda: iter([reference(), reference(fingers=22)]))
     monkeypatch.setattr(preamp, "MARGIN_NS", -5.0)
+    monkeypatch.setattr(preamp, "TRACK_SCREEN_NS", -5.0)
+    monkeypatch.setattr(preamp, "THRESHOLDS", (15,))
     code = main(["--sizing", str(sizing), "size", "--latch", str(LATCH), "--folder", str(tmp_path / "size"),
                  "--report", str(tmp_path / "report.rst")])
     assert code == 0
     written = json.loads(sizing.read_text())["preamp"]
-    assert written["way"] == "pole" and written["ma_in"]["fingers"] == 20 and written["source"] == "bagrel size"
-    assert written["diode_fingers"] == 8
+    assert written["way"] == "pole" and written["ma_in"]["fingers"] == 16 and written["source"] == "bagrel size"
+    assert written["diode_fingers"] == 16
     assert "passed" in (tmp_path / "report.rst").read_text()
 
 
@@ -171,35 +163,44 @@ def test_size_refuses_nokit(tmp_path, capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("bench", ["preamp.sp", "flash4_preamp_op.sp", "preamp_offset.sp"])
-def test_bench_diode_has_the_sized_fingers(bench):
+@pytest.mark.parametrize("bench, diode", [("preamp.sp", "xbiasp"), ("flash4_preamp_op.sp", "xbias"),
+                                          ("preamp_offset.sp", "xbias"), ("front.sp", "xbiasp_l"),
+                                          ("front.sp", "xbiasp_i")])
+def test_bench_diode_has_the_sized_fingers(bench, diode):
     fingers = json.loads(SIZING.read_text())["preamp"]["diode_fingers"]
     text = (ROOT / "benches" / bench).read_text()
-    diode = "xbiasp" if bench == "preamp.sp" else "xbias"
     line = next(line for line in text.splitlines() if line.startswith(f"{diode} "))
     assert f" m={fingers} mult={fingers}" in line
 
 
-# bench figures of a candidate that passes, and the same just past each limit
+# bench figures by corner and threshold of a candidate that passes; a key corner__name, with
+# __threshold for a threshold other than 15, changes one figure, and None removes it
 def printed(**change):
-    figures = {corner: {"a0": 4.1, "right_up": 1.0, "right_down": 1.0, "right_below": 1.0, "right_above": 1.0}
-               for corner in ("tt", "ss", "ff")}
-    figures["ss"].update(tau_ns=0.9, margin_up_ns=1.3, margin_down_ns=2.0)
+    figures = {}
+    for corner in ("tt", "ss", "ff"):
+        figures[corner] = {}
+        for threshold in preamp.THRESHOLDS:
+            values = {"a0": 4.1, **{name: 1.0 for name in preamp.DECISIONS}}
+            if corner == "ss":
+                values.update(tau_ns=0.9, margin_up_ns=1.3, margin_down_ns=2.0)
+            figures[corner][threshold] = values
     for key, value in change.items():
-        corner, name = key.split("__")
+        corner, name, *threshold = key.split("__")
+        values = figures[corner][int(threshold[0]) if threshold else 15]
         if value is None:
-            figures[corner].pop(name)
+            values.pop(name)
         else:
-            figures[corner][name] = value
+            values[name] = value
     return figures
 
 
 BENCH_LIMITS = [
     ("ff__a0", preamp.A0_MIN - 1e-3, preamp.A0_MIN + 1e-3, "bench A0"),
-    ("ss__tau_ns", preamp.TAU_MAX_NS + 1e-3, preamp.TAU_MAX_NS - 1e-3, "bench tau"),
-    ("ss__margin_up_ns", preamp.MARGIN_NS - 1e-3, preamp.MARGIN_NS + 1e-3, "bench crossing up"),
-    ("ss__margin_down_ns", preamp.MARGIN_NS - 1e-3, preamp.MARGIN_NS + 1e-3, "bench crossing down"),
-    ("tt__right_below", 0.0, 1.0, "bench decision right_below"),
+    ("ss__tau_ns__5", preamp.TAU_MAX_NS + 1e-3, preamp.TAU_MAX_NS - 1e-3, "bench tau"),
+    ("ss__margin_up_ns__9", preamp.MARGIN_NS - 1e-3, preamp.MARGIN_NS + 1e-3, "bench crossing up"),
+    ("ss__margin_down_ns__1", preamp.MARGIN_NS - 1e-3, preamp.MARGIN_NS + 1e-3, "bench crossing down"),
+    ("tt__right_below__3", 0.0, 1.0, "bench decision right_below at T_3"),
+    ("ss__right_down__13", 0.0, 1.0, "bench decision right_down at T_13"),
 ]
 
 
@@ -210,24 +211,44 @@ def test_bench_limit_just_either_side(key, past, inside, word):
     assert len(missed) == 1 and missed[0].startswith(word)
 
 
-@pytest.mark.parametrize("key", ["ss__margin_up_ns", "ss__tau_ns", "tt__a0", "ff__right_up"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_takes_the_least_margin_over_the_thresholds(order):
+    first, last = (1.15, 1.5)[::order]
+    missed = preamp.bench_misses(printed(ss__margin_down_ns__3=first, ss__margin_down_ns__11=last))
+    assert missed == [f"bench crossing down 1.15 ns at T_{3 if order == 1 else 11} at ss"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_takes_the_greatest_tau_over_the_thresholds(order):
+    first, last = (1.05, 0.95)[::order]
+    missed = preamp.bench_misses(printed(ss__tau_ns__7=first, ss__tau_ns__9=last))
+    assert missed == [f"bench tau 1.05 ns at T_{7 if order == 1 else 9} at ss"]
+
+
+@pytest.mark.parametrize("key", ["ss__margin_up_ns", "ss__tau_ns__1", "tt__a0__7", "ff__right_up__15"])
 def test_missing_bench_figure_fails(key):
     assert preamp.bench_misses(printed(**{key: None}))
+
+
+def test_missing_threshold_run_fails():
+    figures = printed()
+    figures["tt"].pop(9)
+    assert preamp.bench_misses(figures) == ["bench run missing at T_9 at tt"]
 
 
 def test_missing_ss_run_fails():
     figures = printed()
     figures.pop("ss")
-    assert any("tau" in reason for reason in preamp.bench_misses(figures))
+    assert any("not run at ss" in reason for reason in preamp.bench_misses(figures))
 
 
 def stub_bench(monkeypatch, results):
     """bench_figures replaced by the printed figures of each candidate, keyed by its fingers."""
     runs = []
 
-    def figures(candidate, corner, latch, folder):
-        runs.append((candidate.fingers, corner.name))
-        return results[candidate.fingers][corner.name]
+    def figures(candidate, corner, latch, folder, threshold):
+        runs.append((candidate.fingers, corner.name, threshold))
+        return results[candidate.fingers][corner.name][threshold]
 
     monkeypatch.setattr(preamp, "bench_figures", figures)
     return runs
@@ -238,26 +259,28 @@ def test_bench_pick_takes_the_least_area_that_passes(monkeypatch, order):
     small, middle, large = reference(fingers=18), reference(fingers=20), reference(fingers=22)
     for candidate, length in ((small, 20.0), (middle, 21.0), (large, 22.0)):
         candidate.load_length = length
-    runs = stub_bench(monkeypatch, {18: printed(ss__margin_up_ns=1.0), 20: printed(), 22: printed()})
+    runs = stub_bench(monkeypatch, {18: printed(ss__margin_up_ns__7=1.0), 20: printed(), 22: printed()})
     chosen = preamp.bench_pick([small, middle, large][::order], LATCH, "unused", load_corners(), workers=8)
     assert chosen is middle
     assert small.figures["bench_missed"] and not large.figures["bench_missed"]
-    # the candidate that failed at ss is not run at the other corners
-    assert sorted(corner for fingers, corner in runs if fingers == 18) == ["ss"]
+    # every threshold is run, and the candidate that failed at ss is not run at the other corners
+    assert sorted(threshold for fingers, corner, threshold in runs if fingers == 20 and corner == "ff") == \
+        list(preamp.THRESHOLDS)
+    assert {corner for fingers, corner, _ in runs if fingers == 18} == {"ss"}
 
 
 def test_bench_pick_gives_none_when_the_bench_fails_every_one(monkeypatch):
     small, large = unequal()
-    stub_bench(monkeypatch, {20: printed(ss__right_up=0.0), 22: printed(ff__a0=3.9)})
+    stub_bench(monkeypatch, {16: printed(ss__right_up__5=0.0), 22: printed(ff__a0__1=3.9)})
     assert preamp.bench_pick([small, large], LATCH, "unused", load_corners()) is None
-    assert large.figures["bench_missed"] == ["bench A0 3.9 at ff"]
+    assert large.figures["bench_missed"] == ["bench A0 3.90 at T_1 at ff"]
 
 
 def test_bench_pick_stops_at_its_count(monkeypatch):
     small, large = unequal()
-    runs = stub_bench(monkeypatch, {20: printed(ss__tau_ns=1.5), 22: printed()})
+    runs = stub_bench(monkeypatch, {16: printed(ss__tau_ns=1.5), 22: printed()})
     assert preamp.bench_pick([small, large], LATCH, "unused", load_corners(), workers=1, limit=1) is None
-    assert {fingers for fingers, _ in runs} == {20}
+    assert {fingers for fingers, _, _ in runs} == {16}
 
 
 def test_bench_deck_needs_the_bias_diode(monkeypatch, tmp_path):
@@ -268,10 +291,11 @@ def test_bench_deck_needs_the_bias_diode(monkeypatch, tmp_path):
         preamp.bench_deck(reference(), load_corners()[0], LATCH, tmp_path / "netlist.spice")
 
 
-def test_bench_deck_takes_the_candidate_diode():
-    text = preamp.bench_deck(reference(diodes=4, tails=32), load_corners()[0], LATCH, "netlist.spice")
+def test_bench_deck_takes_the_candidate_diode_and_threshold():
+    text = preamp.bench_deck(reference(diodes=4, tails=32), load_corners()[0], LATCH, "netlist.spice", 3)
     line = next(line for line in text.splitlines() if line.startswith("xbiasp "))
     assert line.endswith(" m=4 mult=4")
+    assert ".param k=3" in text.splitlines()
 
 
 def test_a_feasible_equaliser_cannot_be_benched(tmp_path, monkeypatch, capsys):
