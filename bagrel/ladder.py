@@ -376,12 +376,25 @@ def report_text(evaluated, benched, chosen, measured, command):
         lines += ["Front-end bench at ss", "---------------------", ""]
         lines += table_lines(("Ladder", "Area (um2)", "Worst error (mV)", "Result"), rows)
     if chosen is None and not benched:
-        return "\n".join(lines + ["No ladder passed the model.", ""])
+        lines += ["No ladder passed the model. The one with the fewest misses, then the least error screen, "
+                  "follows.", ""]
+        shown = closest(evaluated)
+        if shown is None:
+            return "\n".join(lines)
+        lines += ["Closest in the model", "--------------------", "", describe(shown) + ".", "",
+                  "Missed: " + "; ".join(shown.failed) + ".", ""]
+        return "\n".join(lines + report_lines(shown, measured))
     shown = chosen or min(benched, key=worst_bench_error)
     title = "Chosen" if chosen else "Closest"
     lines += ([] if chosen else ["No ladder passed the front-end bench, and the one of least error follows.", ""])
     lines += [title, "-" * len(title), "", describe(shown) + ".", ""]
     return "\n".join(lines + report_lines(shown, measured))
+
+
+def closest(evaluated):
+    """The ladder evaluated in full with the fewest misses, then the least error screen; None if there is none."""
+    full = [candidate for candidate in evaluated if "screen_mv" in candidate.figures]
+    return min(full, key=lambda candidate: (len(candidate.failed), candidate.figures["screen_mv"])) if full else None
 
 
 def worst_bench_error(candidate):

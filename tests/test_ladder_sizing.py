@@ -148,3 +148,16 @@ def test_report_shows_the_least_error_when_none_passes(measured, order):
         candidate.figures["bench_missed"] = ["case: error"]
     text = ladder.report_text(pool, pool[::order], None, measured, "test")
     assert "Closest" in text and ladder.describe(pool[1]) + "." in text.split("Closest")[1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_closest_takes_the_fewest_misses_then_the_least_screen(order):
+    fewer, more, lower = ladder.LadderCandidate(1.0, 1), ladder.LadderCandidate(2.0, 1), ladder.LadderCandidate(3.0, 1)
+    fewer.figures["screen_mv"], fewer.failed = 2.0, ["error screen"]
+    more.figures["screen_mv"], more.failed = 0.5, ["error screen", "residual"]
+    lower.figures["screen_mv"], lower.failed = 1.5, ["error screen"]
+    assert ladder.closest([fewer, more, lower][::order]) is lower
+
+
+def test_closest_needs_a_ladder_evaluated_in_full():
+    assert ladder.closest([ladder.LadderCandidate(1.0, 1)]) is None
