@@ -173,12 +173,12 @@ a stand-in DDA. Its findings and their status in this project:
      - One serial budget at ss, the output right in sign 1.2 ns before the rising edge,
        met by an equaliser, a faster pole or a clamp.
      - ``bagrel size`` compares the three ways and runs its candidates on
-       ``benches/preamp.sp`` with the extracted latches as load until one crosses 1.2 ns
-       before the edge at ss and decides right at every corner (``doc/sizing.rst``). The
-       chosen pole crosses 1.32 ns before the edge at ss, after the latch change of
-       finding 14. The front-end bench then shows wrong decisions at ss on ideal taps
-       (finding 15), so the budget is not closed in the front end. Planned: the decision
-       bench (bench step).
+       ``benches/preamp.sp`` at every odd threshold with the extracted latches as load
+       until one crosses 1.2 ns before the edge at ss and decides right at every corner
+       (``doc/sizing.rst``). The chosen pole crosses at least 1.79 ns before the edge at
+       ss (findings 14 and 16). The front-end bench still shows wrong decisions at ss on
+       ideal taps (finding 15), so the budget is not closed in the front end. Planned:
+       the decision bench (bench step).
    * - 11
      - The single-tap settling rule neither holds nor bounds the decision error
      - The ladder's slowest mode is 3.1 ns, and the DDAs keep pulling charge while they
@@ -317,9 +317,17 @@ The first runs of the front-end bench gave a finding that changes no part of the
        of 2bd47fe). The preamplifier bench, with one preamplifier, passes the step to T_15
        with 1.32 ns to spare at ss.
      - Not chosen yet. With 1 mohm input sources instead of 200 ohm the ideal copy still
-       decided wrong after 10 of the 15 steps from +600 mV (14 with 200 ohm), so the
-       input node is not the main cause. The candidates left are the even latches with
-       one half on an overloaded neighbour and the preamplifier's margin itself.
+       decided wrong after 10 of the 15 steps from +600 mV (14 with 200 ohm), which then
+       pointed away from the input node. Finding 16 showed that the preamplifier itself
+       was short of margin at most thresholds. With the preamplifier sized again
+       (commit aca169a), 9 of 60 steps decide wrong at ss on ideal taps, and in a
+       reduced copy of the bench at ss every one of the eight steps from +600 mV decides
+       right with 1 mohm sources and six decide wrong with 200 ohm. Separate bias diodes
+       and even latches isolated from their neighbours change nothing. So the input node
+       is the cause now: the eight preamplifiers put 5 to 16 mV of difference on INP and
+       INN in the first 2 ns, and the crossing at T_1 comes 1.21 ns before the edge
+       instead of 2.36 ns (``doc/sizing.rst``, Front end at ss). 1.2 times the tail
+       current, or a symmetric latch with 1.1 times, still leaves wrong decisions.
      - Open, listed in the pending row of bagrel:tool:size_preamp.
 
 
@@ -366,5 +374,7 @@ edited as stated (not committed).
        share goes back to the plan's 60 uA. The crossover of ``lp`` and ``ln`` at the
        latch's axis and the ``clk`` track beyond the end block are to be drawn
        symmetric.
-     - Planned: the bench at every threshold, the sizer's bench check and the current
-       split. The latch layout change is not scheduled.
+     - The bench and the sizer run every threshold, and the preamplifier was sized
+       again in commit aca169a (``doc/sizing.rst``): 1.40 mA and 709 um², with a least
+       margin of 1.79 ns at ss and every decision right. The latch layout is not changed
+       yet.

@@ -262,6 +262,19 @@ ff, and -2.7 to -3.3 mV with the halves at +-300 mV. On the schematic it stays w
 0.3 mV, so it comes from the extracted wiring. Behind a preamplifier gain of 4 to 6 the
 -3.3 mV is under 0.9 mV at the ADC input.
 
+Four coupling capacitors carry that offset, each larger on ``ln`` than its mirror image
+on ``lp`` in the extraction of commit b4ba98f: ``clk`` 1.629 against 1.607 fF, ``qb``
+1.780 fF against 1.726 fF to ``q``, ``vss`` 1.925 against 1.872 fF, and 0.04 fF from
+``clk`` to ``xn`` with none to ``xp``. Replacing each of these pairs by its mean in a copy
+of the netlist took the offset at ss from -2.09 to -0.16 mV, and every other unequal
+pair moved it by less than 0.07 mV (runs of ``benches/latch_offset.sp`` through
+``bagrel.spice.corner_deck``, not in the repository). The crossover at the axis gives
+``ln`` and ``qb`` the met3 bridge and an extra met2 column, which lies below the column
+of ``qb``, and the ``clk`` track runs on past the outer columns of the n half towards the
+end block. The offset also leans the latch towards d = 1 after large reversals of its
+input at ss, which costs the preamplifier margin (finding 16 in
+``doc/design_review.rst``).
+
 The offset bench of commit b4ba98f read 0.03 mV at ff extracted, in both rows, while the
 hysteresis bench of the same signoff run found thresholds of -2.66 mV and -2.41 mV there.
 The first period of its search starts from the operating point and decided 0 at zero

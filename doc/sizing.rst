@@ -53,7 +53,7 @@ output pole at ss                   (R_L || r_o / 2) C at most 1.0 ns, with C = 
 crossing at ss (screen)             the far pair's source slews over 0.564 V while the
                                     output decays towards zero, then the output recovers
                                     towards A0 x 3 mV with the output pole; the crossing
-                                    must come at least 0 ns before the edge
+                                    must come at least 1.45 ns before the edge
 offset at an even threshold         root sum of squares of both pairs (2 sigma_vt per
                                     finger), the loads, 8.96 mV of latch over A0 at 75 mV
                                     from balance, and the common-mode difference of two
@@ -61,20 +61,21 @@ offset at an even threshold         root sum of squares of both pairs (2 sigma_v
                                     at most 3.6 mV, leaving 0.9 mV of ladder within 4 mV
 headroom at 0.8375 V                pair source less the tail's ``vdsat`` at least 30 mV at
                                     tt, ss, ff and ss at -40 C
-current                             16 tails at most 1.30 mA, the 2.0 mA budget less the
+current                             16 tails at most 1.45 mA, the 2.0 mA budget less the
                                     latch input stages with their bleed sinks (0.30 mA),
                                     latches and clock (0.15 mA), the ladder's share
-                                    (0.21 mA) and bias (0.04 mA)
+                                    (0.06 mA) and bias (0.04 mA)
 kick at INP (equaliser only)        bound: seven preamplifiers' outputs returning to their
                                     common mode through the input devices' overlap onto the
                                     input gates, at most 2 mV of the 4 mV kickback row
 ==================================  ==========================================================
 
-The bench then decides. ``benches/preamp.sp`` runs each candidate with the extracted
-latches as load, first at ss and, if it passes there, at tt and ff. It must give A0 of at
-least 4 and four right decisions at every corner, an output time constant of at most
-1.0 ns at ss, and a zero crossing at least 1.2 ns before the rising edge at ss for both
-large steps. At most 40 candidates are run, eight at a time, one ngspice thread each.
+The bench then decides. ``benches/preamp.sp`` runs each candidate at each odd threshold
+with the extracted latches as load, first at ss and, if it passes there, at tt and ff. At
+every threshold and corner it must give A0 of at least 4 and four right decisions, and at
+ss an output time constant of at most 1.0 ns and a zero crossing at least 1.2 ns before
+the rising edge for both large steps. At most 40 candidates are run, eight runs at a time,
+one ngspice thread each.
 
 On the candidate of commit e08cc72 with the bled latch, the bench's output pole was 1.23,
 1.19 and 1.24 times the model's at tt, ss and ff, which sets the factor 1.22. The model
@@ -86,7 +87,15 @@ fingers and tails of 50 to 90 uA, each run at ss. That study used the model of c
 constraint. The bench crossed 0.5 to 2.5 ns earlier than the model, most for long pairs
 on sparse diodes, and a slewing source does not delay the crossing as much as the model
 takes. Every candidate that the bench passed had a model margin of at least 0.12 ns, so
-the model only screens at 0 ns, and the bench holds the 1.2 ns.
+the model screened at 0 ns.
+
+That bench ran at T_15 alone, where the step from +600 mV is only 78 mV. Run at every odd
+threshold, the candidate it had chosen crossed 1.10 ns before the edge at T_7 to T_11 and
+the extracted latch decided wrong after nine of the 16 large steps at ss. The latch
+decided right after every step only from a least margin of about 1.7 ns (finding 16 in
+``doc/design_review.rst``), so the bench now runs every odd threshold and the screen
+sits at 1.45 ns. The model's margin was 0.13 ns below the bench's least margin on the
+candidate of commit 83d65ee and 0.30 ns below on the one chosen now.
 
 The report of the last run follows.
 
@@ -101,49 +110,52 @@ input devices' overlap at each rising edge. It would also need a clocked instanc
 the bench does not have, so it was not run.
 
 The clamp costs one to four 2/0.15 um nfet pairs across TP and TN, 1 to 2 um² more than
-the pole of the same pairs, tails and load, and no current. On the bench every clamp
-candidate crossed later than the pole of the same size: 1.10 ns against 1.32 ns before
-the edge for the chosen sizes, and 0.76 ns against 1.01 ns for the smallest. The clamp's
-capacitance on the outputs costs more than the smaller overload saves, and the clamp
-candidates that decided right at ss missed the 1.2 ns.
+the pole of the same pairs, tails and load, and no current. Its diodes conduct from about
+0.7 V of output difference, so they cut little of the 1.2 V overload, and their
+capacitance slows the pole. With the chosen pairs, tails and load, the clamp of one switch
+finger crossed 1.77 ns before the edge at its worst threshold at ss against 1.79 ns for
+the pole, and the clamp of two fingers 1.66 ns. A clamp of two pfets with their bodies on
+their sources, 2/0.15 or 4/0.15 um, which conducts from about 0.5 V, was tried on a copy
+of the netlist and gave no more margin either.
 
-The pole way closes the track phase with the bled latch of finding 14 at 80 uA a tail
-(77 uA through the mirror), 1.24 mA for the eight preamplifiers. The first candidate of
-least area that the bench passed is the pole at 408 um², against 600 um² for the
-candidate of commit e08cc72. The four smaller pole candidates, at 65 to 75 uA, crossed
-0.90 to 1.19 ns before the edge at ss, and three of them decided wrong there.
+The pole way closes the track phase of the preamplifier bench at 90 uA a tail (87.6 uA
+through the mirror at ss), 1.40 mA for the eight preamplifiers, on a bias diode of 16
+fingers. It was the first candidate of least area in the model, 709 um², and the bench
+passed it. The candidate of commit 83d65ee (408 um², 80 uA on an 8-finger diode) fails
+the bench, as above. Most of the area is in the tails (576 um²), which the sparse
+diode makes wide so that the outer pairs keep 30 mV of headroom at ss and -40 C.
 
 The committed preamplifier
 --------------------------
 
-The preamp section of ``design/flash4.sizing.json`` was written by ``bagrel size``
-(``make size``) at commit 7054fd6, and the run of commit a83bfa5, with the latch offset
-at +-300 mV and the gain at the even thresholds, chose the same candidate.
+The preamp section of ``design/flash4.sizing.json`` was written by ``bagrel size --part
+preamp`` on the working tree that became commit aca169a (11 min on 8 cores, 226,800
+candidates in the model, three on the bench).
 
 =================================  ====  ======  ======  =======  =====================
 Devices                            Type  W (um)  L (um)  Fingers  Current at tt
 =================================  ====  ======  ======  =======  =====================
-ma_in, ma_ref, mb_in, mb_ref       nfet  2.0     0.5     20       38.4 uA at balance
-mtail_a, mtail_b                   nfet  2.0     1.0     64       76.8 uA
-bias diode (in the block's bias)   nfet  2.0     1.0     8        10 uA
-rload_p, rload_n                   res   1.41    25.5             6.15 kOhm at tt
+ma_in, ma_ref, mb_in, mb_ref       nfet  2.0     0.5     16       43.2 uA at balance
+mtail_a, mtail_b                   nfet  2.0     1.0     144      86.3 uA
+bias diode (in the block's bias)   nfet  2.0     1.0     16       10 uA
+rload_p, rload_n                   res   1.41    24.5             5.92 kOhm at tt
 =================================  ====  ======  ======  =======  =====================
 
-The gate area is 336 um² (pairs 80 um², tails 256 um²) and the load strips add 72 um².
+The gate area is 640 um² (pairs 64 um², tails 576 um²) and the load strips add 69 um².
 
-The operating point (``bagrel opcheck cells/flash4_preamp.spice`` on commit 7054fd6) puts
-every device within 2% of the tables at each corner. The tails carry 76.8, 77.8 and
-75.9 uA at tt, ss and ff against 77.1, 77.8 and 76.5 uA in the model.
+The operating point (``bagrel opcheck cells/flash4_preamp.spice`` on commit aca169a) puts
+every device within 2.7% of the tables at each corner. The tails carry 86.3, 87.6 and
+85.1 uA at tt, ss and ff, 1.40 mA for 16 tails at ss, against 1.39 mA in the model.
 
 =======  ==========  =========  ======  ======  ==========  =========
 Corner   Device      id sim     id err  gm err  VGS (V)     VDS (V)
 =======  ==========  =========  ======  ======  ==========  =========
-tt       Xma_in      38.42 uA   -0.88%  -1.90%  0.730       0.958
-tt       Xmtail_a    76.83 uA   -0.39%  -0.53%  0.631       0.370
-ss       Xma_in      38.90 uA   -0.49%  -1.19%  0.702       0.719
-ss       Xmtail_a    77.79 uA   -0.13%  -0.20%  0.597       0.398
-ff       Xma_in      37.95 uA   -0.57%  -1.64%  0.750       1.173
-ff       Xmtail_a    75.89 uA   -0.43%  -0.60%  0.656       0.350
+tt       Xma_in      43.16 uA   -1.02%  -1.98%  0.746       0.934
+tt       Xmtail_a    86.32 uA   -0.22%  -0.33%  0.596       0.354
+ss       Xma_in      43.79 uA   -0.71%  -1.43%  0.721       0.696
+ss       Xmtail_a    87.58 uA   -0.14%  -0.23%  0.554       0.379
+ff       Xma_in      42.54 uA   -1.36%  -2.61%  0.763       1.150
+ff       Xmtail_a    85.08 uA   -0.03%  -0.04%  0.625       0.337
 =======  ==========  =========  ======  ======  ==========  =========
 
 The other pair devices and tail equal these by symmetry.
@@ -151,55 +163,52 @@ The other pair devices and tail equal these by symmetry.
 Bench against prediction
 ------------------------
 
-``benches/preamp.sp`` drives preamplifier 8 (threshold 15) on ideal taps with three
-latches as its load, and ``benches/preamp_offset.sp`` runs preamplifiers 7 and 8 over 40
-mismatch samples at tt. ``signoff run signoff/flash4.toml`` runs both on the
-preamplifier's schematic with the extracted latches. The figures below come from that run
-on commit a83bfa5 (``make signoff``), against the model's prediction for the same
-candidate.
+``benches/preamp.sp`` drives one preamplifier on ideal taps with three latches as its
+load, at the threshold of its parameter k, and ``benches/preamp_offset.sp`` runs
+preamplifiers 7 and 8 over 40 mismatch samples at tt. ``signoff run signoff/flash4.toml``
+runs both on the preamplifier's schematic with the extracted latches, the crossing and
+decision rows at every odd threshold and the others at T_15. The figures below come from
+``signoff sim signoff/flash4.toml preamp preamp_offset`` on the working tree that became
+commit aca169a, against the model's prediction for the same candidate.
 
 ====================================  =============  =============  =============
 Figure                                tt             ss             ff
 ====================================  =============  =============  =============
-A0, bench (predicted)                 4.23 (4.16)    4.13 (4.12)    4.07 (4.01)
-A0 at -37.5 mV, +37.5 mV, bench       4.21, 4.19     4.12, 4.10     4.03, 4.02
-A0 at -75 mV, +75 mV, bench           4.12, 4.09     4.05, 4.02     3.92, 3.89
-A0 at 75 mV, predicted                4.08           4.07           3.87
-output pole (ns), bench (predicted)   0.73 (0.70)    0.89 (0.88)    0.58 (0.55)
-crossing before the edge (ns), up     1.78           1.32           2.49
-crossing before the edge (ns), down   2.85           2.34           3.24
-crossing, model screen (ns)           --             0.97           --
-decisions right after the 4 steps     4 of 4         4 of 4         4 of 4
-charge from REFT, REFC (fC)           -9.4, +22.5    -32.9, +21.2   -8.0, +20.8
-kick at INP (mV)                      1.57           0.94           2.43
-wall time a period (s)                0.72           0.76           0.81
+A0, bench (predicted)                 4.30 (4.22)    4.19 (4.19)    4.14 (4.07)
+A0 at -37.5 mV, +37.5 mV, bench       4.27, 4.26     4.17, 4.16     4.12, 4.10
+A0 at -75 mV, +75 mV, bench           4.20, 4.18     4.12, 4.08     4.02, 3.99
+A0 at 75 mV, predicted                4.11           4.12           3.93
+output pole (ns), bench (predicted)   0.62 (0.60)    0.75 (0.75)    0.51 (0.48)
+least crossing margin (ns), up        2.18 (T_15)    1.79 (T_9)     2.79 (T_15)
+least crossing margin (ns), down      2.18 (T_1)     1.79 (T_7)     2.79 (T_1)
+crossing, model screen (ns)           --             1.49           --
+decisions right, 4 steps x 8          32 of 32       32 of 32       32 of 32
+charge from REFT, REFC at T_15 (fC)   -10.0, +18.8   -33.2, +16.0   -7.8, +17.4
+kick at INP (mV)                      1.50           0.87           2.38
+wall time a period (s)                0.55           0.58           0.44
 ====================================  =============  =============  =============
 
-A0 agrees within 2% and the output pole within 6%, the latter after the factor of 1.22.
-At the even thresholds, 75 mV from balance, A0 falls by 3% to 4% on the bench and the
-model follows it within 1%. The wall time was 0.59 to 0.67 s a period in the run of
-7054fd6 on a less loaded machine. The crossing comes 0.35 ns later than the model's screen at ss,
-which is the pessimism that the study found. The kick at INP is the latches' own, through
-the preamplifier, since the pole way clocks nothing. The charge from REFT at ss is the
-largest per step and sizes the ladder.
+A0 agrees within 2% and the output pole within 6%. At the even thresholds, 75 mV from
+balance, A0 falls by 2% to 4% on the bench and the model follows it within 2.5%. At ss
+the least crossing margin comes at the middle thresholds (T_7 and T_9), and the model's
+screen is 0.30 ns below it.
+The kick at INP is the latches' own, through the preamplifier, since the pole way clocks
+nothing. The charge from REFT at ss is the largest per step and sizes the ladder.
 
 ==================================================  ===========  =========
 Figure (tt, 40 mismatch samples)                    Bench sigma  Predicted
 ==================================================  ===========  =========
-input offset of preamplifier 8 (``balance_mv``)     1.56 mV      2.04 mV
-output common-mode difference of preamplifiers 7    3.48 mV      3.67 mV
+input offset of preamplifier 8 (``balance_mv``)     1.73 mV      2.27 mV
+output common-mode difference of preamplifiers 7    2.95 mV      3.30 mV
 and 8 at threshold 14 (``cm_difference_mv``)
-the same at the input, over A0 at 75 mV             0.85 mV      0.95 mV
+the same at the input, over A0 at 75 mV             0.70 mV      0.84 mV
 ==================================================  ===========  =========
 
-The predicted offset is the root sum of squares of the pairs (1.94 mV) and the loads
-(0.63 mV). The common-mode difference is predicted at the outputs as the model's input
-figure times its least gain at 75 mV (3.87 at ff), and the bench's is referred to the
-input over its own gain at 75 mV at tt (4.1). The model is 5% to 30% pessimistic on
-these, which keeps its offset total of 3.23 mV at an even threshold an upper estimate. Without mismatch the two common modes differ by
-1.8 mV at threshold 14, because the tails of the two preamplifiers sit at different
-drain voltages. That moves threshold 14 by about 0.5 mV and belongs to the threshold
-budget, not the offset.
+The predicted offset is the root sum of squares of the pairs (2.17 mV) and the loads
+(0.68 mV). The common-mode difference is predicted at the outputs as the model's input
+figure times its least gain at 75 mV (3.93 at ff), and the bench's is referred to the
+input over its own gain at 75 mV at tt (4.19). The model is 12% to 31% pessimistic on
+these, which keeps its offset total of 3.33 mV at an even threshold an upper estimate.
 
 Ladder
 ------
@@ -218,8 +227,9 @@ strips a segment, the end length following from the compensation. Its model hold
 Constraint                             Model
 =====================================  ==========================================================
 end strip                              at least the kit's 0.5 um
-current                                at most 0.21 mA at every corner and crossing, the
-                                       ladder's share of the 2.0 mA budget
+current                                at most 60 uA at every corner and crossing, the
+                                       ladder's share of the 2.0 mA budget (the plan's 50 uA,
+                                       60 uA at ff)
 reference source residual              the worst threshold error of the unloaded ladder against
                                        the ideal source voltages within 3.6 mV at tt, ss and ff
 offset                                 the ladder's worst strip-mismatch sigma, with the
@@ -249,7 +259,12 @@ front_tap_threshold).
 Results
 ~~~~~~~
 
-No ladder meets every constraint. The runs below are ``bagrel size --part ladder`` and
+No ladder meets every constraint. Within the 60 uA share the ladder cannot fall below
+about 10 kOhm at ss, and the closest ladder in the model, two strips of 5.3 um a segment
+(the first estimate's resistance with half its strip mismatch), misses only the error
+screen, at 1.79 mV (``doc/sizing_ladder.rst``, ``bagrel size --part ladder`` on commit
+aca169a). The runs below come from the share of 0.21 mA that ``bagrel size`` allowed until
+then, with the preamplifier of commit 83d65ee. They are ``bagrel size --part ladder`` and
 single runs of the bench through ``bagrel.ladder.front_deck``, at ss with the extracted
 latch, made on the uncommitted working tree after commit 3ccce24, before the residual
 constraint was added. The sizer's runs stepped past the ideal thresholds, the two runs of
@@ -275,39 +290,62 @@ there the error is about 0.9 mV.
 A ladder of several strips needs end strips of about 0.5 um, which are mostly head, and
 the head does not follow the corner of the body, so the residual grows to 5 to 7.5 mV at ss
 and ff, over its 3.6 mV budget. The 0.5 mV error is therefore out of reach with 200 ohm
-sources and compensated ends within the current share, on the present preamplifier. The
-committed ladder stays the first estimate of 750 ohm units.
+sources and compensated ends, even with the larger share. The committed ladder stays the
+first estimate of 750 ohm units.
 
 Front end at ss
 ~~~~~~~~~~~~~~~
 
-The front end decides wrong at ss with ideal taps too. After the steps from -600 mV to
-3 mV above the static thresholds T_5 and T_7 to T_15, and from +600 mV to 3 mV below T_1
-to T_14, the latch of the stepped threshold decides wrong on both copies. The preamplifier
-bench, with one preamplifier and its neighbours' halves on a fixed source, passes the same
-kind of step at T_15 with
-1.32 ns to spare. In the front end every preamplifier and latch switches at once, the
-input node carries eight preamplifiers behind its 200 ohm source, and each even latch has
-its other half on an overloaded neighbour. A run with 1 mohm input sources in place of
-200 ohm (the first ladder, from +600 mV to 3 mV below each static threshold, same working
-tree) still had 10 wrong decisions of 15 on ideal taps, against 14 with 200 ohm, so the
-input node is not the main cause. Which of the others costs the margin at ss is not
-measured yet (finding 15 in ``doc/design_review.rst``).
+The front end decides wrong at ss with ideal taps too, after 9 of the 60 steps with the
+preamplifier of commit aca169a: from +600 mV to 3 mV below T_1, T_3, T_4, T_5, T_7, T_9
+and T_11, and from -600 mV to 3 mV above T_13 and T_15. The preamplifier bench, with one
+preamplifier, passes every one of these steps with at least 1.79 ns to spare. The cause is
+the input node (finding 15 in ``doc/design_review.rst``). Runs of a reduced copy of the
+bench, ideal taps only and the eight steps from +600 mV to 3 mV below the odd thresholds,
+gave:
 
-signoff runs the bench at every corner on the committed ladder, the first estimate. The
-CI run of commit 2bd47fe gave these figures, the worst over both sides of each start:
+===========================================================  ==============================
+Change to the front end at ss                                Wrong decisions of 8
+===========================================================  ==============================
+none                                                         6 (T_1 to T_11)
+input sources of 1 mohm instead of 200 ohm                   0
+a bias diode for each preamplifier                           6
+the even latches' second halves on a fixed source            6
+every coupling of the extracted latch made symmetric         4 (T_1 to T_7)
+tails and load conductance 1.1 times                         3 (T_1 to T_5)
+tails and load conductance 1.2 times                         2 (T_1, T_3)
+symmetric latch and 1.1 times                                1 (T_3)
+capacitors of 6, 9 or 12 fF from each input to the           7 (T_1 to T_13)
+opposite output, against the gate-drain overlap
+the tails' drain junctions removed                           6
+two 2/0.15 um pfets across the outputs, bodies on sources    4 (T_3 to T_9)
+===========================================================  ==============================
+
+The decks and netlist copies were written in /tmp by a script, from the deck that
+``signoff sim`` wrote on the working tree that became commit aca169a, and are not in the
+repository. Behind the 200 ohm sources the eight preamplifiers draw enough charge from INP
+and INN to put 5 to 16 mV of difference between them in the first 2 ns after the step,
+against 3 mV of overdrive, decaying over about 2 ns. Which part of the preamplifiers draws
+it is not settled, since neither the neutralising capacitors nor the removal of the
+tails' junctions helped. At T_1 and T_3 the stepped preamplifier's output then crosses zero 1.21 ns before the
+edge, against 2.36 and 2.01 ns on the preamplifier bench.
+
+signoff runs the bench at every corner on the committed ladder, the first estimate.
+``signoff sim signoff/flash4.toml front`` on the working tree that became commit aca169a
+gave these figures, the worst over both sides of each start:
 
 =======  ===================  ===================  ==========================  ==========
 Corner   Worst error from     Worst error from     Wrong decisions, ladder     Time a
          -600 mV (mV)         +600 mV (mV)         (ideal taps), of 60         period (s)
 =======  ===================  ===================  ==========================  ==========
-tt       0.52 (T_5)           0.52 (T_11)          8 (3)                       9.0 to 9.9
-ss       4.03 (T_11)          4.01 (T_5)           20 (24)                     8.6 to 9.0
-ff       0.25 (T_11)          0.25 (T_5)           0 (0)                       8.0 to 8.3
+tt       0.39 (T_15)          0.37 (T_3)           3 (0)                       11.0 to 11.5
+ss       2.66 (T_11)          2.67 (T_5)           11 (9)                      10.3 to 11.4
+ff       0.28 (T_11)          0.28 (T_5)           0 (0)                       10.1 to 10.4
 =======  ===================  ===================  ==========================  ==========
 
 The wrong decisions at tt all come after the steps from +600 mV to 3 mV below the
-thresholds.
+thresholds (T_3, T_4 and T_11), on the ladder only. Six runs shared the 8 cores, which
+made a period slower than in the CI run of 2bd47fe (8.0 to 9.9 s).
 
 Open
 ----
@@ -319,6 +357,12 @@ Open
 - The headroom at ss and -40 C is 30 mV in the model, exactly the margin of the
   constraint. It rests on the tables alone until the crossings run (``bagrel:study:crossings``).
 - The crossing model is only a screen. The bench is the constraint, so ``bagrel size``
-  takes a few minutes of simulation after the search.
-- The front end decides wrong at ss after large steps with ideal taps (finding 15), and no
-  ladder meets the 0.5 mV settling error within the current share and the residual budget.
+  takes a few minutes of simulation after the search, and the search itself took about
+  9 min on one core.
+- The front end decides wrong at ss after large steps with ideal taps (finding 15). The
+  preamplifier bench, with one preamplifier, does not show the disturbance that the other
+  seven put on INP and INN, so ``bagrel size`` does not see it either.
+- No ladder meets the 0.5 mV settling error within the current share and the residual
+  budget.
+- The extracted latch leans towards d = 1 through four unequal coupling capacitors on
+  ``ln`` (finding 16). The latch layout is not changed yet.
