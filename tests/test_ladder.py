@@ -16,11 +16,6 @@ SIZING = ROOT / "design/flash4.sizing.json"
 TYPICAL = load_corners()[0]
 
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    return ladder.strips_at_corners(tmp_path_factory.mktemp("strips"))
-
-
 def unit_for(ohm, strip, strips=1):
     return (strips * ohm - strip.head) / strip.per_um
 

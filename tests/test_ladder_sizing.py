@@ -7,11 +7,6 @@ from bagrel.spice import ROOT
 LATCH = ROOT / "cells/flash4_latch.spice"
 
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    return ladder.strips_at_corners(tmp_path_factory.mktemp("strips"))
-
-
 def evaluated(measured, length=2.25, strips=2):
     return ladder.evaluate_ladder(ladder.LadderCandidate(length, strips), measured)
 
