@@ -325,9 +325,15 @@ The decks and netlist copies were written in /tmp by a script, from the deck tha
 ``signoff sim`` wrote on the working tree that became commit aca169a, and are not in the
 repository. Behind the 200 ohm sources the eight preamplifiers draw enough charge from INP
 and INN to put 5 to 16 mV of difference between them in the first 2 ns after the step,
-against 3 mV of overdrive, decaying over about 2 ns. Which part of the preamplifiers draws
-it is not settled, since neither the neutralising capacitors nor the removal of the
-tails' junctions helped. At T_1 and T_3 the stepped preamplifier's output then crosses zero 1.21 ns before the
+against 3 mV of overdrive, decaying over about 2 ns. With a current probe at each
+preamplifier's INN, the step to T_1 shows preamplifiers 3 to 7 drawing 3 to 6 uA each
+from INN between 1 and 2.5 ns after the step. In the overloaded preamplifier 8 the low
+output ``tp`` sits at 0.43 to 0.51 V then, with the source of its INN device at 0.40 to
+0.45 V, so that device is in deep triode and its channel follows the slow drift of both.
+Which part of the preamplifiers draws the charge is not settled: neither the neutralising
+capacitors, nor the removal of the tails' junctions, nor nfet followers that hold each
+output above about 0.8 V (gates at an ideal 1.45 or 1.55 V) removed the wrong decisions.
+At T_1 and T_3 the stepped preamplifier's output then crosses zero 1.21 ns before the
 edge, against 2.36 and 2.01 ns on the preamplifier bench.
 
 signoff runs the bench at every corner on the committed ladder, the first estimate.
