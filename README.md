@@ -13,8 +13,8 @@ Sharing Schemes", section III.2.
 `make size` sizes the preamplifier against the extracted latch and then the ladder, runs
 the candidates that each model passes on the preamplifier bench and the front-end bench, and
 rewrites doc/sizing_preamp.rst and doc/sizing_ladder.rst. It exits 1 and leaves
-design/flash4.sizing.json alone when no candidate passes. It takes about 20 minutes on 8
-cores. `make figures` redraws the plots in doc/figures and installs matplotlib into .venv for them.
+design/flash4.sizing.json alone when no candidate passes. It takes about 12 minutes on 8
+cores, 9 of them in the preamplifier's model search on one core. `make figures` redraws the plots in doc/figures and installs matplotlib into .venv for them.
 
 `make test` needs the tools of the chip machine on PATH: ngspice, Magic, Netgen, KLayout and
 `signoff`, with the SKY130 kit in $PDK_ROOT. `.ci/run` installs the Python packages into
