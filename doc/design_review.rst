@@ -326,8 +326,12 @@ The first runs of the front-end bench gave a finding that changes no part of the
        and even latches isolated from their neighbours change nothing. So the input node
        is the cause now: the eight preamplifiers put 5 to 16 mV of difference on INP and
        INN in the first 2 ns, and the crossing at T_1 comes 1.21 ns before the edge
-       instead of 2.36 ns (``doc/sizing.rst``, Front end at ss). 1.2 times the tail
-       current, or a symmetric latch with 1.1 times, still leaves wrong decisions.
+       instead of 2.36 ns (``doc/sizing.rst``, Front end at ss). The charge comes from
+       the INN devices of the overloaded preamplifiers, which their low output pulls into
+       deep triode at ss. 1.2 times the tail current, or a symmetric latch with 1.1
+       times, still leaves wrong decisions. Loads of 19.1 um instead of 24.5 um kept
+       those devices out of deep triode and every step decided right, at 21% less A0,
+       below 4.
      - Open, listed in the pending row of bagrel:tool:size_preamp.
 
 

@@ -319,20 +319,31 @@ capacitors of 6, 9 or 12 fF from each input to the           7 (T_1 to T_13)
 opposite output, against the gate-drain overlap
 the tails' drain junctions removed                           6
 two 2/0.15 um pfets across the outputs, bodies on sources    4 (T_3 to T_9)
+an nfet follower on each output, gate at an ideal 1.2 to     4 to 6
+1.55 V, 2/0.15 or 8/0.15 um
 ===========================================================  ==============================
 
 The decks and netlist copies were written in /tmp by a script, from the deck that
 ``signoff sim`` wrote on the working tree that became commit aca169a, and are not in the
 repository. Behind the 200 ohm sources the eight preamplifiers draw enough charge from INP
 and INN to put 5 to 16 mV of difference between them in the first 2 ns after the step,
-against 3 mV of overdrive, decaying over about 2 ns. With a current probe at each
-preamplifier's INN, the step to T_1 shows preamplifiers 3 to 7 drawing 3 to 6 uA each
-from INN between 1 and 2.5 ns after the step. In the overloaded preamplifier 8 the low
-output ``tp`` sits at 0.43 to 0.51 V then, with the source of its INN device at 0.40 to
-0.45 V, so that device is in deep triode and its channel follows the slow drift of both.
-Which part of the preamplifiers draws the charge is not settled: neither the neutralising
-capacitors, nor the removal of the tails' junctions, nor nfet followers that hold each
-output above about 0.8 V (gates at an ideal 1.45 or 1.55 V) removed the wrong decisions.
+against 3 mV of overdrive, decaying over about 2 ns. The charge was traced with a 0 V
+probe at every preamplifier input and the BSIM gate charges, on copies of the deck in
+/tmp. After the step to T_1 both pairs of preamplifiers 2 to 8 steer into ``tp``, which
+falls to 0.43 to 0.50 V while INN sits at 1.364 V. In preamplifiers 3 to 8 the INN device
+``mb_in`` is then in deep triode (VDS 0.03 to 0.07 V against a saturation voltage of 0.16
+to 0.27 V), with about 100 fF from gate to channel, and ``tp`` and ``sb`` drift down
+together for 1 to 3 ns. Their gate charge accounts for about 80% of the probe current,
+55% of it through the drain side and 40% through the source side. The tails stay in
+saturation and the bias moves by less than 4 mV. With only the INN inputs of
+preamplifiers 3 to 8 on an ideal source, every step decides right.
+
+Clamps take the charge away but slow the stepped preamplifier, whose pair source then
+starts higher and has further to slew. Shorter loads keep ``tp`` higher: loads of 19.1 um
+instead of 24.5 um (21% less gain, under the A0 of 4) decided right after every step, and
+so did 1.2 times the tail current on loads of 15.9 um. Part of that improvement comes from the
+latch, since those loads also raise the output common mode from 1.01 to 1.15 V, and with
+the common mode held near 1.0 V one step failed again. At T_1 and T_3
 At T_1 and T_3 the stepped preamplifier's output then crosses zero 1.21 ns before the
 edge, against 2.36 and 2.01 ns on the preamplifier bench.
 
@@ -366,8 +377,9 @@ Open
   takes a few minutes of simulation after the search, and the search itself took about
   9 min on one core.
 - The front end decides wrong at ss after large steps with ideal taps (finding 15). The
-  preamplifier bench, with one preamplifier, does not show the disturbance that the other
-  seven put on INP and INN, so ``bagrel size`` does not see it either.
+  INN devices of the overloaded preamplifiers sit in deep triode and draw charge from INN
+  behind its 200 ohm source. The preamplifier bench, with one preamplifier, does not show
+  it, so ``bagrel size`` does not see it either.
 - No ladder meets the 0.5 mV settling error within the current share and the residual
   budget.
 - The extracted latch leans towards d = 1 through four unequal coupling capacitors on
