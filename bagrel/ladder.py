@@ -10,7 +10,8 @@ import numpy
 
 from .circuits.ladder import SEGMENTS
 from .corners import LIMITS, Corner, load_corners
-from .preamp import RES_BODY_MISMATCH, RES_HEAD_MISMATCH, Strip, printed_values, strip_fit, strip_lines
+from .preamp import (LADDER_CURRENT_MAX, RES_BODY_MISMATCH, RES_HEAD_MISMATCH, Strip, printed_values, strip_fit,
+                     strip_lines)
 from .sizing import MINIMUM
 from .spice import corner_deck, corner_header, run_ngspice
 
@@ -172,9 +173,7 @@ def mismatch_offset_mv(unit_length, strips, strip, source=SOURCE, top=TOP, botto
 
 
 # limits of the ladder sizing
-# the ladder's share of the 2.0 mA budget, beside 1.45 mA of preamplifiers, 0.30 mA of latch
-# input stages, 0.15 mA of latches and clock and 0.04 mA of bias
-CURRENT_MAX = 0.06e-3
+CURRENT_MAX = LADDER_CURRENT_MAX
 ERROR_MAX_MV = 0.5
 # the reference source residual of the threshold budget, at the corners of the limits file;
 # short end strips are mostly head, which does not follow the body's corner, so they break it

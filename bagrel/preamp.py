@@ -36,9 +36,11 @@ OUTPUT_MIN = 0.9
 OFFSET_MAX_MV = 3.6
 # half of the 4 mV kickback row, the other half being the latches' own kick and margin
 KICK_MAX_MV = 2.0
+# the ladder's share of the 2.0 mA budget, the plan's 50 uA (60 uA at ff), read by bagrel.ladder
+LADDER_CURRENT_MAX = 0.06e-3
 # 2.0 mA less the latch input stages with their bleed (0.30 mA), latches and clock (0.15 mA),
-# the ladder's share (0.06 mA) and bias (0.04 mA) of the current budget
-CURRENT_MAX = 2.0e-3 - 0.55e-3
+# the ladder's share and bias (0.04 mA) of the current budget
+CURRENT_MAX = 2.0e-3 - 0.30e-3 - 0.15e-3 - LADDER_CURRENT_MAX - 0.04e-3
 
 # the extracted latch's offset sigma with its halves at +-300 mV, as at an even threshold
 # (signoff row latch_offset_even_sigma), and the move of the even threshold for each mV of
@@ -675,7 +677,6 @@ def bench_lines(benched, chosen):
     for candidate in benched:
         bench = candidate.figures["bench"]
         slow = bench.get("ss", {})
-
         rows.append((candidate.way, describe(candidate), f"{candidate.area:.0f}",
                      " / ".join(worst_text(bench.get(corner, {}), "a0", min) for corner in ("tt", "ss", "ff")),
                      worst_text(slow, "tau_ns", max),
