@@ -259,8 +259,8 @@ front_tap_threshold).
 Results
 ~~~~~~~
 
-No ladder meets every constraint. Within the 60 uA share the ladder cannot fall below
-about 10 kOhm at ss, and the closest ladder in the model, two strips of 5.3 um a segment
+No ladder meets every constraint. Within the 60 uA share the ladder and its sources
+cannot fall below about 10 kOhm at the low-resistance corners, and the closest ladder in the model, two strips of 5.3 um a segment
 (the first estimate's resistance with half its strip mismatch), misses only the error
 screen, at 1.79 mV (``doc/sizing_ladder.rst``, ``bagrel size --part ladder`` on commit
 aca169a). The runs below come from the share of 0.21 mA that ``bagrel size`` allowed until
