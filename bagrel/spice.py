@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+# the decks of benches/ include their fragments and cells relative to that folder
+SPICEINIT = f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath {ROOT / 'benches'} )\n"
 INCLUDE = ".include ../cells/flash4_latch.spice"
 DECK_LIBRARY = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
 FIGURE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)

@@ -1,10 +1,9 @@
 flash4 latch: regeneration delay, charge per edge and simulation time
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/flash4_latch.spice
+.include ../cells/flash4_preamp.spice
 .param vdd=1.8
 .param vin=15m
-.param vcm={vdd-0.6}
-.param hi={vcm+vin/2} lo={vcm-vin/2}
 
 * supply, clock and bias
 vsup vdd 0 {vdd}
@@ -12,11 +11,14 @@ vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 
-* preamplifier stand-in, input + until 10 ns, - to 20 ns, + to 40 ns, - to 60 ns
-vtpa src_tpa 0 pwl(0 {hi} 10n {hi} 10.01n {lo} 20n {lo} 20.01n {hi} 40n {hi} 40.01n {lo})
-vtna src_tna 0 pwl(0 {lo} 10n {lo} 10.01n {hi} 20n {hi} 20.01n {lo} 40n {lo} 40.01n {hi})
-vtpb src_tpb 0 pwl(0 {hi} 10n {hi} 10.01n {lo} 20n {lo} 20.01n {hi} 40n {hi} 40.01n {lo})
-vtnb src_tnb 0 pwl(0 {lo} 10n {lo} 10.01n {hi} 20n {hi} 20.01n {lo} 40n {lo} 40.01n {hi})
+* preamplifier stand-in around the preamplifier's common mode, input + until 10 ns, - to
+* 20 ns, + to 40 ns, - to 60 ns
+.include ../benches/common/preamp_cm.sp
+vsign sign 0 pwl(0 1 10n 1 10.01n -1 20n -1 20.01n 1 40n 1 40.01n -1)
+btpa src_tpa 0 v=v(cm)+v(sign)*vin/2
+btna src_tna 0 v=v(cm)-v(sign)*vin/2
+btpb src_tpb 0 v=v(cm)+v(sign)*vin/2
+btnb src_tnb 0 v=v(cm)-v(sign)*vin/2
 rtpa src_tpa pre_tpa 17k
 rtna src_tna pre_tna 17k
 rtpb src_tpb pre_tpb 17k
@@ -37,11 +39,29 @@ cd d 0 10f
 
 .control
 set num_threads=1
+
+* supply with the clock stopped low, as the latch tracks
+op
+let common_mode = v(cm)
+let idle = -i(vsup)
+print common_mode idle
+
 tran 10p 60n
 rusage trantime
 let periods = 6
 let half = v(vdd)[0]/2
 print periods half
+
+* supply current that clocking adds, with the charge that the clock delivers at each rising
+* edge, which a clock buffer would draw from vdd
+meas tran supply avg i(vsup) from=10n to=60n
+let delivered = -integ(i(vclk))
+foreach edge 15 25 35 45 55
+  let start = $edge*1n - 0.25n
+  let stop = $edge*1n + 4.75n
+  meas tran clk_start_{$edge} find delivered at=$&start
+  meas tran clk_stop_{$edge} find delivered at=$&stop
+end
 
 * decisions just before the next rising edge
 meas tran d15 find v(d) at=24.9n

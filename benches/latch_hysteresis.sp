@@ -1,8 +1,8 @@
 flash4 latch: input threshold entered from a previous 1 and from a previous 0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/flash4_latch.spice
+.include ../cells/flash4_preamp.spice
 .param vdd=1.8
-.param vcm={vdd-0.6}
 
 * supply, clock and bias
 vsup vdd 0 {vdd}
@@ -10,12 +10,13 @@ vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 
-* preamplifier stand-in, differential input set by the search
+* preamplifier stand-in around the preamplifier's common mode, differential input set by the search
+.include ../benches/common/preamp_cm.sp
 vdiff diff 0 dc 0
-btpa sa 0 v={vcm}+v(diff)/2
-btna sna 0 v={vcm}-v(diff)/2
-btpb sb 0 v={vcm}+v(diff)/2
-btnb snb 0 v={vcm}-v(diff)/2
+btpa sa 0 v=v(cm)+v(diff)/2
+btna sna 0 v=v(cm)-v(diff)/2
+btpb sb 0 v=v(cm)+v(diff)/2
+btnb snb 0 v=v(cm)-v(diff)/2
 rtpa sa tpa 17k
 rtna sna tna 17k
 rtpb sb tpb 17k

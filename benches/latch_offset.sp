@@ -1,8 +1,8 @@
 flash4 latch: input-referred offset by clocked bisection
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/flash4_latch.spice
+.include ../cells/flash4_preamp.spice
 .param vdd=1.8
-.param vcm={vdd-0.6}
 
 * supply, clock and bias
 vsup vdd 0 {vdd}
@@ -10,15 +10,16 @@ vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 
-* preamplifier stand-in, differential input set by the bisection
-* spread puts half a at +spread and half b at -spread, as at an even threshold, where the
-* input is 75 mV from the threshold of each neighbouring preamplifier
+* preamplifier stand-in around the preamplifier's common mode, differential input set by the
+* bisection; spread adds +spread across half a and -spread across half b, as at an even
+* threshold, where the input is 75 mV from the threshold of each neighbouring preamplifier
+.include ../benches/common/preamp_cm.sp
 .param spread=0
 vdiff diff 0 dc 0
-btpa src_tpa 0 v={vcm}+(v(diff)+spread)/2
-btna src_tna 0 v={vcm}-(v(diff)+spread)/2
-btpb src_tpb 0 v={vcm}+(v(diff)-spread)/2
-btnb src_tnb 0 v={vcm}-(v(diff)-spread)/2
+btpa src_tpa 0 v=v(cm)+(v(diff)+spread)/2
+btna src_tna 0 v=v(cm)-(v(diff)+spread)/2
+btpb src_tpb 0 v=v(cm)+(v(diff)-spread)/2
+btnb src_tnb 0 v=v(cm)-(v(diff)-spread)/2
 rtpa src_tpa tpa 17k
 rtna src_tna tna 17k
 rtpb src_tpb tpb 17k

@@ -12,6 +12,8 @@ EXPECTED = {"d15": 0, "d25": 1, "d45": 0}
 DELAYS = ("delay15", "delay25", "delay45")
 NODES = ("tpa", "tna", "tpb", "tnb")
 EDGES = ("30", "35", "50", "55")
+CLOCK_EDGES = ("15", "25", "35", "45", "55")
+PERIOD = 10e-9
 
 
 class LogError(Exception):
@@ -66,6 +68,13 @@ def largest_kick_mv(found):
     return largest_swing(found, "v", "hi", "lo") * 1e3
 
 
+def clocked_ua(found):
+    """Supply current that clocking adds over the idle latch, clock charge included."""
+    delivered = sum(needed(found, f"clk_stop_{edge}") - needed(found, f"clk_start_{edge}") for edge in CLOCK_EDGES)
+    span = len(CLOCK_EDGES) * PERIOD
+    return (-needed(found, "supply") - needed(found, "idle") + delivered / span) * 1e6
+
+
 def wall_s_per_period(text, periods):
     # ngspice times the transient in processor seconds, which on one thread is its wall time
     times = [float(match.group(1)) for match in map(TRANSIENT.match, text.splitlines()) if match]
@@ -85,6 +94,7 @@ def figures(text):
         "delay_ps": largest_delay_ps(found),
         "charge_fc": largest_charge_fc(found),
         "kick_mv": largest_kick_mv(found),
+        "clocked_ua": clocked_ua(found),
         "wall_s_per_period": wall_s_per_period(text, needed(found, "periods")),
     }
 

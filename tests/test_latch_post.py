@@ -17,6 +17,10 @@ def measures(**changes):
         for edge in latch_post.EDGES:
             found.update({f"q_{node}_{edge}": 0.0, f"qhi_{node}_{edge}": 0.1e-15, f"qlo_{node}_{edge}": -0.1e-15,
                           f"v_{node}_{edge}": 1.2, f"hi_{node}_{edge}": 1.201, f"lo_{node}_{edge}": 1.199})
+    # 30 uA idle, 36 uA clocked and 20 fC from the clock at each edge: 6 + 2 uA
+    found.update({"idle": 30e-6, "supply": -36e-6})
+    for edge in latch_post.CLOCK_EDGES:
+        found.update({f"clk_start_{edge}": 0.0, f"clk_stop_{edge}": 20e-15})
     found.update(changes)
     return found
 
@@ -31,7 +35,21 @@ def test_figures_of_a_clean_log():
     assert figures["delay_ps"] == pytest.approx(200)
     assert figures["charge_fc"] == pytest.approx(0.1)
     assert figures["kick_mv"] == pytest.approx(1)
+    assert figures["clocked_ua"] == pytest.approx(8)
     assert figures["wall_s_per_period"] == pytest.approx(0.2)
+
+
+# charge at each edge is taken from its own window start, and the clock adds its charge per period
+def test_clocked_current_by_hand():
+    found = measures(idle=25e-6, supply=-40e-6, clk_start_35=5e-15, clk_stop_35=65e-15, clk_stop_55=-10e-15)
+    delivered = 3 * 20e-15 + 60e-15 - 10e-15
+    assert latch_post.clocked_ua(found) == pytest.approx((15e-6 + delivered / 50e-9) * 1e6)
+
+
+# 12 uA is the row's limit at ff
+@pytest.mark.parametrize("supply, above", [(-39.9e-6, False), (-40.1e-6, True)])
+def test_clocked_current_either_side_of_the_row(supply, above):
+    assert (latch_post.clocked_ua(measures(supply=supply)) > 12) == above
 
 
 @pytest.mark.parametrize("first, last", [(150e-12, 250e-12), (250e-12, 150e-12)])
@@ -66,7 +84,8 @@ def test_decision_just_on_the_right_side_passes():
     assert latch_post.wrong_decisions(measures(d25=0.91, d15=0.89)) == []
 
 
-@pytest.mark.parametrize("name", ["delay25", "qlo_tnb_55", "hi_tpa_30", "half", "periods"])
+@pytest.mark.parametrize("name", ["delay25", "qlo_tnb_55", "hi_tpa_30", "half", "periods", "idle", "supply",
+                                  "clk_stop_45"])
 def test_missing_measure_fails(name):
     found = measures()
     del found[name]
@@ -111,4 +130,5 @@ def test_main_prints_the_figures(tmp_path, capsys):
     path.write_text(log(measures()))
     assert latch_post.main(["latch_post.py", str(path)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed == ["delay_ps = 200", "charge_fc = 0.1", "kick_mv = 1", "wall_s_per_period = 0.2"]
+    assert printed == ["delay_ps = 200", "charge_fc = 0.1", "kick_mv = 1", "clocked_ua = 8",
+                       "wall_s_per_period = 0.2"]

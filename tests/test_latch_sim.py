@@ -102,8 +102,10 @@ def test_latch_bench_gives_its_figures(tmp_path):
                              capture_output=True, text=True)
     assert figures.returncode == 0, figures.stderr
     printed = dict(line.split(" = ") for line in figures.stdout.splitlines())
-    assert sorted(printed) == ["charge_fc", "delay_ps", "kick_mv", "wall_s_per_period"]
+    assert sorted(printed) == ["charge_fc", "clocked_ua", "delay_ps", "kick_mv", "wall_s_per_period"]
     assert 100 < float(printed["delay_ps"]) < 1000
+    assert 2 < float(printed["clocked_ua"]) < 40
+    assert values["common_mode"] == pytest.approx(1.289, abs=0.01)
     assert values["d25"] > 0.9 > values["d15"]
 
 
@@ -112,8 +114,8 @@ STAND_IN = {"tpa": ("+", "+"), "tna": ("-", "+"), "tpb": ("+", "-"), "tnb": ("-"
 
 def planted_offset(planted):
     """Lines of the stand-in with an input offset of planted volts added to both halves."""
-    return [(f"b{node} src_{node} 0 v={{vcm}}{sign}(v(diff){spread}spread)/2",
-             f"b{node} src_{node} 0 v={{vcm}}{sign}(v(diff){spread}spread)/2{sign}{planted / 2}")
+    return [(f"b{node} src_{node} 0 v=v(cm){sign}(v(diff){spread}spread)/2",
+             f"b{node} src_{node} 0 v=v(cm){sign}(v(diff){spread}spread)/2{sign}{planted / 2}")
             for node, (sign, spread) in STAND_IN.items()]
 
 
