@@ -15,6 +15,10 @@ xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 * threshold, where the input is 75 mV from the threshold of each neighbouring preamplifier
 .include ../benches/common/preamp_cm.sp
 .param spread=0
+* the longest time step; the mismatch samples take 50p, which left the sigma of 40 samples
+* within 0.3% of that with 10p
+.param maxstep=10p
+.csparam maxstep={maxstep}
 vdiff diff 0 dc 0
 btpa src_tpa 0 v=v(cm)+(v(diff)+spread)/2
 btna src_tna 0 v=v(cm)-(v(diff)+spread)/2
@@ -47,7 +51,7 @@ let k = 1
 * against the input, so the search reads its first decision one period later
 let pause = 19.9n
 stop when time > $&pause
-tran 10p 160n
+tran 10p 160n 0 $&maxstep
 while k <= steps
   let half = v(vdd)[length(v(vdd))-1]/2
   let decision = v(d)[length(v(d))-1]
