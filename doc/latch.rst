@@ -176,6 +176,22 @@ bisection end anywhere inside that span. ``tests/test_latch_offset.py`` runs the
 on the stand-in ``tests/cases/sticky_latch.spice``, which holds its decision within a
 set span of zero input.
 
+``benches/latch_lead.sp`` measures the track lead of an odd latch, the time before the
+rising edge by which its input difference must cross zero after an overload for the
+decision to be right. Each preamplifier output is an ideal source behind 6 kOhm, which
+stands for the load resistor, and both halves sit on it. The difference is held at the
+overload swing of the preamplifier in ``benches/common/preamp_cm.sp``, twice its supply
+less its output common mode, over at least one clock period and one rising edge. It then
+recovers exponentially with 0.65 ns towards 9.9 mV (A0 x 3 mV for A0 of 3.3) on the other
+side. For each sign a bisection of 8 steps over 0 to 5.12 ns finds the least lead at which
+the latch still decides right, two clock periods a step in one transient. A search that
+was right at every step is tried at zero lead, and one that was never right is tried at
+5.12 ns, where a wrong decision prints 5.14 ns. ``lead_up_ns`` is the lead of a step up
+from a negative overload, ``lead_down_ns`` that of a step down, and ``lead_ns`` the
+larger. ``tests/test_latch_lead.py`` runs the bench on the stand-in
+``tests/cases/lead_latch.spice``, which reads its input a set lead before each edge, and
+checks the lead of the schematic latch at tt with one plain transient 60 ps to either side.
+
 Measured figures
 ----------------
 
@@ -282,6 +298,32 @@ input, every later step decided 1, and the bisection ended one step above zero. 
 confirmation at 3 mV either side could not catch this, because the threshold lies within
 3 mV of zero. The bench now reads its first decision one period later, and gives the
 -2.66 mV in the table above.
+
+Track lead after an overload
+----------------------------
+
+The figures are from commit f47cf16, from ``signoff sim`` on ``benches/latch_lead.sp``
+with its rows in a copy of ``signoff/flash4.toml``, on the extracted latch and with
+``--schematic``. Each run of 33.5 clock periods took 22 s to 29 s extracted and 11 s to
+20 s on the schematic, run alone on one core.
+
+========================  ====  ====  ====  =========
+Figure                    tt    ss    ff    Row limit
+========================  ====  ====  ====  =========
+lead_up_ns, extracted     1.20  1.20  0.86
+lead_down_ns, extracted   1.52  1.56  1.24
+lead_ns, extracted        1.52  1.56  1.24  1.0
+lead_ns, schematic        0.62  0.98  0.52  1.0
+========================  ====  ====  ====  =========
+
+On the schematic both signs gave the same lead at every corner. The extracted latch
+misses the row at every corner, and a step down needs 0.32 ns to 0.38 ns more than a step
+up, which fits its lean towards d = 1. A plain transient of the same waveform with the
+crossing 60 ps either side of each extracted lead decided as expected at every corner.
+
+At ss the preamplifier's own output common mode is 1.0 V, so the overload swing is
+1.24 V, while the inputs are centred on the 1.15 V floor of the fragment. The high input
+then sits at 1.77 V, above the 1.62 V supply.
 
 Memory of the previous decision
 -------------------------------
