@@ -17,20 +17,17 @@ ibias vdd vbn 10u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 m=2 mult=2
 
 * preamplifier stand-in around the preamplifier's common mode
-* The difference sits at the overload swing of the resistive load, 2 x I_tail x R_L, taken from the
-* fragment's preamplifier, until it recovers exponentially to the residue of sign v(sign), crossing
-* zero at v(cross) ns. The search sets v(cross), and far ahead it holds the overload.
+* the difference holds the overload swing of a resistive load at that common mode, 2 (vdd - cm),
+* until it recovers to the residue of sign v(sign) and crosses zero at v(cross) ns
 .include ../benches/common/preamp_cm.sp
 vcross cross 0 dc 1e6
 vsign sign 0 dc 1
-bdiff diff 0 v=v(sign)*max(residue*(1-exp(min((v(cross)*1n-time)/tau, 50))), -2*(v(vdd_cm)-(v(tp_cm)+v(tn_cm))/2))
+bdiff diff 0 v=v(sign)*max(residue*(1-exp(min((v(cross)*1n-time)/tau, 50))), -2*(v(vdd)-v(cm)))
 btp src_tp 0 v=v(cm)+v(diff)/2
 btn src_tn 0 v=v(cm)-v(diff)/2
 
-* The 6 kOhm stand for the load resistors, which are the preamplifier's output resistance. The
-* charge that the input devices take up during the recovery and at each clock edge then moves the
-* inputs as it would move the preamplifier's outputs, where an ideal source would hide it. There is
-* no capacitor, because tau already is the output pole with the latches as load.
+* the 6 kOhm stand for the load resistors, so the charge that the input devices take up moves the
+* inputs as it would move the preamplifier's outputs; tau already holds the output pole
 rtp src_tp tp 6k
 rtn src_tn tn 6k
 
@@ -41,21 +38,16 @@ cd d 0 10f
 .control
 set num_threads=1
 
-* A bisection for each sign of the residue finds the least lead of the zero crossing before the
-* rising edge at which the latch still decides right, to 20 ps within 0 to 5.12 ns. At zero lead the
-* recovery starts about 2 ns after the falling edge, and at 5.12 ns about 3.2 ns before it. A search
-* that was right at every step is tried once more at zero lead, and one that was never right is
-* tried at 5.12 ns, where a wrong decision gives 5.14 ns, beyond every limit.
+* bisection of the lead for each sign, 20 ps steps in 0 to 5.12 ns; a search right at every step is
+* tried at zero lead, and one never right is tried at 5.12 ns, where wrong prints 5.14 ns
 let lmax = 5.12
 let steps = 8
 let lead_step = lmax/2^steps
 let far = 1e6
 
-* Each evaluation takes two periods. Its overload starts 1.5 ns after the previous decision, while
-* the latch is isolated from its inputs, and lasts over the next rising edge to the recovery, at
-* least one period. The first overload also covers the first edge, since the extracted latch's
-* first decision from the operating point is unreliable. An overload starts before the previous
-* decision is read, so the two searches take turns, and one runs alone only once the other is done.
+* two periods an evaluation; the overload starts 1.5 ns after the previous decision, while the latch
+* is isolated, and covers the next edge, so an overload starts before the previous decision is read
+* and the two searches take turns
 let first_edge = 25.025
 let onset_after = 1.5
 let read_after = 9.9
@@ -178,7 +170,7 @@ while k <= 20
 end
 
 * shortest overload, at the top of the range
-let overload_v = 2*(v(vdd_cm)[0] - (v(tp_cm)[0] + v(tn_cm)[0])/2)
+let overload_v = 2*(v(vdd)[0] - v(cm)[0])
 let recovery_ns = tau_ns*ln((overload_v + residue_v)/residue_v)
 let shortest_overload_ns = 20 - onset_after - lmax - recovery_ns
 let periods = time[length(time)-1]/10n

@@ -101,7 +101,7 @@ tran 10p {stop}n
 
 def plain_deck(text, events):
     """The bench with its waveform given event by event as (sign, crossing in ns) and no search."""
-    overload = "(2*(v(vdd_cm)-(v(tp_cm)+v(tn_cm))/2))"
+    overload = "(2*(v(vdd)-v(cm)))"
     expression = None
     for number, (sign, crossing) in enumerate(events):
         recovery = f"{sign}*max(residue*(1-exp(min(({crossing}n-time)/tau, 50))), -{overload})"
