@@ -1,5 +1,5 @@
-"""Threshold and current factor mismatch of nfet_01v8 and pfet_01v8, measured in the kit's
-tt_mm section and fitted over finger width and length."""
+"""Threshold and current factor mismatch of nfet_01v8 and pfet_01v8, measured on the kit's
+tt models with mismatch switched on and fitted over finger width and length."""
 
 import json
 import re
@@ -13,9 +13,9 @@ import numpy
 from .circuits import MODELS
 from .files import read_mapping
 from .kit import check_kit
-from .spice import MODELS as LIBRARY, read_raw, run_ngspice
+from .spice import MODELS as LIBRARY, fet_header, read_raw, run_ngspice
 
-SECTION = "tt_mm"
+PROCESS = "tt"
 WIDTHS = (0.42, 1.0, 3.0, 16.0)
 LENGTHS = (0.15, 0.3, 1.0, 4.0)
 SAMPLES = 200
@@ -52,7 +52,7 @@ def mismatch_deck(kind, width, length, samples, seed):
     # rndseed set in .spiceinit, so runs with it alone differ from one another
     lines = [f"mismatch of {MODELS[kind]} at W={width:g} L={length:g}, {samples} samples",
              f".option seed={int(seed)}",
-             f".lib {LIBRARY} {SECTION}",
+             fet_header(PROCESS, mismatch=True),
              f".temp {TEMPERATURE}",
              "vg g 0 0",
              f"vd d 0 {sign * VDS:g}"]
@@ -262,7 +262,7 @@ def build_mismatch(out, workers):
     result = {
         "generator": GENERATOR,
         "models": str(LIBRARY),
-        "section": SECTION,
+        "section": f"{PROCESS}_mm",
         "samples": SAMPLES,
         "seeds": list(SEEDS),
         "bias": {"vds_v": VDS, "current_per_square_a": CURRENT, "overdrive_v": OVERDRIVE,

@@ -9,7 +9,7 @@ from .circuits import MODELS, RESISTORS, Device
 from .corners import corner_named, load_corners
 from .gmid import LENGTHS, VDS, VGS, VSB, WIDTHS, load_tables
 from .kit import check_kit
-from .spice import FIGURE, MODELS as LIBRARY, ROOT, run_ngspice
+from .spice import FIGURE, ROOT, corner_header, run_ngspice
 
 # largest lookup error on table W and L in benches/table_accuracy.py, bar triode near threshold below 50 mV, rounded up
 TOLERANCE = {"id": 0.05, "gm": 0.08}
@@ -134,9 +134,10 @@ def bench_deck(bench, netlist, cell, corner):
     if re.search(r"(?mi)^\s*\.control", text):
         raise ValueError(f"{bench}: has a .control block; opcheck writes its own")
 
-    replacements = [(r"(?mi)^\.lib\s+\S+\s+\S+\s*$", f".lib {LIBRARY} {corner.process}", ".lib line"),
-                    (r"(?mi)^\.include\s+\S+\s*$", f".include {Path(netlist).resolve()}", ".include line"),
-                    (r"(?mi)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={corner.vdd:g}", ".param vdd line")]
+    # the header goes in last, because its own .include lines would match the netlist's pattern
+    replacements = [(r"(?mi)^\.include\s+\S+\s*$", f".include {Path(netlist).resolve()}", ".include line"),
+                    (r"(?mi)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={corner.vdd:g}", ".param vdd line"),
+                    (r"(?mi)^\.lib\s+\S+\s+\S+\s*$", corner_header(corner), ".lib line")]
     for pattern, line, label in replacements:
         text, count = re.subn(pattern, line.replace("\\", "\\\\"), text)
         if count != 1:

@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .corners import corner_named
+
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 # the decks of benches/ include their fragments and cells relative to that folder
@@ -17,14 +19,15 @@ FIGURE = re.compile(r"^(\S+)\s+=\s+(\S+)", re.M)
 WRAPPED = re.compile(r"^[iv]\((@.*)\)$")
 
 
-def fet_header(process):
+def fet_header(process, mismatch=False):
     """The kit's transistor models alone at one process corner, with nominal passives.
 
     The .lib sections also read the legacy discrete and specialized cells, which hold no
     1.8 V transistor. A one-device deck took 6.4 s with the tt section and 0.2 s with these
-    files, and gave the same drain current."""
+    files, and gave the same drain current. With mismatch every instance draws its own
+    deviation, as in the tt_mm section, and .option seed gives the same draws as there."""
     kit = MODELS.parent
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {kit}/continuous/parameters_fet_{process}.spice",
              f".include {kit}/continuous/parameters_res_nom.spice",
@@ -66,12 +69,9 @@ def corner_deck(deck, corner, replaced):
 
 
 def bench_text(bench, netlist, extra=""):
-    """A deck of benches/ with the kit's models and the cell from netlist, extra lines after it."""
-    text = (ROOT / "benches" / bench).read_text()
-    if INCLUDE not in text:
-        raise ValueError(f"benches/{bench} does not include the latch netlist")
-    text = re.sub(r"(?m)^\.lib \S+ tt$", f".lib {MODELS} tt", text)
-    return text.replace(INCLUDE, f".include {netlist}" + (f"\n{extra}" if extra else ""))
+    """A deck of benches/ at tt with the cell from netlist, extra lines after it."""
+    return corner_deck(ROOT / "benches" / bench, corner_named("tt"),
+                       {INCLUDE: f".include {netlist}" + (f"\n{extra}" if extra else "")})
 
 
 def run_ngspice(folder, text, timeout=300):

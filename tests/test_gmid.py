@@ -7,7 +7,7 @@ import pytest
 from bagrel.circuits import MODELS
 from bagrel.cli import main
 from bagrel.gmid import VGS, load_tables
-from bagrel.spice import ROOT, MODELS as LIBRARY, run_ngspice
+from bagrel.spice import ROOT, fet_header, run_ngspice
 
 TABLES = ROOT / "build/tables"
 
@@ -30,7 +30,7 @@ ON_GRID = 4
 TOLERANCE = {True: 0.03, False: 0.10}
 
 DIRECT = """direct operating points of single devices
-.lib {library} tt
+{header}
 .temp 27
 {devices}
 .control
@@ -57,7 +57,7 @@ def direct(tmp_path_factory):
         prints += [f"print @m.x{number}.m{MODELS[kind]}[{quantity}]" for quantity in ("id", "gm")]
     found = {}
     output = run_ngspice(tmp_path_factory.mktemp("direct"), DIRECT.format(
-        library=LIBRARY, devices="\n".join(devices), prints="\n".join(prints)))
+        header=fet_header("tt"), devices="\n".join(devices), prints="\n".join(prints)))
     for line in output.splitlines():
         name, _, value = line.partition(" = ")
         if name.startswith("@m."):
@@ -185,7 +185,7 @@ def test_gm_id_never_reached_is_refused(tables):
 
 
 BIN_EDGE = """nfet across the length bin edge at 0.18 um
-.lib {library} ss
+{header}
 .temp 125
 {devices}
 .control
@@ -201,7 +201,7 @@ def test_lookup_keeps_to_one_bin_where_the_model_jumps(tables, tmp_path):
     devices = [f"x{number} d g 0 b {MODELS['nfet']} L={length} W=0.42" for number, length in enumerate(lengths)]
     devices = ["vg g 0 0.65", "vd d 0 1.234", "vb b 0 0"] + devices
     prints = [f"print @m.x{number}.m{MODELS['nfet']}[id]" for number in range(len(lengths))]
-    output = run_ngspice(tmp_path, BIN_EDGE.format(library=LIBRARY, devices="\n".join(devices),
+    output = run_ngspice(tmp_path, BIN_EDGE.format(header=fet_header("ss"), devices="\n".join(devices),
                                                    prints="\n".join(prints)))
     found = {}
     for line in output.splitlines():

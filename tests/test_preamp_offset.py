@@ -1,14 +1,13 @@
 import pytest
 
-from bagrel.spice import MODELS, ROOT, run_deck
+from bagrel.corners import corner_named
+from bagrel.spice import ROOT, corner_deck, run_deck
 
 DECK = ROOT / "benches/preamp_offset.sp"
 
 
 def deck_run(folder, changes=()):
-    text = DECK.read_text()
-    text = text.replace(".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt", f".lib {MODELS} tt")
-    text = text.replace(".include ../cells/", f".include {ROOT}/cells/")
+    text = corner_deck(DECK, corner_named("tt"), {".include ../cells/": f".include {ROOT}/cells/"})
     for old, new in changes:
         assert old in text
         text = text.replace(old, new)
