@@ -9,7 +9,7 @@ import pytest
 from bagrel.circuits.latch import latch_cell
 from bagrel.netlist import write_netlist
 from bagrel.sizing import load_sizing
-from bagrel.spice import MODELS, bench_text, run_deck
+from bagrel.spice import bench_text, fet_header, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design/flash4.sizing.json"
@@ -29,7 +29,7 @@ xdut vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
 """
 
 TRACK = """track gain of the latch
-.lib {models} tt
+{header}
 """ + STATIC + """.control
 set num_threads=1
 op
@@ -48,7 +48,7 @@ def test_track_gain_matches_the_operating_point(tmp_path):
     probes = [f"@m.xdut.x{name}.msky130_fd_pr__{kind}_01v8[{key}]" for name, kind, key in QUANTITIES]
     tail = sizes["mtail"]
     values = run_deck(tmp_path, TRACK.format(
-        models=MODELS, netlist=netlist, vdd=1.8, l=tail["l"], w=tail["w"], m=tail["fingers"],
+        header=fet_header("tt"), netlist=netlist, vdd=1.8, l=tail["l"], w=tail["w"], m=tail["fingers"],
         positive=1.2 + INPUT / 2, negative=1.2 - INPUT / 2,
         quantities="\n".join(f"print {p}" for p in probes)))
     gm_in_a, gm_in_b, gds_load, gds_cross, gm_cross = (values[p] for p in probes)
@@ -138,7 +138,7 @@ def test_offset_search_with_halves_apart(tmp_path, planted):
 
 
 HEADROOM = """input stage headroom of the latch
-.lib {models} {corner}
+{header}
 .temp {temp}
 """ + STATIC + """.control
 set num_threads=1
@@ -167,7 +167,7 @@ def test_input_stage_stays_in_saturation(tmp_path, corner, vdd, temp, low, high)
     margins = "\n".join(
         f"  let margin = @m.xdut.x{device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x{device}.msky130_fd_pr__nfet_01v8[vdsat]\n"
         f"  echo \"margin {device} $level $&margin\"" for device in ("mtail", "mina_p", "minb_n"))
-    run_deck(tmp_path, HEADROOM.format(models=MODELS, corner=corner, temp=temp, netlist=netlist, vdd=vdd,
+    run_deck(tmp_path, HEADROOM.format(header=fet_header(corner), temp=temp, netlist=netlist, vdd=vdd,
                                        l=tail["l"], w=tail["w"], m=tail["fingers"], positive=low, negative=low,
                                        low=low, high=high, margins=margins))
     margins = re.findall(r"^margin (\S+) (\S+) (\S+)$", (tmp_path / "run.log").read_text(), re.M)
