@@ -4,10 +4,9 @@ import re
 import pytest
 
 from bagrel.circuits.latch import latch_cell
-from bagrel.corners import corner_named
 from bagrel.netlist import write_netlist
 from bagrel.sizing import load_sizing
-from bagrel.spice import MODELS, ROOT, bench_text, corner_header, run_deck
+from bagrel.spice import ROOT, bench_text, run_deck
 
 LEAD_LATCH = ROOT / "tests/cases/lead_latch.spice"
 BENCH = ROOT / "benches/latch_lead.sp"
@@ -19,12 +18,7 @@ BEYOND_NS = TOP_NS + STEP_NS
 
 
 def lead_deck(netlist, extra=""):
-    """The bench on the latch in netlist at tt, with the kit's model files in place of the .lib,
-    which takes most of a run on the stand-in to read."""
-    text = bench_text("latch_lead.sp", netlist, extra)
-    library = f".lib {MODELS} tt"
-    assert text.count(library) == 1
-    return text.replace(library, corner_header(corner_named("tt")))
+    return bench_text("latch_lead.sp", netlist, extra)
 
 
 def lead_run(folder, up, down, wrong=0):
