@@ -261,13 +261,14 @@ def ladder_candidates():
 
 
 def front_deck(corner, start, past, cells, latch):
-    """benches/front.sp at one corner and one step case, with the cells of folder cells."""
+    """benches/front.sp at one corner and one step case, with the cells of folder cells and the run on ideal taps."""
     return corner_deck(FRONT, corner, {
         ".include ../cells/flash4_latch.spice": f".include {Path(latch).resolve()}",
         ".include ../cells/flash4_preamp.spice": f".include {(Path(cells) / 'flash4_preamp.spice').resolve()}",
         ".include ../cells/flash4_ladder.spice": f".include {(Path(cells) / 'flash4_ladder.spice').resolve()}",
         ".param start=-600m": f".param start={start}",
         ".param past=3m": f".param past={past}",
+        ".param ideal=0": ".param ideal=1",
     })
 
 
