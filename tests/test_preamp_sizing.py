@@ -164,8 +164,8 @@ def test_size_refuses_nokit(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("bench, diode", [("preamp.sp", "xbiasp"), ("flash4_preamp_op.sp", "xbias"),
-                                          ("preamp_offset.sp", "xbias"), ("front.sp", "xbiasp_l"),
-                                          ("front.sp", "xbiasp_i")])
+                                          ("preamp_offset.sp", "xbias"), ("common/front_end.sp", "xbiasp"),
+                                          ("common/preamp_cm.sp", "xbias_cm")])
 def test_bench_diode_has_the_sized_fingers(bench, diode):
     fingers = json.loads(SIZING.read_text())["preamp"]["diode_fingers"]
     text = (ROOT / "benches" / bench).read_text()
