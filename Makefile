@@ -10,7 +10,7 @@ CONFIG = signoff/flash4.toml
 TABLES = build/tables/tables.json
 MISMATCH = build/tables/mismatch.json
 
-.PHONY: all tables mismatch size netlist layout opcheck figures rebuilt test check signoff venv clean
+.PHONY: all tables mismatch size netlist layout opcheck figures rebuilt test check signoff characterise venv clean
 
 all: tables mismatch netlist layout
 
@@ -70,6 +70,10 @@ check:
 
 signoff: rebuilt layout
 	signoff run $(CONFIG)
+
+# the design benches over every corner and case, with the front end's second run on ideal taps
+characterise: rebuilt layout
+	signoff run signoff/characterise.toml --only spec
 
 clean:
 	rm -rf build
