@@ -40,20 +40,17 @@ cd d 0 10f
 .control
 set num_threads=1
 
-* supply with the clock stopped low, as the latch tracks
-op
-let common_mode = v(cm)
-let idle = -i(vsup)
-print common_mode idle
-
 tran 10p 60n
 rusage trantime
 let periods = 6
 let half = v(vdd)[0]/2
-print periods half
+let common_mode = v(cm)[0]
+print periods half common_mode
 
-* supply current that clocking adds, with the charge that the clock delivers at each rising
-* edge, which a clock buffer would draw from vdd
+* supply current that clocking adds to that of the settled track phase, with the charge that
+* the clock delivers at each rising edge, which a clock buffer would draw from vdd
+* the operating point cannot serve as the idle latch, since it leaves q and qb at the same level
+meas tran idle avg i(vsup) from=53.5n to=54.9n
 meas tran supply avg i(vsup) from=10n to=60n
 let delivered = -integ(i(vclk))
 foreach edge 15 25 35 45 55

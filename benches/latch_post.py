@@ -69,10 +69,12 @@ def largest_kick_mv(found):
 
 
 def clocked_ua(found):
-    """Supply current that clocking adds over the idle latch, clock charge included."""
+    """Supply current that clocking adds over the settled track phase, clock charge included.
+
+    ngspice gives a source's current into its positive node, so both averages are negative."""
     delivered = sum(needed(found, f"clk_stop_{edge}") - needed(found, f"clk_start_{edge}") for edge in CLOCK_EDGES)
     span = len(CLOCK_EDGES) * PERIOD
-    return (-needed(found, "supply") - needed(found, "idle") + delivered / span) * 1e6
+    return (needed(found, "idle") - needed(found, "supply") + delivered / span) * 1e6
 
 
 def wall_s_per_period(text, periods):

@@ -18,7 +18,7 @@ def measures(**changes):
             found.update({f"q_{node}_{edge}": 0.0, f"qhi_{node}_{edge}": 0.1e-15, f"qlo_{node}_{edge}": -0.1e-15,
                           f"v_{node}_{edge}": 1.2, f"hi_{node}_{edge}": 1.201, f"lo_{node}_{edge}": 1.199})
     # 30 uA idle, 36 uA clocked and 20 fC from the clock at each edge: 6 + 2 uA
-    found.update({"idle": 30e-6, "supply": -36e-6})
+    found.update({"idle": -30e-6, "supply": -36e-6})
     for edge in latch_post.CLOCK_EDGES:
         found.update({f"clk_start_{edge}": 0.0, f"clk_stop_{edge}": 20e-15})
     found.update(changes)
@@ -41,7 +41,7 @@ def test_figures_of_a_clean_log():
 
 # charge at each edge is taken from its own window start, and the clock adds its charge per period
 def test_clocked_current_by_hand():
-    found = measures(idle=25e-6, supply=-40e-6, clk_start_35=5e-15, clk_stop_35=65e-15, clk_stop_55=-10e-15)
+    found = measures(idle=-25e-6, supply=-40e-6, clk_start_35=5e-15, clk_stop_35=65e-15, clk_stop_55=-10e-15)
     delivered = 3 * 20e-15 + 60e-15 - 10e-15
     assert latch_post.clocked_ua(found) == pytest.approx((15e-6 + delivered / 50e-9) * 1e6)
 

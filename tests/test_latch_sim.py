@@ -174,3 +174,21 @@ def test_input_stage_stays_in_saturation(tmp_path, corner, vdd, temp, low, high)
     assert len(margins) == 6
     for device, level, margin in margins:
         assert float(margin) > 0.05, f"{device} at {level} V: {margin} V above saturation"
+
+
+# the sticky stand-in with 20 fF on clk and 4 uA from vdd while clk is high: the clock delivers
+# 20 fF x 1.8 V at each rising edge, 3.6 uA over a 10 ns period, and the load adds 4 uA for the
+# 5 ns that clk is high, 2 uA on average, none of it in the idle window of the track phase
+def test_clocked_current_against_a_hand_calculation(tmp_path):
+    sticky = (ROOT / "tests/cases/sticky_latch.spice").read_text()
+    assert sticky.count(".ends flash4_latch") == 1
+    loaded = sticky.replace(".ends flash4_latch", "cclk clk vss 20f\n"
+                            "bload vdd vss i = (v(clk) > v(vdd)/2) ? 4u : 0\n.ends flash4_latch")
+    stand_in = tmp_path / "clocked_latch.spice"
+    stand_in.write_text(loaded)
+    run_deck(tmp_path, bench_text("latch.sp", stand_in, ".param sticky=0"))
+    figures = subprocess.run(["python3", str(ROOT / "benches/latch_post.py"), str(tmp_path / "run.log")],
+                             capture_output=True, text=True)
+    assert figures.returncode == 0, figures.stderr
+    printed = dict(line.split(" = ") for line in figures.stdout.splitlines())
+    assert float(printed["clocked_ua"]) == pytest.approx(3.6 + 2.0, rel=0.02)
