@@ -382,3 +382,71 @@ edited as stated (not committed).
        again in commit aca169a (``doc/sizing.rst``): 1.40 mA and 709 um², with a least
        margin of 1.79 ns at ss and every decision right. The latch layout is not changed
        yet.
+
+Fourth review: A0 left free and the latch drawn again
+------------------------------------------------------
+
+Front-end runs at ss on copies of the sizing file, with loads of 24.5 to 15 um and with 0.8
+times the tail current, showed that the depth of the overload sets the ladder error, and
+that the remaining wrong decisions are the first drawn latch's. The plan leaves A0 free
+and draws the latch again. The review of that change found the faults below. The first
+step of the change measures the latch where the block operates and brings CI within its
+CPU budget, and the status column gives the run that covers each finding or the step that
+brings its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 28 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Fix
+     - Status
+   * - 17
+     - The block's kickback exceeds the row at ff with the first drawn latch
+     - With eight committed preamplifiers and 15 extracted latches on ideal taps, the
+       input held through 200 ohm and the clock running, the peak at INP is 3.50, 2.56
+       and 4.60 mV at tt, ss and ff, and 2.29 mV at ff with the schematic latch. The
+       budget said about 1 mV.
+     - The redrawn latch carries a charge target of 0.5 fC an edge at each input, and the
+       held-input kick at T_1 and T_15 is read on the front-end bench.
+     - ``benches/front_kick.sp`` with the rows front_kick_inp and front_kick_inn
+       (``doc/sizing.rst``, Held-input kick) misses 4 mV at ff. The charge target comes
+       with the latch drawn again.
+   * - 18
+     - The latches' clocked current puts the block over 2.0 mA at ff
+     - One extracted latch at ff draws 49.3 uA clocked against 30.4 uA stopped, with
+       81.6 fC a period into clk, so 15 latches add 0.41 mA and the block 2.18 mA.
+     - A target of 12 uA a latch from vdd and clk at ff, and tails near 70 uA.
+     - The row latch_clocked_current on ``benches/latch.sp`` (``doc/latch.rst``) misses
+       12 uA at ff. The tail current comes with the preamplifier sized again.
+   * - 19
+     - The overload-depth floor and the latch's input range leave no common mode
+     - Resistive loads need a common mode of at least 1.15 V at ss, where the first drawn
+       latch's conducting inputs leave saturation, and every latch bench ran at
+       ``vdd`` - 0.6 V.
+     - The latch is drawn with its input drains higher, its input range is a target,
+       every latch figure is measured at the preamplifier's common mode, and the sizer
+       holds the common mode between the floor and the latch's ceiling.
+     - Every latch bench takes its common mode from ``benches/common/preamp_cm.sp``, and
+       ``benches/latch_cm.sp`` gives the input range (row latch_cm_headroom, missed at tt
+       and ss, ``doc/latch.rst``). The latch drawn again and the window in the sizer are
+       the next two steps.
+   * - 20
+     - The CI CPU budget cannot hold the benches that the plan needs
+     - The CI run of dfa5411 used 122 min of CPU, over the 100 min that a 2-core machine
+       can give within 60 min, before any block bench.
+     - One front end on the ladder in CI, the full set in a make target of its own, and
+       a CPU budget of 100 min.
+     - ``signoff/flash4.toml`` runs the front end on the ladder alone at ss and the
+       preamplifier margins at ss, ``make characterise`` runs the rest, and the kit is
+       read through its include files. The CI times stand in ``README.md``.
+   * - 21
+     - The ladder's 0.5 mV share does not close for A0 of 3 to 3.5
+     - 0.76 mV at A0 of 3.41 and 0.71 mV at 3.08. Only A0 of 2.76 gets under 0.5 mV, with
+       13 wrong decisions.
+     - The budget carries about 0.8 mV for the ladder and 0.5 mV stays the stretch
+       figure.
+     - The row front_ladder_error stays at 0.5 mV in ``signoff/characterise.toml``. The
+       least overdrive that stays right comes with the preamplifier sized again.

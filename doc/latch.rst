@@ -107,7 +107,10 @@ ff      0.9 to 1.45         91 (tail at 0.9 V), 311 (inputs at 1.45 V)
 The margins are from commit b4ba98f, read from the logs of ``pytest
 tests/test_latch_sim.py -k saturation``. At ss the isolation switches, each carrying the
 input current of its side and the bleed current, hold ``xp`` and ``xn`` near 0.6 V, so
-there the input devices leave saturation not far above the listed range.
+there the input devices leave saturation not far above the listed range. The block needs
+a common mode of at least 1.15 V at ss, above that range, and there the conducting inputs
+are out of saturation (Input common-mode range below). The test still checks only the
+range of this table.
 
 Sizes
 -----
@@ -154,20 +157,44 @@ overlap at the falling edge. The track load sets both the gain and the settling 
 Benches
 -------
 
+Every latch bench drives the inputs around the output common mode of the preamplifiers
+at the corner. ``benches/common/preamp_cm.sp`` holds a copy of the committed
+preamplifier at balance on a supply and bias diode of its own, and its node ``cm`` is
+that copy's output common mode, but never below 1.15 V, the floor that the depth of the
+overload sets at ss. The committed preamplifier gives 1.289 V at tt and 1.559 V at ff,
+and 1.000 V at ss, where the floor applies. The inputs of the latch therefore see the
+levels where the block will use it, and follow the preamplifier when it is sized again.
+
 ``benches/latch.sp`` drives the latch from a 17 kOhm and 40 fF stand-in on each input,
-at a common mode of ``vdd`` - 0.6 V, with 15 mV of difference on both halves, a 100 MHz
-clock and 10 fF on ``d``. The input alternates sign for the first three decisions and is
-then held for two periods of each sign. ``benches/latch_post.py`` reads the log and
-prints the larger clock-to-``d`` delay of the rising and falling decisions, the largest
-charge drawn by one input in one edge window, the largest excursion of a stand-in node
-in one edge window, and the transient time per clock period. A wrong decision voids the
-run. The charge is the peak of the running integral of the input current over the 5 ns
-window after each held edge. The net charge over a window is far smaller, because the
-charge drawn at the falling edge returns as ``xp`` and ``xn`` recover.
+with 15 mV of difference on both halves, a 100 MHz clock and 10 fF on ``d``. The input
+alternates sign for the first three decisions and is then held for two periods of each
+sign. ``benches/latch_post.py`` reads the log and prints the larger clock-to-``d`` delay
+of the rising and falling decisions, the largest charge drawn by one input in one edge
+window, the largest excursion of a stand-in node in one edge window, the clocked supply
+current and the transient time per clock period. A wrong decision voids the run. The
+charge is the peak of the running integral of the input current over the 5 ns window
+after each held edge. The net charge over a window is far smaller, because the charge
+drawn at the falling edge returns as ``xp`` and ``xn`` recover.
+
+The clocked supply current is the mean current from ``vdd`` over the five periods from
+10 ns to 60 ns, less its mean over the settled end of a track phase (53.5 ns to 54.9 ns),
+plus the charge that the clock source delivers in the 5 ns after each rising edge over
+the same five periods. In the block a clock buffer draws that charge from ``vdd``. The
+idle current is not taken from the operating point, because the operating point leaves
+``q`` and ``qb`` at the same level, where the SR latch draws crowbar current (140 uA at
+ff against 29.8 uA in the settled track phase). ``tests/test_latch_sim.py`` checks the
+figure on a stand-in with 20 fF on ``clk`` and a 4 uA load while ``clk`` is high against
+the hand value of 5.6 uA.
 
 ``benches/latch_offset.sp`` finds the input-referred offset of one mismatch sample by a
 clocked bisection of the differential input over ±64 mV, one clock period a step, to
-0.0625 mV. A search that saw only one decision prints no figure, so a run pinned at the
+0.0625 mV. The mismatch samples run with a longest time step of 50 ps and the offset
+without mismatch with 10 ps. On the 80 samples of the two sigma rows the
+50 ps step gave sigmas of 7.297 and 8.985 mV against 7.316 and 8.960 mV, and moved single
+samples by up to 0.44 mV and the mean by -0.06 and -0.09 mV, at a quarter of the run time
+(the 80 decks of the signoff run of dfa5411, run again with the longer step). The
+hysteresis bench keeps 10 ps, since 50 ps read its figure 0.06 to 0.19 mV higher in the
+same comparison. A search that saw only one decision prints no figure, so a run pinned at the
 window edge counts as unmeasured. The result is then confirmed at 3 mV either side,
 each point entered from a period at 32 mV the other way, so that the previous decision
 is the opposite one. If either confirmation decides wrongly, the bench prints 1000 mV,
@@ -192,8 +219,71 @@ larger. ``tests/test_latch_lead.py`` runs the bench on the stand-in
 ``tests/cases/lead_latch.spice``, which reads its input a set lead before each edge, and
 checks the lead of the schematic latch at tt with one plain transient 60 ps to either side.
 
+``benches/latch_cm.sp`` gives the input common-mode range. The halves sit A0 x 37.5 mV
+from balance on opposite sides (123.75 mV for A0 of 3.3), so that ``mina_p`` and
+``minb_n`` conduct, and a DC sweep moves their level from 0.4 V below ``cm`` to ``vdd``
+in 5 mV steps, with ``clk`` low and then high. The extracted cell keeps its nets but not
+its device names, so one finger of the input device in the bench, on the cell's gate,
+``tail`` and drain voltages, gives the saturation voltage. ``benches/latch_cm_post.py``
+takes the least of ``vds - vdsat`` over both devices and both phases and prints it at
+``cm`` (``margin_mv``), the highest level at which it is still 30 mV (``cm_max_v``) and
+that level less ``cm`` (``headroom_mv``). A margin that does not cross 30 mV inside the
+sweep prints -1000 mV. ``tests/test_latch_cm.py`` holds the replica to the direct
+reading of the schematic's devices within 2 mV at tt, ss and ff.
+
 Measured figures
 ----------------
+
+At the preamplifier's common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted latch of commit b4ba98f, unchanged since, at the common mode of
+``benches/common/preamp_cm.sp``, from ``make characterise`` on commit 8c07551
+(``signoff run signoff/characterise.toml --only spec``). The right-hand columns are the
+same latch at ``vdd`` - 0.6 V from the run of b4ba98f described below. The time per
+period is high because the run shared the 8 cores with up to 16 benches at once.
+
+===================================  =======  =======  =======  =========  ======================
+Figure                               tt       ss       ff       Row limit  At vdd - 0.6 V
+===================================  =======  =======  =======  =========  ======================
+common mode (V)                      1.289    1.150    1.559               1.20 / 1.02 / 1.38
+delay_ps                             1183.6   1764.4   808.0    300        1184.6 / 1726.8 / 808.7
+charge_fc                            0.989    1.298    1.011    0.5        0.865 / 1.051 / 0.802
+kick_mv                              18.2     25.8     19.0                15.5 / 20.8 / 14.7
+clocked_ua                           27.9     22.6     30.8     12 at ff   not measured
+hysteresis_mv                        0.50     0.81     0.31     1          0.44 / 0.94 / 0.25
+offset sigma (mV)                    7.59                       12         7.31
+offset sigma, halves apart (mV)      11.76                      12         8.96 at 300 mV
+offset_mv, no mismatch               -2.34    -2.66    -2.66    ±0.3       -2.34 / -2.09 / -2.66
+offset_mv, no mismatch, apart        -2.66    -6.16    -2.66    ±0.3       -2.66 / -3.34 / -2.66
+lead_up_ns                           1.20     1.20     0.86
+lead_down_ns                         1.52     1.56     1.24
+lead_ns                              1.52     1.56     1.24     1.0
+margin_mv at the common mode         104.5    -38.9    124.6
+cm_max_v                             1.377    1.064    1.669
+headroom_mv                          87.8     -85.5    110.2    100
+wall_s_per_period                    1.40     1.07     1.07     1.0        0.55 / 0.69 / 0.67
+===================================  =======  =======  =======  =========  ======================
+
+"Halves apart" is 247.5 mV across half a and -247.5 mV across half b, A0 x 75 mV for A0 of
+3.3 as at an even threshold, where the earlier rows used 300 mV for A0 of 4. The sigmas are
+of 40 samples at tt. A run at 300 mV apart at the new common mode (``signoff sim
+signoff/flash4.toml latch_offset --samples 40 --corner tt --at spread=300m --at
+maxstep=50p`` on the same commit) gave 10.86 mV over 39 samples, and sample 29 was not
+bracketed within ±64 mV.
+
+At the common mode where the block works, the latch misses the delay and charge rows as
+before, and the new rows of clocked current, track lead, offset without mismatch and
+headroom (at tt and ss) as well. At ss its conducting inputs are 39 mV inside triode with the halves
+apart, the offset without mismatch reaches -6.16 mV there, and the headroom above the
+common mode is short at tt and ss. The even-threshold sigma grows from 8.96 to 11.76 mV,
+3.6 mV at the input behind A0 of 3.3, against the 2.7 mV of the offset budget. The charge
+per edge rises by 14% to 24% and the clocked current is 30.8 uA at ff against 12 uA. The
+track lead misses 1.0 ns at every corner, and a step down needs 0.32 to 0.38 ns more than a
+step up, the lean towards d = 1 of finding 16. Delay and hysteresis barely move.
+
+At ``vdd`` - 0.6 V
+~~~~~~~~~~~~~~~~~~
 
 The figures below are from commit b4ba98f, built with ``make rebuilt layout``. The
 extracted ones come from one run of ``signoff run signoff/flash4.toml`` (the signoff step
@@ -302,28 +392,19 @@ confirmation at 3 mV either side could not catch this, because the threshold lie
 Track lead after an overload
 ----------------------------
 
-The figures are from commit f47cf16, from ``signoff sim`` on ``benches/latch_lead.sp``
-with its rows in a copy of ``signoff/flash4.toml``, on the extracted latch and with
-``--schematic``. Each run of 33.5 clock periods took 22 s to 29 s extracted and 11 s to
-20 s on the schematic, run alone on one core.
+The lead figures in the table above come from the run of 8c07551, in which the overload
+swing is that of a resistive load at the bench's common mode, 2 (``vdd`` - ``cm``): 1.022 V at
+tt, 0.940 V at ss and 0.843 V at ff. Each run of 33.5 clock periods took 22 s to 29 s of one
+core extracted and 11 s to 20 s on the schematic, run alone (commit f47cf16, where the ss
+swing was still the preamplifier's own 1.24 V). On the schematic, ``signoff sim
+signoff/flash4.toml latch_lead --schematic`` on commit e067841 gave 0.62, 0.98 and 0.52 ns
+at tt, ss and ff, the same for both signs.
 
-========================  ====  ====  ====  =========
-Figure                    tt    ss    ff    Row limit
-========================  ====  ====  ====  =========
-lead_up_ns, extracted     1.20  1.20  0.86
-lead_down_ns, extracted   1.52  1.56  1.24
-lead_ns, extracted        1.52  1.56  1.24  1.0
-lead_ns, schematic        0.62  0.98  0.52  1.0
-========================  ====  ====  ====  =========
-
-On the schematic both signs gave the same lead at every corner. The extracted latch
-misses the row at every corner, and a step down needs 0.32 ns to 0.38 ns more than a step
-up, which fits its lean towards d = 1. A plain transient of the same waveform with the
-crossing 60 ps either side of each extracted lead decided as expected at every corner.
-
-At ss the preamplifier's own output common mode is 1.0 V, so the overload swing is
-1.24 V, while the inputs are centred on the 1.15 V floor of the fragment. The high input
-then sits at 1.77 V, above the 1.62 V supply.
+The extracted latch misses the row at every corner, and a step down needs 0.32 ns to 0.38 ns
+more than a step up, which fits its lean towards d = 1. A plain transient of the same
+waveform with the crossing 60 ps either side of each extracted lead decided as expected at
+every corner (commit f47cf16, runs outside the repository). At ss the lead did not move
+when the swing went from 1.24 V to 0.94 V.
 
 Memory of the previous decision
 -------------------------------

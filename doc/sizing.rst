@@ -252,9 +252,15 @@ at the rising edge is the ladder's settling alone. The reference reaches the lad
 range to 3 mV past the static threshold of each tap pair, one threshold after the other,
 each case one period at the end and one at the target. It prints the error at each rising
 edge referred to the input over A0 = 4, the decision of the stepped latch on both copies,
-every junction voltage and the static threshold errors. signoff runs it at tt, ss and ff
-from both ends and on both sides (rows front_ladder_error, front_decisions and
-front_tap_threshold).
+every junction voltage and the static threshold errors. The front end is one subcircuit
+in ``benches/common/front_end.sp``. The ideal taps are a second transient of the same deck
+(``ideal=1``), in which sources through 1 mohm hold the odd taps at the ladder's own DC
+voltages, because any ``.if`` in the deck makes ngspice 45 fail on the kit's resistor and
+capacitor models. CI runs ``signoff/flash4.toml``, where the front end runs on the ladder
+alone at ss from both ends and on both sides (rows front_decisions and
+front_tap_threshold). ``make characterise`` runs ``signoff/characterise.toml``, which adds
+tt and ff and the run on ideal taps, and with it the rows front_ladder_error,
+front_decisions_ideal and the other corners of the two CI rows.
 
 Results
 ~~~~~~~
@@ -363,6 +369,40 @@ ff       0.28 (T_11)          0.28 (T_5)           0 (0)                       1
 The wrong decisions at tt all come after the steps from +600 mV to 3 mV below the
 thresholds (T_3, T_4 and T_11), on the ladder only. Six runs shared the 8 cores, which
 made a period slower than in the CI run of 2bd47fe (8.0 to 9.9 s).
+
+Held-input kick
+~~~~~~~~~~~~~~~
+
+``benches/front_kick.sp`` holds the input through 200 ohm at threshold k of the ideal
+source voltages, on the front end of ``benches/common/front_end.sp`` and the ladder, with
+the clock running, and prints the peak deviation of INP and of INN from their sources over
+the last three of six periods. The second and third periods after the start from the
+operating point still lay up to 7% and 2.4% above the settled peak at ss.
+``tests/test_front_kick.py`` holds the deviation against 200 ohm times the current that a
+stand-in preamplifier draws from its inputs.
+
+From ``make characterise`` on commit 8c07551, with the extracted latch of b4ba98f and the
+committed preamplifier:
+
+======  ====================  ====================  =========
+Corner  T_1, INP / INN (mV)   T_15, INP / INN (mV)  Row limit
+======  ====================  ====================  =========
+tt      3.52 / 1.40           1.53 / 3.56           4
+ss      2.57 / 2.08           2.27 / 2.58           4
+ff      4.69 / 1.66           1.66 / 4.75           4
+======  ====================  ====================  =========
+
+The kick misses the 4 mV of the kickback row at ff, at INP with the input held at T_1 and
+at INN at T_15, where the latches' charge per edge reaches about 1.0 fC at the common mode
+of the preamplifiers (``doc/latch.rst``). A period of the front end on the ladder took
+5.5 s to 6.3 s in that run, which shared the 8 cores.
+
+The same run gave the front end's decisions and ladder error, referred over A0 = 4, with
+the ideal taps as a second run. Wrong decisions of 60 on the ladder (on ideal taps) were
+3 (0) at tt, 11 (9) at ss and 0 (0) at ff, and the worst error 0.39 mV at tt (T_15, from
+-600 mV), 2.67 mV at ss (T_5, from +600 mV) and 0.29 mV at ff (T_11, from -600 mV), as in
+the run of aca169a above. At ss the runs on the ladder alone, which CI makes, decided
+exactly as the ladder half of the runs with ideal taps.
 
 Open
 ----
