@@ -38,10 +38,6 @@ VDS_SWEEPS = ((0.0, 0.1, 0.01), (0.15, 1.0, 0.05), (1.2, 2.0, 0.2))
 VGS = sweep_points(VGS_SWEEPS)
 VDS = sweep_points(VDS_SWEEPS)
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
-# each deck sweeps two widths at every VSB, because ngspice spends more per device on a large
-# deck: the tables took 38% less CPU this way than with all twelve widths in a deck for each VSB
-GROUP = 2
-GROUPS = tuple(WIDTHS[start:start + GROUP] for start in range(0, len(WIDTHS), GROUP))
 LINEAR_VDS = 0.1
 
 # ngspice names of the operating point quantities, stored as positive magnitudes in the
@@ -62,19 +58,19 @@ def probe(kind, width, length, quantity):
     return f"@m.{instance(width, length)}.m{MODELS[kind]}[{quantity}]"
 
 
-def sweep_deck(kind, corner, widths):
-    """One deck that sweeps the given widths and every length of one kind at one corner, at each VSB."""
+def sweep_deck(kind, corner, width):
+    """One deck that sweeps every length of one kind at one finger width and one corner, at each VSB.
+
+    A deck holds one width, because ngspice spends more time per device and point on a deck of
+    many devices."""
     sign = 1 if kind == "nfet" else -1
-    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}, W = {', '.join(f'{width:g}' for width in widths)} um",
+    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}, W = {width:g} um",
              fet_header(corner.process),
              f".temp {corner.temp:g}",
              "vg g 0 0", "vd d 0 0", "vb b 0 0"]
-    for width in widths:
-        for length in LENGTHS:
-            lines.append(f"{instance(width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}")
+    lines += [f"{instance(width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}" for length in LENGTHS]
 
-    probes = [probe(kind, width, length, quantity)
-              for width in widths for length in LENGTHS for quantity in QUANTITIES]
+    probes = [probe(kind, width, length, quantity) for length in LENGTHS for quantity in QUANTITIES]
     lines += [".control", "set filetype=binary"]
     lines += [f"save {' '.join(probes[start:start + 40])}" for start in range(0, len(probes), 40)]
     for number, body in enumerate(VSB):
@@ -89,14 +85,14 @@ def sweep_deck(kind, corner, widths):
     return "\n".join(lines)
 
 
-def build_part(kind, corner, widths, folder):
-    """Run the sweep of some widths of one kind at one corner in folder, and return its arrays."""
+def build_part(kind, corner, width, folder):
+    """Run the sweep of one kind at one width and one corner in folder, and return its arrays."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    run_ngspice(folder, sweep_deck(kind, corner, widths), timeout=1800)
+    run_ngspice(folder, sweep_deck(kind, corner, width), timeout=1800)
 
-    shape = (len(widths), len(LENGTHS), len(VSB), len(VDS), len(VGS))
+    shape = (len(LENGTHS), len(VSB), len(VDS), len(VGS))
     arrays = {quantity: numpy.full(shape, numpy.nan, dtype=numpy.float32) for quantity in QUANTITIES}
     for number in range(len(VSB)):
         gate_offset = 0
@@ -108,24 +104,23 @@ def build_part(kind, corner, widths, folder):
                 raw = folder / f"part_{number}_{gate}_{drain}.raw"
                 vectors = read_raw(raw)
                 for quantity in QUANTITIES:
-                    for i, width in enumerate(widths):
-                        for j, length in enumerate(LENGTHS):
-                            name = probe(kind, width, length, quantity)
-                            if name not in vectors:
-                                raise RuntimeError(f"{raw}: no vector {name}")
-                            values = vectors[name]
-                            if values.size != drain_points * gate_points:
-                                raise RuntimeError(f"{raw}: {name} has {values.size} points, "
-                                                   f"not {drain_points} x {gate_points}")
-                            values = values.reshape(drain_points, gate_points)
-                            if quantity in ("cgs", "cgd"):
-                                values = -values
-                            elif quantity in ("id", "vth", "vdsat"):
-                                values = numpy.abs(values)
-                            if quantity in PER_WIDTH:
-                                values = values / width
-                            arrays[quantity][i, j, number, drain_offset:drain_offset + drain_points,
-                                             gate_offset:gate_offset + gate_points] = values
+                    for index, length in enumerate(LENGTHS):
+                        name = probe(kind, width, length, quantity)
+                        if name not in vectors:
+                            raise RuntimeError(f"{raw}: no vector {name}")
+                        values = vectors[name]
+                        if values.size != drain_points * gate_points:
+                            raise RuntimeError(f"{raw}: {name} has {values.size} points, "
+                                               f"not {drain_points} x {gate_points}")
+                        values = values.reshape(drain_points, gate_points)
+                        if quantity in ("cgs", "cgd"):
+                            values = -values
+                        elif quantity in ("id", "vth", "vdsat"):
+                            values = numpy.abs(values)
+                        if quantity in PER_WIDTH:
+                            values = values / width
+                        arrays[quantity][index, number, drain_offset:drain_offset + drain_points,
+                                         gate_offset:gate_offset + gate_points] = values
                 raw.unlink()
                 drain_offset += drain_points
             gate_offset += gate_points
@@ -137,25 +132,24 @@ def table_name(kind, corner_name):
 
 
 def build_tables(out, corners, workers):
-    """Every kind at every corner, one run folder and one ngspice thread for each group of widths."""
+    """Every kind at every corner, one run folder and one ngspice thread for each width."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(kind, corner, group) for corner, kinds in corners for kind in kinds for group in range(len(GROUPS))]
+    jobs = [(kind, corner, width) for corner, kinds in corners for kind in kinds for width in WIDTHS]
     start = time.monotonic()
 
     def job(entry):
-        kind, corner, group = entry
-        folder = out / "runs" / f"{kind}_{corner.name}_w{group}"
-        return kind, corner.name, group, build_part(kind, corner, GROUPS[group], folder)
+        kind, corner, width = entry
+        folder = out / "runs" / f"{kind}_{corner.name}_w{WIDTHS.index(width)}"
+        return kind, corner.name, width, build_part(kind, corner, width, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
         parts = list(pool.map(job, jobs))
 
     done = []
     for kind, name in dict.fromkeys((kind, name) for kind, name, _, _ in parts):
-        found = {group: arrays for part_kind, part_name, group, arrays in parts if (part_kind, part_name) == (kind, name)}
-        arrays = {quantity: numpy.concatenate([found[group][quantity] for group in range(len(GROUPS))], axis=0)
-                  for quantity in QUANTITIES}
+        found = {width: arrays for part_kind, part_name, width, arrays in parts if (part_kind, part_name) == (kind, name)}
+        arrays = {quantity: numpy.stack([found[width][quantity] for width in WIDTHS]) for quantity in QUANTITIES}
         if any(numpy.isnan(values).any() for values in arrays.values()):
             raise RuntimeError(f"{kind} at {name}: the sweeps left part of the table empty")
         numpy.savez(out / table_name(kind, name), **arrays)
