@@ -58,51 +58,53 @@ def probe(kind, width, length, quantity):
     return f"@m.{instance(width, length)}.m{MODELS[kind]}[{quantity}]"
 
 
-def sweep_deck(kind, corner, number):
-    """One deck that sweeps every width and length of one device kind at one corner and one VSB."""
+def sweep_deck(kind, corner, width):
+    """One deck that sweeps every length of one kind at one finger width and one corner, at each VSB.
+
+    A deck holds one width, because ngspice spends more time per device and point on a deck of
+    many devices."""
     sign = 1 if kind == "nfet" else -1
-    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}, VSB = {VSB[number]:g} V",
+    lines = [f"gm/ID sweep of {MODELS[kind]} at {corner.name}, W = {width:g} um",
              fet_header(corner.process),
              f".temp {corner.temp:g}",
-             "vg g 0 0", "vd d 0 0", f"vb b 0 {-sign * VSB[number]:g}"]
-    for width in WIDTHS:
-        for length in LENGTHS:
-            lines.append(f"{instance(width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}")
+             "vg g 0 0", "vd d 0 0", "vb b 0 0"]
+    lines += [f"{instance(width, length)} d g 0 b {MODELS[kind]} L={length:g} W={width:g}" for length in LENGTHS]
 
-    probes = [probe(kind, width, length, quantity)
-              for width in WIDTHS for length in LENGTHS for quantity in QUANTITIES]
+    probes = [probe(kind, width, length, quantity) for length in LENGTHS for quantity in QUANTITIES]
     lines += [".control", "set filetype=binary"]
     lines += [f"save {' '.join(probes[start:start + 40])}" for start in range(0, len(probes), 40)]
-    for gate, (gate_start, gate_stop, gate_step) in enumerate(VGS_SWEEPS):
-        for drain, (drain_start, drain_stop, drain_step) in enumerate(VDS_SWEEPS):
-            lines += [f"dc vg {sign * gate_start:g} {sign * gate_stop:g} {sign * gate_step:g}"
-                      f" vd {sign * drain_start:g} {sign * drain_stop:g} {sign * drain_step:g}",
-                      f"write part_{gate}_{drain}.raw",
-                      "destroy all"]
+    for number, body in enumerate(VSB):
+        lines.append(f"alter vb dc = {-sign * body:g}")
+        for gate, (gate_start, gate_stop, gate_step) in enumerate(VGS_SWEEPS):
+            for drain, (drain_start, drain_stop, drain_step) in enumerate(VDS_SWEEPS):
+                lines += [f"dc vg {sign * gate_start:g} {sign * gate_stop:g} {sign * gate_step:g}"
+                          f" vd {sign * drain_start:g} {sign * drain_stop:g} {sign * drain_step:g}",
+                          f"write part_{number}_{gate}_{drain}.raw",
+                          "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def build_slice(kind, corner, number, folder):
-    """Run the sweep of one kind at one corner and one VSB in folder, and return its arrays."""
+def build_part(kind, corner, width, folder):
+    """Run the sweep of one kind at one width and one corner in folder, and return its arrays."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    run_ngspice(folder, sweep_deck(kind, corner, number), timeout=1800)
+    run_ngspice(folder, sweep_deck(kind, corner, width), timeout=1800)
 
-    shape = (len(WIDTHS), len(LENGTHS), len(VDS), len(VGS))
+    shape = (len(LENGTHS), len(VSB), len(VDS), len(VGS))
     arrays = {quantity: numpy.full(shape, numpy.nan, dtype=numpy.float32) for quantity in QUANTITIES}
-    gate_offset = 0
-    for gate, gate_sweep in enumerate(VGS_SWEEPS):
-        gate_points = len(sweep_points([gate_sweep]))
-        drain_offset = 0
-        for drain, drain_sweep in enumerate(VDS_SWEEPS):
-            drain_points = len(sweep_points([drain_sweep]))
-            raw = folder / f"part_{gate}_{drain}.raw"
-            vectors = read_raw(raw)
-            for quantity in QUANTITIES:
-                for i, width in enumerate(WIDTHS):
-                    for j, length in enumerate(LENGTHS):
+    for number in range(len(VSB)):
+        gate_offset = 0
+        for gate, gate_sweep in enumerate(VGS_SWEEPS):
+            gate_points = len(sweep_points([gate_sweep]))
+            drain_offset = 0
+            for drain, drain_sweep in enumerate(VDS_SWEEPS):
+                drain_points = len(sweep_points([drain_sweep]))
+                raw = folder / f"part_{number}_{gate}_{drain}.raw"
+                vectors = read_raw(raw)
+                for quantity in QUANTITIES:
+                    for index, length in enumerate(LENGTHS):
                         name = probe(kind, width, length, quantity)
                         if name not in vectors:
                             raise RuntimeError(f"{raw}: no vector {name}")
@@ -117,11 +119,11 @@ def build_slice(kind, corner, number, folder):
                             values = numpy.abs(values)
                         if quantity in PER_WIDTH:
                             values = values / width
-                        arrays[quantity][i, j, drain_offset:drain_offset + drain_points,
+                        arrays[quantity][index, number, drain_offset:drain_offset + drain_points,
                                          gate_offset:gate_offset + gate_points] = values
-            raw.unlink()
-            drain_offset += drain_points
-        gate_offset += gate_points
+                raw.unlink()
+                drain_offset += drain_points
+            gate_offset += gate_points
     return arrays
 
 
@@ -130,26 +132,24 @@ def table_name(kind, corner_name):
 
 
 def build_tables(out, corners, workers):
-    """Every kind at every corner, one run folder and one ngspice thread for each VSB."""
+    """Every kind at every corner, one run folder and one ngspice thread for each width."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = [(kind, corner, number) for corner, kinds in corners for kind in kinds for number in range(len(VSB))]
+    jobs = [(kind, corner, width) for corner, kinds in corners for kind in kinds for width in WIDTHS]
     start = time.monotonic()
 
     def job(entry):
-        kind, corner, number = entry
-        folder = out / "runs" / f"{kind}_{corner.name}_vsb{number}"
-        return kind, corner.name, number, build_slice(kind, corner, number, folder)
+        kind, corner, width = entry
+        folder = out / "runs" / f"{kind}_{corner.name}_w{WIDTHS.index(width)}"
+        return kind, corner.name, width, build_part(kind, corner, width, folder)
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
-        slices = list(pool.map(job, jobs))
+        parts = list(pool.map(job, jobs))
 
     done = []
-    for kind, name in dict.fromkeys((kind, name) for kind, name, _, _ in slices):
-        parts = {number: arrays for part_kind, part_name, number, arrays in slices
-                 if (part_kind, part_name) == (kind, name)}
-        arrays = {quantity: numpy.stack([parts[number][quantity] for number in range(len(VSB))], axis=2)
-                  for quantity in QUANTITIES}
+    for kind, name in dict.fromkeys((kind, name) for kind, name, _, _ in parts):
+        found = {width: arrays for part_kind, part_name, width, arrays in parts if (part_kind, part_name) == (kind, name)}
+        arrays = {quantity: numpy.stack([found[width][quantity] for width in WIDTHS]) for quantity in QUANTITIES}
         if any(numpy.isnan(values).any() for values in arrays.values()):
             raise RuntimeError(f"{kind} at {name}: the sweeps left part of the table empty")
         numpy.savez(out / table_name(kind, name), **arrays)
