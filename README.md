@@ -18,7 +18,16 @@ cores, 9 of them in the preamplifier's model search on one core. `make figures` 
 
 `make test` needs the tools of the chip machine on PATH: ngspice, Magic, Netgen, KLayout and
 `signoff`, with the SKY130 kit in $PDK_ROOT. `.ci/run` installs the Python packages into
-.venv and calls `make test`.
+.venv and calls `make test`. On a fresh clone of commit d645cb5, `.ci/run` held to two
+cores (`taskset -c 0,1`) used 50.7 min of CPU, user and system together, and ended after
+28.7 min. The budget is 100 min of CPU, so that CI ends within 60 min on a 2-core machine.
+
+CI runs the design benches of `signoff/flash4.toml`, in which the preamplifier's margins
+and the front end run at ss only and the front end runs on the ladder alone. `make
+characterise` runs `signoff/characterise.toml`, which adds the other corners, the front
+end's second run on ideal taps and the ladder error. It took 106 min of CPU and 21 min on 8
+cores at commit 8c07551. The latch's figures at the preamplifier's common mode in
+doc/latch.rst and the held-input kick in doc/sizing.rst come from that run.
 
 ## Sign-off
 
