@@ -296,8 +296,8 @@ bench of commit 78d2d48, which does not use the first decision of the search.
 
 At an even threshold the input is 75 mV from the threshold of either neighbouring
 preamplifier, so their outputs sit near +A0 x 75 mV and -A0 x 75 mV, about 300 mV each.
-The row ``latch_offset_even_sigma`` puts half a at +300 mV and half b at -300 mV
-(``spread`` = 300 mV). Its figures, marked "halves at +-300 mV", come from ``signoff sim
+At that commit the row ``latch_offset_even_sigma`` put half a at +300 mV and half b at
+-300 mV (``spread`` = 300 mV). It now uses 247.5 mV, for A0 of 3.3. Its figures, marked "halves at +-300 mV", come from ``signoff sim
 signoff/flash4.toml latch_offset --samples 40 --corner tt --at spread=300m`` and the same
 with ``--samples 0`` (and with ``--schematic``) on the same extraction and the bench of
 78d2d48. The plan and the third review put the halves about 170 mV apart, which

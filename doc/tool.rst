@@ -11,10 +11,15 @@ gm/ID tables
 
 ``bagrel tables`` (``make tables``) writes one table a device kind and corner to
 ``build/tables``, with an index ``tables.json`` that records the grid, the corners and the
-build time. A table is built from one ngspice deck for each VSB, which holds one instance of
-the device for every width and length on the grid, all on common gate, drain and body
-sources, so the model library is read once a deck. Each deck runs nested DC sweeps of VGS
-and VDS and writes the saved operating point quantities to binary raw files. Jobs run on up
+build time. A table is built from one ngspice deck for each finger width, which holds one
+instance of the device for every length on the grid, all on common gate, drain and body
+sources, and steps the body through every VSB. ngspice spends more time on each device and
+point in a large deck. Decks of two widths took 572 s of CPU for all tables against 921 s
+for one deck of every width at each VSB (commit 9d760fc, ``bagrel tables --workers 3``), and
+the build of one width a deck took 73.5 s on 8 cores in the CI run of d645cb5. Each deck runs nested
+DC sweeps of VGS and VDS at each VSB and writes the saved operating point quantities to
+binary raw files. The kit's transistor models are read through its include files, which
+load in about 0.3 s where the ``.lib`` section takes 6 s to 11 s, with the same results. Jobs run on up
 to ``--workers`` threads, each one ngspice process on one thread in its own run folder
 under ``build/tables/runs``.
 
@@ -224,8 +229,10 @@ Mismatch
 --------
 
 The sizing tool takes the threshold and current factor mismatch of nfet_01v8 and
-pfet_01v8 from fits over finger width and length. ``bagrel mismatch`` measures them in the
-``tt_mm`` section of the kit's ``sky130.lib.spice`` and writes the points and the fits to
+pfet_01v8 from fits over finger width and length. ``bagrel mismatch`` measures them on the
+kit's tt include files with ``MC_MM_SWITCH=1``, the content of the ``tt_mm`` section of
+``sky130.lib.spice`` without its legacy cells, which draws the same deviations for the same
+``.option seed``, and writes the points and the fits to
 ``build/tables/mismatch.json``. ``load_mismatch`` in ``bagrel/mismatch.py`` reads that file
 and returns ``sigma_vt(kind, w, l, fingers)`` in mV and ``sigma_beta(kind, w, l, fingers)``
 in %. Extraction sees every finger as its own device with its own draw, so the fit is
@@ -382,8 +389,8 @@ Operating point deck
 The deck of a cell is ``benches/CELL_op.sp`` unless ``--bench`` names another. It must
 contain exactly one ``.lib`` line, one ``.include`` line, one ``.param vdd=`` line and an
 instance ``xdut`` of the cell with all of its ports, and no ``.control`` block. For each
-corner the command sets the ``.lib`` line to the kit's library and the corner's process
-section, points the ``.include`` line at the given netlist and sets ``vdd`` to the corner's
+corner the command replaces the ``.lib`` line by the corner's model files, with resistors
+and capacitors at the corner's own passive corner, points the ``.include`` line at the given netlist and sets ``vdd`` to the corner's
 supply. It then appends its own control block, which sets the temperature, runs ``op`` and
 prints the voltage of every net and every device's ``id`` and ``gm`` with 12 digits. The
 print default of 6 digits leaves steps of 10 uV on nets near the supply, which is too
