@@ -50,6 +50,8 @@ def run_opcheck(args):
 def run_size(args):
     if args.part == "ladder":
         from .ladder import command
+    elif args.part == "latch":
+        from .latch import command
     else:
         from .preamp import command
     if args.report is None:
@@ -96,13 +98,14 @@ def main(argv=None):
     opcheck.add_argument("--corner", action="append", help="corner name, repeatable; default every corner")
     opcheck.set_defaults(run=run_opcheck)
 
-    size = commands.add_parser("size", help="the preamplifier or the ladder sized for least area")
+    size = commands.add_parser("size", help="the latch, the preamplifier or the ladder sized for least area")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--latch", default="build/extracted/flash4_latch.spice",
                       help="latch netlist whose inputs load the preamplifier; default the extracted one")
     size.add_argument("--limits", default="signoff/flash4.limits.toml")
     size.add_argument("--folder", default="build/size")
-    size.add_argument("--part", choices=("preamp", "ladder"), default="preamp")
+    size.add_argument("--part", choices=("latch", "preamp", "ladder"), default="preamp")
+    size.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="bench runs at once")
     size.add_argument("--preamp", default="cells/flash4_preamp.spice",
                       help="preamplifier netlist on the ladder's taps in the front-end bench")
     size.add_argument("--report", help="default doc/sizing_PART.rst")

@@ -28,8 +28,11 @@ xdut vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
 bdrain_a drain_a 0 v=v(xdut.xp)
 bdrain_b drain_b 0 v=v(xdut.xn)
 bsource source 0 v=v(xdut.tail)
-xrep_a drain_a tpa source 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
-xrep_b drain_b tnb source 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1
+.param replica_w=2 replica_l=0.5
+xrep_a drain_a tpa source 0 sky130_fd_pr__nfet_01v8 L={replica_l} W={replica_w} m=1 ad={0.29*replica_w}
++ as={0.29*replica_w} pd={2*(replica_w+0.29)} ps={2*(replica_w+0.29)} mult=1
+xrep_b drain_b tnb source 0 sky130_fd_pr__nfet_01v8 L={replica_l} W={replica_w} m=1 ad={0.29*replica_w}
++ as={0.29*replica_w} pd={2*(replica_w+0.29)} ps={2*(replica_w+0.29)} mult=1
 
 .control
 set num_threads=1
