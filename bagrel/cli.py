@@ -47,6 +47,11 @@ def run_opcheck(args):
     return command(args)
 
 
+def run_coupling(args):
+    from .coupling import command
+    return command(args)
+
+
 def run_size(args):
     if args.part == "ladder":
         from .ladder import command
@@ -95,6 +100,12 @@ def main(argv=None):
     opcheck.add_argument("--limits", default="signoff/flash4.limits.toml")
     opcheck.add_argument("--corner", action="append", help="corner name, repeatable; default every corner")
     opcheck.set_defaults(run=run_opcheck)
+
+    coupling = commands.add_parser("coupling", help="wiring capacitance of each mirror pair of the latch, side by side")
+    coupling.add_argument("netlist", nargs="?", default="build/extracted/flash4_latch.spice")
+    coupling.add_argument("--limit", type=float, default=1.0, metavar="PERCENT",
+                          help="largest difference of a pair in percent of its mean; default 1")
+    coupling.set_defaults(run=run_coupling)
 
     size = commands.add_parser("size", help="the preamplifier or the ladder sized for least area")
     size.add_argument("--tables", default="build/tables")
