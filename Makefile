@@ -24,9 +24,13 @@ mismatch: $(MISMATCH)
 $(MISMATCH): bagrel/mismatch.py
 	$(BAGREL) mismatch --out build/tables
 
-# the preamplifier sized against the extracted latch, then the ladder on the front end; each
-# exits 1 and leaves its part of the sizing file alone while no candidate meets every constraint
-size: $(TABLES) $(MISMATCH) layout
+# the latch on its benches after extraction, the preamplifier against the extracted latch, then
+# the ladder on the front end; each exits 1 and leaves its part of the sizing file alone while
+# no candidate meets every constraint
+size: $(TABLES) $(MISMATCH)
+	$(BAGREL) size --part latch
+	$(BAGREL) netlist --out cells
+	$(BAGREL) layout --gds build/gds --lef build/lef
 	signoff extract $(CONFIG) flash4_latch
 	$(BAGREL) size --part preamp
 	$(BAGREL) netlist --out cells
@@ -67,6 +71,8 @@ check:
 	$(BAGREL) opcheck cells/flash4_latch.spice
 	$(BAGREL) opcheck cells/flash4_preamp.spice
 	signoff run $(CONFIG)
+	signoff extract $(CONFIG) flash4_latch
+	$(BAGREL) coupling build/extracted/flash4_latch.spice
 
 signoff: rebuilt layout
 	signoff run $(CONFIG)

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -238,6 +239,9 @@ def screened(tables_folder, folder, limits=None):
 def post_module(name):
     """A bench's post script of benches/, loaded as a module."""
     path = ROOT / "benches" / f"{name}.py"
+    # the post scripts import each other from their own folder
+    if str(path.parent) not in sys.path:
+        sys.path.insert(0, str(path.parent))
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
