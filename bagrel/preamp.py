@@ -12,6 +12,7 @@ import numpy
 from .corners import Corner, load_corners
 from .gmid import VGS, load_tables
 from .mismatch import load_mismatch
+from .search import least_area
 from .spice import ROOT, corner_deck, corner_header, run_deck, run_ngspice
 
 # block figures that the preamplifier works to
@@ -437,12 +438,6 @@ def candidates():
                             for switches in (SWITCHES if way != "pole" else (0,)):
                                 for gain in GAINS:
                                     yield Candidate(way, length, finger, fingers, diodes, tails, switches, gain)
-
-
-def least_area(evaluated):
-    """The feasible candidate of least area, the first of equal ones; None when none is feasible."""
-    feasible = [candidate for candidate in evaluated if not candidate.failed]
-    return min(feasible, key=lambda candidate: candidate.area) if feasible else None
 
 
 def size_preamp(tables_folder, latch, folder, limits=None, latch_tail=2, workers=3):
