@@ -31,17 +31,25 @@ DELAY_MAX_PS = 900.0
 CHARGE_MAX_FC = 0.5
 CLOCKED_MAX_UA = 12.0
 HYSTERESIS_MAX_MV = 1.0
+SIGMA_MAX_MV = 12.0
+
+# offset samples at tt, as the latch_offset_sigma rows draw them
+SAMPLES = 40
+SPREADS = {"odd": "0", "even": "247.5m"}
 
 # the search
 INPUT_WIDTHS = (0.7, 1.0, 1.5, 2.0)
 INPUT_LENGTHS = (0.35, 0.5)
 SWITCH_WIDTHS = (0.84, 1.26, 1.68, 2.1)
-REGEN_WIDTHS = (1.0, 1.5, 2.0)
+REGEN_WIDTHS = (1.0, 2.0)
+PULL_WIDTHS = (0.42, 1.0)
 LOAD_LENGTHS = (0.15, 0.3)
 BENCHED_MAX = 12
 
 # every device not set by a candidate; the unpaired ones have two fingers, one each side of
-# the layout's axis
+# the layout's axis. The clock inverters are fast, because a slow clkb or clkd leaves the
+# input drains without a path while the switches change over, which tripled the charge per
+# edge on the schematic
 TEMPLATE = {
     "mtail": {"w": 2.0, "l": 1.0, "fingers": 2},
     "mina_p": {"w": 2.0, "l": 0.5, "fingers": 2},
@@ -60,11 +68,11 @@ TEMPLATE = {
     "mreg_nn": {"w": 2.0, "l": 0.3, "fingers": 1},
     "mreg_pp": {"w": 1.0, "l": 0.15, "fingers": 1},
     "mreg_pn": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mhead_p": {"w": 2.0, "l": 0.15, "fingers": 1},
-    "mhead_n": {"w": 2.0, "l": 0.15, "fingers": 1},
-    "mreset_p": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mreset_n": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mfoot": {"w": 1.0, "l": 0.15, "fingers": 4},
+    "mhead_p": {"w": 1.0, "l": 0.15, "fingers": 1},
+    "mhead_n": {"w": 1.0, "l": 0.15, "fingers": 1},
+    "mreset_p": {"w": 0.42, "l": 0.15, "fingers": 1},
+    "mreset_n": {"w": 0.42, "l": 0.15, "fingers": 1},
+    "mfoot": {"w": 1.0, "l": 0.15, "fingers": 2},
     "msr_pq1": {"w": 0.42, "l": 0.15, "fingers": 1},
     "msr_pq2": {"w": 0.42, "l": 0.15, "fingers": 1},
     "msr_nq1": {"w": 1.0, "l": 0.15, "fingers": 1},
@@ -77,14 +85,15 @@ TEMPLATE = {
     "mout_n": {"w": 1.0, "l": 0.15, "fingers": 1},
     "mdum_p": {"w": 2.0, "l": 0.15, "fingers": 1},
     "mdum_n": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mclk_p": {"w": 0.42, "l": 1.0, "fingers": 2},
+    "mclk_p": {"w": 0.42, "l": 0.15, "fingers": 2},
     "mclk_n": {"w": 0.42, "l": 0.15, "fingers": 2},
     "mdly_p": {"w": 0.5, "l": 0.15, "fingers": 2},
-    "mdly_n": {"w": 0.42, "l": 1.0, "fingers": 2},
+    "mdly_n": {"w": 0.42, "l": 0.15, "fingers": 2},
 }
 INPUTS = ("mina_p", "mina_n", "minb_p", "minb_n")
 SWITCHES = ("miso_p", "miso_n", "mdump_p", "mdump_n")
 REGENERATING = ("mreg_np", "mreg_nn")
+PULLING = ("mreg_pp", "mreg_pn")
 LOADS = ("mload_p", "mload_n")
 
 COMMON_MODE = """preamplifier output common mode at {name}
@@ -115,6 +124,7 @@ class LatchCandidate:
     input_length: float
     switch_width: float
     regen_width: float
+    pull_width: float
     load_length: float
     area: float = math.nan
     figures: dict = field(default_factory=dict)
@@ -129,6 +139,8 @@ class LatchCandidate:
             sizes[name].update(w=self.switch_width)
         for name in REGENERATING:
             sizes[name].update(w=self.regen_width)
+        for name in PULLING:
+            sizes[name].update(w=self.pull_width)
         for name in LOADS:
             sizes[name].update(l=self.load_length)
         return sizes
@@ -139,8 +151,9 @@ def latch_candidates():
         for length in INPUT_LENGTHS:
             for switch in SWITCH_WIDTHS:
                 for regen in REGEN_WIDTHS:
-                    for load in LOAD_LENGTHS:
-                        yield LatchCandidate(width, length, switch, regen, load)
+                    for pull in PULL_WIDTHS:
+                        for load in LOAD_LENGTHS:
+                            yield LatchCandidate(width, length, switch, regen, pull, load)
 
 
 def drawn_area(candidate):
@@ -334,6 +347,41 @@ def printed_signed(output, name, deck):
     raise RuntimeError(f"{deck}: no {name} printed")
 
 
+def sample_text(corner, netlist, spread, seed):
+    """The offset bench at corner with mismatch drawn from seed, the halves spread apart."""
+    text = corner_deck(ROOT / "benches/latch_offset.sp", corner, {
+        INCLUDE: f".include {netlist}", ".param spread=0": f".param spread={spread}",
+        ".param maxstep=10p": ".param maxstep=50p", ".param MC_MM_SWITCH=0": ".param MC_MM_SWITCH=1"})
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def sample_sigmas(netlist, corner, folder, workers, samples=SAMPLES):
+    """Sigma in mV of the offset over samples at an odd and an even threshold; None where a sample printed none."""
+    jobs = [(threshold, seed) for threshold in SPREADS for seed in range(1, samples + 1)]
+
+    def one(job):
+        threshold, seed = job
+        run = Path(folder) / f"{threshold}{seed:03d}"
+        try:
+            output = run_ngspice(run, sample_text(corner, netlist, SPREADS[threshold], seed), timeout=1800)
+            return printed_signed(output, "offset_mv", run / "deck.sp")
+        except RuntimeError:
+            return None
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        offsets = list(pool.map(one, jobs))
+    sigmas = {}
+    for threshold in SPREADS:
+        values = [value for (name, _), value in zip(jobs, offsets) if name == threshold]
+        if any(value is None for value in values) or len(values) < 2:
+            sigmas[threshold] = None
+            continue
+        mean = sum(values) / len(values)
+        sigmas[threshold] = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return sigmas
+
+
 def bench_misses(figures):
     """The limits that the bench figures miss, by corner and run; a run not made is a miss."""
     missed = []
@@ -344,7 +392,7 @@ def bench_misses(figures):
             missed.append(f"{run} {name} not measured at {corner}")
         return value
 
-    for corner in figures:
+    for corner in [name for name in figures if name != "sigma"]:
         charge = need(corner, "latch", "charge_fc")
         if charge is not None and charge > CHARGE_MAX_FC:
             missed.append(f"charge {charge:.2f} fC at {corner}")
@@ -372,6 +420,13 @@ def bench_misses(figures):
     for corner in ("tt", "ss", "ff"):
         if corner not in figures:
             missed.append(f"not run at {corner}")
+    if "sigma" in figures:
+        for threshold in SPREADS:
+            sigma = figures["sigma"].get(threshold)
+            if sigma is None:
+                missed.append(f"offset sigma at an {threshold} threshold not measured")
+            elif sigma > SIGMA_MAX_MV:
+                missed.append(f"offset sigma {sigma:.2f} mV at an {threshold} threshold")
     return missed
 
 
@@ -408,12 +463,16 @@ def bench_candidate(candidate, index, corners, folder, workers):
     if [miss for miss in slow if "not run" not in miss]:
         return bench_misses(bench)
     run(["tt", "ff"])
+    if bench_misses(bench):
+        return bench_misses(bench)
+    bench["sigma"] = sample_sigmas(netlist, by_name["tt"], folder / "samples", workers)
     return bench_misses(bench)
 
 
 def describe(candidate):
     return (f"inputs 2 x {candidate.input_width:g}/{candidate.input_length:g} um, switches "
-            f"{candidate.switch_width:g}/0.15 um, regenerating nfets {candidate.regen_width:g}/0.3 um, "
+            f"{candidate.switch_width:g}/0.15 um, regenerating nfets {candidate.regen_width:g}/0.3 um and "
+            f"pfets {candidate.pull_width:g}/0.15 um, "
             f"track loads 0.42/{candidate.load_length:g} um")
 
 
@@ -444,6 +503,12 @@ def constraint_rows(candidate):
               ("delay at 15 mV (ps)", "latch", "delay_ps", ".0f", DELAY_MAX_PS, -1, ("ss",)),
               ("track lead (ns)", "lead", "lead_ns", ".2f", LEAD_MAX_NS, -1, ("ss",)),
               ("clocked current (uA)", "latch", "clocked_ua", ".1f", CLOCKED_MAX_UA, -1, ("ff",)))
+    sigma = bench.get("sigma", {})
+    for threshold in SPREADS:
+        value = sigma.get(threshold)
+        rows.append((f"offset sigma, {threshold} threshold, {SAMPLES} samples at tt (mV)",
+                     "n/a" if value is None else f"{value:.2f}", f"<= {SIGMA_MAX_MV:g}",
+                     "" if value is None else f"{SIGMA_MAX_MV - value:+.2f}"))
     for label, run, name, form, limit, sense, where in checks:
         for corner in where:
             value = bench.get(corner, {}).get(run, {}).get(name)
