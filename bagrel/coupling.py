@@ -153,7 +153,8 @@ def couplings(path):
 
 
 def mirror_table(found, pairs=PAIRS, others=OTHERS):
-    """A row for each mirror pair and other net, then one for the coupling between the pair's own nodes."""
+    """A row for each mirror pair and other net, one for the coupling between the pair's own nodes, and
+    two for each pair against each later pair."""
     missing = [net for pair in pairs for net in pair if net not in found.nets]
     missing += [net for net in others if net not in found.nets and net not in missing]
     if missing:
@@ -164,11 +165,17 @@ def mirror_table(found, pairs=PAIRS, others=OTHERS):
         for other in others:
             rows.append(Row(node, other, mirror, other, found.between(node, other), found.between(mirror, other)))
         rows.append(Row(node, mirror, mirror, node, found.between(node, mirror), found.between(mirror, node)))
+
+    # each pair against the later pairs, whose mirror images swap sides as well
+    for index, (node, mirror) in enumerate(pairs):
+        for first, second in pairs[index + 1:]:
+            rows.append(Row(node, first, mirror, second, found.between(node, first), found.between(mirror, second)))
+            rows.append(Row(node, second, mirror, first, found.between(node, second), found.between(mirror, first)))
     return rows
 
 
 def worst(rows, limit):
-    compared = [row for row in rows if row.status(limit) != "floor"]
+    compared = [row for row in rows if row.status(limit) != "floor" and (row.value or row.mirror_value)]
     return max(compared, key=lambda row: abs(row.difference), default=None)
 
 

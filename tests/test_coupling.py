@@ -36,7 +36,7 @@ def test_mirrored_case_passes_with_every_pair_equal(capsys):
     code, out, _ = run(capsys, CASES / "coupling_mirrored.spice")
     assert code == 0
     statuses = [line.split()[-1] for line in table_rows(out)]
-    assert len(statuses) == 18 and set(statuses) == {"ok"}
+    assert len(statuses) == 24 and set(statuses) == {"ok"}
 
 
 @pytest.mark.parametrize("case, code, status", [("coupling_past.spice", 1, "FAIL"),
@@ -163,7 +163,8 @@ def test_netlist_with_every_pair_below_the_floor_fails(capsys, tmp_path):
     path.write_text(text.replace("e-15", "e-18").replace("e-16", "e-19"))
     code, out, err = run(capsys, path)
     assert code == 1
-    assert set(line.split()[-1] for line in table_rows(out)) == {"floor"}
+    # the pairs between pairs without any coupling are zero on both sides, which compares nothing
+    assert set(line.split()[-1] for line in table_rows(out)) == {"floor", "ok"}
     assert "nothing was compared" in err
 
 
@@ -176,3 +177,12 @@ def test_negative_limit_fails(capsys):
 def test_table_states_the_floor(capsys):
     _, out, _ = run(capsys, CASES / "coupling_mirrored.spice")
     assert any("below 0.01 fF is printed as floor and not held to the limit" in line for line in out)
+
+
+def test_a_regenerating_node_against_the_latch_output_is_compared_with_its_mirror(capsys, tmp_path):
+    path = tmp_path / "crossed.spice"
+    path.write_text((CASES / "coupling_mirrored.spice").read_text().replace("Cw34 ln qb 9e-16", "Cw34 ln qb 8e-16"))
+    code, out, _ = run(capsys, path)
+    assert code == 1
+    assert any(line.split() == ["lp", "to", "q", "0.90000", "ln", "to", "qb", "0.80000", "+11.76", "%", "FAIL"]
+               for line in out.splitlines())

@@ -39,4 +39,6 @@ Cw29 vdd qb 1.4e-15
 Cw30 ln lp 3e-15
 Cw31 xn xp 2.5e-16
 Cw32 q qb 4.5e-15
+Cw33 lp q 9e-16
+Cw34 ln qb 9e-16
 .ends flash4_latch
