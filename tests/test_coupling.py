@@ -185,4 +185,4 @@ def test_a_regenerating_node_against_the_latch_output_is_compared_with_its_mirro
     code, out, _ = run(capsys, path)
     assert code == 1
     assert any(line.split() == ["lp", "to", "q", "0.90000", "ln", "to", "qb", "0.80000", "+11.76", "%", "FAIL"]
-               for line in out.splitlines())
+               for line in out)
