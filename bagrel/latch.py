@@ -38,13 +38,13 @@ SAMPLES = 40
 SPREADS = {"odd": "0", "even": "247.5m"}
 
 # the search
-INPUT_WIDTHS = (0.7, 1.0, 1.5, 2.0)
+INPUT_WIDTHS = (1.0, 1.5, 2.0)
 INPUT_LENGTHS = (0.35, 0.5)
-SWITCH_WIDTHS = (0.84, 1.26, 1.68, 2.1)
-REGEN_WIDTHS = (1.0, 2.0)
+SWITCH_WIDTHS = (0.84, 1.26, 1.68)
+REGENERATORS = ((2.0, 0.15), (3.0, 0.15), (2.0, 0.3))
 PULL_WIDTHS = (0.42, 1.0)
 LOAD_LENGTHS = (0.15, 0.3)
-BENCHED_MAX = 12
+BENCHED_MAX = 30
 
 # every device not set by a candidate; the unpaired ones have two fingers, one each side of
 # the layout's axis. The clock inverters are fast, because a slow clkb or clkd leaves the
@@ -124,6 +124,7 @@ class LatchCandidate:
     input_length: float
     switch_width: float
     regen_width: float
+    regen_length: float
     pull_width: float
     load_length: float
     area: float = math.nan
@@ -138,7 +139,7 @@ class LatchCandidate:
         for name in SWITCHES:
             sizes[name].update(w=self.switch_width)
         for name in REGENERATING:
-            sizes[name].update(w=self.regen_width)
+            sizes[name].update(w=self.regen_width, l=self.regen_length)
         for name in PULLING:
             sizes[name].update(w=self.pull_width)
         for name in LOADS:
@@ -150,10 +151,10 @@ def latch_candidates():
     for width in INPUT_WIDTHS:
         for length in INPUT_LENGTHS:
             for switch in SWITCH_WIDTHS:
-                for regen in REGEN_WIDTHS:
+                for regen, regen_length in REGENERATORS:
                     for pull in PULL_WIDTHS:
                         for load in LOAD_LENGTHS:
-                            yield LatchCandidate(width, length, switch, regen, pull, load)
+                            yield LatchCandidate(width, length, switch, regen, regen_length, pull, load)
 
 
 def drawn_area(candidate):
@@ -471,7 +472,7 @@ def bench_candidate(candidate, index, corners, folder, workers):
 
 def describe(candidate):
     return (f"inputs 2 x {candidate.input_width:g}/{candidate.input_length:g} um, switches "
-            f"{candidate.switch_width:g}/0.15 um, regenerating nfets {candidate.regen_width:g}/0.3 um and "
+            f"{candidate.switch_width:g}/0.15 um, regenerating nfets {candidate.regen_width:g}/{candidate.regen_length:g} um and "
             f"pfets {candidate.pull_width:g}/0.15 um, "
             f"track loads 0.42/{candidate.load_length:g} um")
 

@@ -132,7 +132,7 @@ def test_bench_stops_at_its_limit_with_nothing_chosen():
 
 
 def test_candidate_sizes_are_a_full_latch_that_the_sizing_check_takes(tmp_path):
-    sizes = latch.LatchCandidate(1.0, 0.35, 1.68, 1.5, 0.42, 0.15).sizes()
+    sizes = latch.LatchCandidate(1.0, 0.35, 1.68, 1.5, 0.3, 0.42, 0.15).sizes()
     cell = latch_cell(sizes)
     assert {device.name for device in cell.devices} == set(latch.TEMPLATE)
     assert sizes["miso_n"]["w"] == sizes["mdump_p"]["w"] == 1.68
@@ -146,7 +146,7 @@ def test_input_margin_falls_with_the_common_mode_and_rises_with_the_switch():
     narrow = latch.switch_level(table, 0.42, 10e-6, 1.62)
     wide = latch.switch_level(table, 1.68, 10e-6, 1.62)
     assert wide > narrow + 0.1
-    entry = latch.LatchCandidate(2.0, 0.5, 1.68, 2.0, 1.0, 0.3)
+    entry = latch.LatchCandidate(2.0, 0.5, 1.68, 2.0, 0.3, 1.0, 0.3)
     low, _ = latch.input_margin(table, entry, 1.15 + latch.APART, wide)
     high, _ = latch.input_margin(table, entry, 1.25 + latch.APART, wide)
     assert low > high
@@ -157,7 +157,7 @@ def test_input_margin_of_the_first_latch_against_its_bench():
     # -38.9 mV at the common mode of 1.150 V
     table = load_tables(TABLES).table("nfet", "ss")
     drain = latch.switch_level(table, 0.42, latch.TAIL_CURRENT / 2 + latch.BLEED_CURRENT, 1.62)
-    margin, _ = latch.input_margin(table, latch.LatchCandidate(2.0, 0.5, 0.42, 2.0, 1.0, 0.3), 1.15 + latch.APART, drain)
+    margin, _ = latch.input_margin(table, latch.LatchCandidate(2.0, 0.5, 0.42, 2.0, 0.3, 1.0, 0.3), 1.15 + latch.APART, drain)
     assert -0.060 < margin < -0.025
 
 
@@ -167,7 +167,7 @@ def test_input_capacitance_of_the_model_against_an_ac_run(tmp_path):
     corner = next(corner for corner in load_corners() if corner.name == "tt")
     measured = preamp.measure_loads(corner, ROOT / "cells/flash4_latch.spice", tmp_path)
     sizes = load_sizing(ROOT / "design/flash4.sizing.json")["latch"]
-    entry = latch.LatchCandidate(sizes["mina_p"]["w"], sizes["mina_p"]["l"], sizes["miso_p"]["w"], 2.0, 1.0, 0.3)
+    entry = latch.LatchCandidate(sizes["mina_p"]["w"], sizes["mina_p"]["l"], sizes["miso_p"]["w"], 2.0, 0.3, 1.0, 0.3)
     table = load_tables(TABLES).table("nfet", "tt")
     drain = latch.switch_level(table, sizes["miso_p"]["w"], latch.TAIL_CURRENT / 2 + latch.BLEED_CURRENT, 1.8)
     _, point = latch.input_margin(table, entry, 1.2, drain)
@@ -203,9 +203,9 @@ def test_missing_tables_fail_with_a_clear_error(tmp_path, capsys):
 
 def test_the_common_mode_replica_follows_the_candidate():
     deck = (ROOT / "benches/latch_cm.sp").read_text()
-    for line in latch.replica_lines(latch.LatchCandidate(1.0, 0.35, 1.68, 1.5, 0.42, 0.15)):
+    for line in latch.replica_lines(latch.LatchCandidate(1.0, 0.35, 1.68, 1.5, 0.3, 0.42, 0.15)):
         assert deck.count(line) == 1
-    replaced = latch.replica_lines(latch.LatchCandidate(1.0, 0.35, 1.68, 1.5, 0.42, 0.15))
+    replaced = latch.replica_lines(latch.LatchCandidate(1.0, 0.35, 1.68, 1.5, 0.3, 0.42, 0.15))
     assert list(replaced.values()) == [".param replica_w=1 replica_l=0.35"]
 
 
