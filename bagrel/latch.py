@@ -41,7 +41,7 @@ SPREADS = {"odd": "0", "even": "247.5m"}
 INPUT_WIDTHS = (1.0, 1.5, 2.0)
 INPUT_LENGTHS = (0.35, 0.5)
 SWITCH_WIDTHS = (0.84, 1.26, 1.68)
-REGENERATORS = ((2.0, 0.15), (3.0, 0.15), (2.0, 0.3))
+REGENERATORS = ((1.5, 0.15), (2.0, 0.15), (3.0, 0.15), (2.0, 0.3))
 PULL_WIDTHS = (0.42, 1.0)
 LOAD_LENGTHS = (0.15, 0.3)
 BENCHED_MAX = 30
@@ -68,11 +68,11 @@ TEMPLATE = {
     "mreg_nn": {"w": 2.0, "l": 0.3, "fingers": 1},
     "mreg_pp": {"w": 1.0, "l": 0.15, "fingers": 1},
     "mreg_pn": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mhead_p": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mhead_n": {"w": 1.0, "l": 0.15, "fingers": 1},
+    "mhead_p": {"w": 0.42, "l": 0.15, "fingers": 1},
+    "mhead_n": {"w": 0.42, "l": 0.15, "fingers": 1},
     "mreset_p": {"w": 0.42, "l": 0.15, "fingers": 1},
     "mreset_n": {"w": 0.42, "l": 0.15, "fingers": 1},
-    "mfoot": {"w": 1.0, "l": 0.15, "fingers": 2},
+    "mfoot": {"w": 0.5, "l": 0.15, "fingers": 2},
     "msr_pq1": {"w": 0.42, "l": 0.15, "fingers": 1},
     "msr_pq2": {"w": 0.42, "l": 0.15, "fingers": 1},
     "msr_nq1": {"w": 1.0, "l": 0.15, "fingers": 1},
@@ -81,10 +81,10 @@ TEMPLATE = {
     "msr_pb2": {"w": 0.42, "l": 0.15, "fingers": 1},
     "msr_nb1": {"w": 1.0, "l": 0.15, "fingers": 1},
     "msr_nb2": {"w": 0.64, "l": 0.15, "fingers": 1},
-    "mout_p": {"w": 2.0, "l": 0.15, "fingers": 1},
-    "mout_n": {"w": 1.0, "l": 0.15, "fingers": 1},
-    "mdum_p": {"w": 2.0, "l": 0.15, "fingers": 1},
-    "mdum_n": {"w": 1.0, "l": 0.15, "fingers": 1},
+    "mout_p": {"w": 1.0, "l": 0.15, "fingers": 1},
+    "mout_n": {"w": 0.5, "l": 0.15, "fingers": 1},
+    "mdum_p": {"w": 1.0, "l": 0.15, "fingers": 1},
+    "mdum_n": {"w": 0.5, "l": 0.15, "fingers": 1},
     "mclk_p": {"w": 0.42, "l": 0.15, "fingers": 2},
     "mclk_n": {"w": 0.42, "l": 0.15, "fingers": 2},
     "mdly_p": {"w": 0.5, "l": 0.15, "fingers": 2},
