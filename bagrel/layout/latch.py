@@ -1,11 +1,15 @@
 from .mirror import draw_mirrored
 
+# rows from the bottom, each listed from the cell's side to the axis
 PLAN = {
-    "left": {
-        "nfet": ["mina_p", "minb_p", "mtail", "mbleed_p", "mdump_p", "mdum_n", "msr_nq2", "msr_nq1", "miso_p", "mreg_np",
-                 "mfoot"],
-        "pfet": ["mdum_p", "msr_pq2", "msr_pq1", "mload_p", "mreset_p", "mreg_pp", "mhead_p"],
-    },
+    "rows": [
+        {"kind": "nfet", "front": "up", "left": ["minb_p", "mina_p", "mbleed_p"], "axis": "mtail"},
+        {"kind": "nfet", "front": "up",
+         "left": ["msr_nq1", "mdum_n", "msr_nq2", "mdly_n", "mclk_n", "mdump_p", "miso_p", "mreg_np"],
+         "axis": "mfoot"},
+        {"kind": "pfet", "front": "down",
+         "left": ["mdum_p", "msr_pq1", "msr_pq2", "mdly_p", "mhead_p", "mclk_p", "mload_p", "mreset_p", "mreg_pp"]},
+    ],
     "mirror": {
         "mina_p": "mina_n", "minb_p": "minb_n", "mdump_p": "mdump_n", "mbleed_p": "mbleed_n", "miso_p": "miso_n",
         "msr_nq1": "msr_nb1", "msr_nq2": "msr_nb2", "mreg_np": "mreg_nn",
@@ -13,14 +17,7 @@ PLAN = {
         "mhead_p": "mhead_n", "mreset_p": "mreset_n",
         "mdum_p": "mout_p", "mdum_n": "mout_n",
     },
-    "split": ["mtail", "mfoot"],
     "crossing": [("lp", "ln"), ("q", "qb")],
-    "quiet": ["xp", "tpa", "tpb"],
-    "noisy": ["clk", "clkb", "clkd", "foot"],
-    "end": {
-        "nfet": ["mclk_n", "mdly_n"],
-        "pfet": ["mclk_p", "mdly_p"],
-    },
 }
 
 
