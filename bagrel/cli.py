@@ -117,6 +117,8 @@ def main(argv=None):
     size.add_argument("--folder", default="build/size")
     size.add_argument("--part", choices=("latch", "preamp", "ladder"), default="preamp")
     size.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="bench runs at once")
+    size.add_argument("--closest", action="store_true",
+                      help="latch only: write the benched candidate closest to every constraint when none meets them")
     size.add_argument("--preamp", default="cells/flash4_preamp.spice",
                       help="preamplifier netlist on the ladder's taps in the front-end bench")
     size.add_argument("--report", help="default doc/sizing_PART.rst")

@@ -124,6 +124,17 @@ def test_bench_runs_in_order_of_area_until_one_passes(order):
     assert benched[0].missed == ["delay 950 ps at ss"]
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_closest_has_the_fewest_misses_then_the_least_area(order):
+    pool = [candidate(300.0), candidate(250.0), candidate(200.0)]
+    pool[0].missed = ["delay 950 ps at ss"]
+    pool[1].missed = ["delay 950 ps at ss"]
+    pool[2].missed = ["delay 950 ps at ss", "not run at tt", "not run at ff"]
+    pool = [pool[index] for index in order]
+    assert latch.closest(pool).area == 250.0
+    assert latch.closest([]) is None
+
+
 def test_bench_stops_at_its_limit_with_nothing_chosen():
     chosen, benched = bench_in_order([candidate(1.0), candidate(2.0)], lambda entry, index: ["miss"], limit=1)
     assert chosen is None and len(benched) == 1
