@@ -44,6 +44,7 @@ SWITCH_WIDTHS = (0.84, 1.26, 1.68)
 REGENERATORS = ((1.5, 0.15), (2.0, 0.15), (3.0, 0.15), (2.0, 0.3))
 PULL_WIDTHS = (0.42, 1.0)
 LOAD_LENGTHS = (0.15, 0.3)
+FOOT_WIDTHS = (0.5, 1.0)
 BENCHED_MAX = 30
 
 # every device not set by a candidate; the unpaired ones have two fingers, one each side of
@@ -127,6 +128,7 @@ class LatchCandidate:
     regen_length: float
     pull_width: float
     load_length: float
+    foot_width: float = 0.5
     area: float = math.nan
     figures: dict = field(default_factory=dict)
     failed: list = field(default_factory=list)
@@ -144,6 +146,7 @@ class LatchCandidate:
             sizes[name].update(w=self.pull_width)
         for name in LOADS:
             sizes[name].update(l=self.load_length)
+        sizes["mfoot"].update(w=self.foot_width)
         return sizes
 
 
@@ -154,7 +157,8 @@ def latch_candidates():
                 for regen, regen_length in REGENERATORS:
                     for pull in PULL_WIDTHS:
                         for load in LOAD_LENGTHS:
-                            yield LatchCandidate(width, length, switch, regen, regen_length, pull, load)
+                            for foot in FOOT_WIDTHS:
+                                yield LatchCandidate(width, length, switch, regen, regen_length, pull, load, foot)
 
 
 def drawn_area(candidate):
@@ -474,7 +478,7 @@ def describe(candidate):
     return (f"inputs 2 x {candidate.input_width:g}/{candidate.input_length:g} um, switches "
             f"{candidate.switch_width:g}/0.15 um, regenerating nfets {candidate.regen_width:g}/{candidate.regen_length:g} um and "
             f"pfets {candidate.pull_width:g}/0.15 um, "
-            f"track loads 0.42/{candidate.load_length:g} um")
+            f"track loads 0.42/{candidate.load_length:g} um, foot 2 x {candidate.foot_width:g}/0.15 um")
 
 
 def table_lines(header, rows):

@@ -26,35 +26,54 @@ met1 bar height             0.26
 column and track pitch      0.40
 ==========================  ==========
 
-Rows and channel
-----------------
+Rows and strips
+---------------
 
-``bagrel/layout/rows.py`` places a row of nfets over a substrate tap and a row of pfets
-under a well tap, facing each other across a routing channel. Every terminal that is not
-tied to its row's rail rises on met2 in a column to a met1 track of its net in the
-channel. Columns sit on a 0.40 um grid. Where an nfet column and a pfet column share a
-grid position with different nets, the nfet net's track must lie two levels below the
-pfet net's, and the tracks are packed level by level by the left-edge rule under those
-constraints. A pfet slot moves right until the constraints have no cycle.
+``bagrel/layout/strips.py`` draws a row of transistors whose fingers share source and
+drain columns in diffusion strips. Neighbouring devices share a column where their nets
+meet, also between devices of unequal width, whose shared contacts then stay in the wider
+diffusion. Gates are contacted on poly heads on one side of the row, the row's front, and
+rise on li. The tap strip with its rail lies behind the row. Every terminal that is not
+tied to the row's rail rises on met2 in a column to a met1 track of its net in the channel
+in front of the row. A bar of met1 along a row carries a net that most of its devices share
+(``tail``, ``foot``, ``hp`` in the latch). ``bagrel/layout/channel.py`` packs the channel's
+tracks level by level, and ``bagrel/layout/routing.py`` takes a net that two channels need
+through a shared column.
 
 Mirrored cells
 --------------
 
 ``bagrel/layout/mirror.py`` draws a cell whose matched pairs must see equal wiring. The
-left half holds one device of each pair and half the fingers of each split device, and
-its mirror image about the axis gives the other side. Nets that cross the axis as a
-cross-coupled pair (``lp``, ``ln`` and ``q``, ``qb`` in the latch) take levels of their
-own with empty levels around them, and change places at a crossover on the axis. There
-one net of the pair climbs on met2 and the other bridges over it on met3, which is the
-only unequal piece of the core. Unpaired devices sit in an end block to the right, 1.5 um
-away from the core. ``tests/test_mirror.py`` checks that the diffusion, poly, met1 and
-met2 of the core equal their mirror image outside the crossovers.
+left half holds one device of each pair and half the fingers of each device without a
+partner, and its mirror image about the axis gives the other side. A device without a
+partner must therefore have an even finger count, and the generator refuses an odd one.
+Nets that cross the axis as a cross-coupled pair change places at a crossover on the axis
+(``bagrel/layout/crossover.py``), where one net runs on met2 and the other on met1. The
+met1 net carries a small pad that balances its coupling against the met2 net's, and other
+columns keep clear of the axis and of the crossovers. ``tests/test_mirror.py`` checks that
+every shape outside the crossovers equals its mirror image.
 
 The latch
 ---------
 
-``bagrel/layout/latch.py`` lists the halves of ``flash4_latch``: the input devices, the
-shared tail and foot, the switches, the regenerating pair and the SR latch in the core,
-the output driver on ``qb`` mirrored by an equal driver on ``q``, and the two clock
-inverters in the end block. The layout passes signoff's DRC, LVS, extraction and LEF
-checks.
+``bagrel/layout/latch.py`` places ``flash4_latch`` in three rows about two channels, each
+row listed from the cell's side to the axis:
+
+=====================  =====  ===========================================================
+Row                    Kind   Devices
+=====================  =====  ===========================================================
+bottom                 nfet   ``minb``, ``mina``, ``mbleed``, ``mtail`` on the axis
+channel A                     ``xp``, ``xn``, the inputs, ``vbn``, the crossings of
+                              ``clkb`` and ``clkd``
+middle                 nfet   ``msr_nq1``, ``mdum_n``, ``msr_nq2``, ``mdly_n``, ``mclk_n``,
+                              ``mdump``, ``miso``, ``mreg_n``, ``mfoot`` on the axis
+channel B                     the clocks, then the crossovers of ``lp`` and ``ln`` and of
+                              ``q`` and ``qb`` on the axis
+top                    pfet   ``mdum_p``, ``msr_pq1``, ``msr_pq2``, ``mdly_p``, ``mhead``,
+                              ``mclk_p``, ``mload``, ``mreset``, ``mreg_pp``
+=====================  =====  ===========================================================
+
+No clock track crosses the axis in channel B. ``clk`` crosses on the poly head of
+``mfoot``, and ``clkb`` and ``clkd`` cross in channel A. The cell passes signoff's DRC,
+LVS, extraction and LEF checks. ``bagrel coupling`` reads its extraction and compares each
+coupling of ``lp``, ``xp`` and ``q`` with its mirror image (``doc/latch.rst``).
