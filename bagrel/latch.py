@@ -41,9 +41,12 @@ SPREADS = {"odd": "0", "even": "247.5m"}
 INPUT_WIDTHS = (1.0, 1.5, 2.0)
 INPUT_LENGTHS = (0.35, 0.5)
 SWITCH_WIDTHS = (0.84, 1.26, 1.68)
-REGENERATORS = ((1.5, 0.15), (2.0, 0.15), (3.0, 0.15), (2.0, 0.3))
+# the 1.5/0.15 um regenerating nfets and the 0.15 um track loads are left out, since every one
+# of the 30 candidates of the first search with them missed the delay, and with the short loads
+# the offset too, at ss
+REGENERATORS = ((2.0, 0.15), (3.0, 0.15))
 PULL_WIDTHS = (0.42, 1.0)
-LOAD_LENGTHS = (0.15, 0.3)
+LOAD_LENGTHS = (0.3,)
 FOOT_WIDTHS = (0.5, 1.0)
 BENCHED_MAX = 30
 
@@ -463,9 +466,11 @@ def bench_candidate(candidate, index, corners, folder, workers):
             for (corner, name), values in zip(jobs, pool.map(one, jobs)):
                 bench.setdefault(corner.name, {})[name] = values
 
+    # tt and ff follow when ss misses at most one limit, so that the closest candidate has
+    # figures at every corner
     run(["ss"])
     slow = bench_misses({"ss": bench["ss"]})
-    if [miss for miss in slow if "not run" not in miss]:
+    if len([miss for miss in slow if "not run" not in miss]) > 1:
         return bench_misses(bench)
     run(["tt", "ff"])
     if bench_misses(bench):
