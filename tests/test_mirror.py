@@ -5,9 +5,11 @@ import klayout.db as kdb
 import pytest
 
 from bagrel.circuits.latch import latch_cell
+from bagrel.layout.canvas import Canvas, new_layout
 from bagrel.layout.latch import PLAN
-from bagrel.layout.crossover import CROSSOVER_REACH, block_options
-from bagrel.layout.mirror import check_plan, draw_mirrored, pair_nets
+from bagrel.layout.crossover import CROSSOVER, CROSSOVER_REACH, block_options, draw_crossover, preferred_stacks
+from bagrel.layout.mirror import check_plan, draw_mirrored, pair_nets, row_of
+from bagrel.layout.routing import left_half
 from bagrel.layout.tech import LAYERS
 from bagrel.sizing import load_sizing
 
@@ -134,8 +136,94 @@ def test_body_off_the_row_rail_is_refused(cell):
 
 def test_block_options_start_with_the_stacked_pairs_and_end_with_each_pair_alone():
     options = block_options([("lp", "ln"), ("q", "qb")])
-    assert options[0] == [{"lp": 0, "ln": 1, "qb": 2, "q": 3}]
+    assert options[0] == [{"q": 0, "qb": 1, "lp": 2, "ln": 3}]
+    assert [blocks[0] for blocks in options[:4]] == preferred_stacks([("lp", "ln"), ("q", "qb")])
     assert all(len(blocks) == 1 for blocks in options[:64])
     assert [{"lp": 0, "ln": 1}, {"q": 0, "qb": 1}] in options
     assert all(len(blocks) == 2 for blocks in options[64:])
+    assert options[-1] == [{"ln": 0, "lp": 2}, {"qb": 0, "q": 2}]
     assert block_options([]) == [[]]
+
+
+@pytest.mark.parametrize("beside", [("lp", "qb"), ("qb", "lp"), ("ln", "q")])
+def test_preferred_stacks_meet_with_the_beside_nets_or_their_partners(beside):
+    stacks = preferred_stacks([("lp", "ln"), ("q", "qb")], beside)
+    assert stacks == [{"q": 0, "qb": 1, "lp": 2, "ln": 3}, {"qb": 0, "q": 1, "ln": 2, "lp": 3}]
+    assert block_options([("lp", "ln"), ("q", "qb")], beside)[:2] == [[stack] for stack in stacks]
+
+
+def test_preferred_stacks_without_beside_take_every_way_up():
+    stacks = preferred_stacks([("lp", "ln"), ("q", "qb")])
+    assert len(stacks) == 4
+    assert all({stack["q"], stack["qb"]} == {0, 1} for stack in stacks)
+
+
+def test_beside_nets_must_both_cross_the_axis(cell):
+    with pytest.raises(ValueError, match="do not both cross the axis"):
+        draw_mirrored(cell, dict(PLAN, beside=("lp", "xp")))
+
+
+@pytest.mark.parametrize("case", ["committed", "switches", "fingers"])
+def test_latch_stacks_q_under_lp_with_lp_beside_qb(case):
+    cell = latch_cell(latch_sizes(case))
+    partner = pair_nets(cell, PLAN["mirror"])
+    rows = [row_of(cell, spec, PLAN, partner, True) for spec in PLAN["rows"]]
+    channels, _ = left_half(cell, PLAN, rows, partner)
+    levels = next(channel for channel in channels if channel.crossing).levels
+    assert max(levels["q"], levels["qb"]) + 1 == min(levels["lp"], levels["ln"])
+    at = {levels[net]: net for net in ("lp", "ln", "q", "qb")}
+    meeting = {at[min(levels["lp"], levels["ln"])], at[max(levels["q"], levels["qb"])]}
+    assert meeting in ({"lp", "qb"}, {"ln", "q"})
+
+
+def joined(layout, top, points):
+    """Which of the named points on met1 share a net through met1, via and met2."""
+    met1 = list(kdb.Region(top.shapes(layout.layer(*LAYERS["met1"]))).merged().each())
+    met2 = list(kdb.Region(top.shapes(layout.layer(*LAYERS["met2"]))).merged().each())
+    group = list(range(len(met1) + len(met2)))
+
+    def root(index):
+        while group[index] != index:
+            index = group[index]
+        return index
+
+    for via in kdb.Region(top.shapes(layout.layer(*LAYERS["via"]))).each():
+        centre = via.bbox().center()
+        ones = [index for index, polygon in enumerate(met1) if polygon.inside(centre)]
+        twos = [len(met1) + index for index, polygon in enumerate(met2) if polygon.inside(centre)]
+        for index in ones + twos:
+            group[root(index)] = root((ones + twos)[0])
+    found = {}
+    for name, (x, y) in points.items():
+        point = kdb.Point(int(round(x / layout.dbu)), int(round(y / layout.dbu)))
+        found[name] = root(next(index for index, polygon in enumerate(met1) if polygon.inside(point)))
+    return found
+
+
+@pytest.mark.parametrize("number", [0, 1])
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_crossover_joins_each_left_track_to_the_other_level_at_the_right(number, mirrored):
+    layout = new_layout()
+    top = layout.create_cell("crossover")
+    canvas = Canvas(layout, top)
+    draw_crossover(canvas, number, 0.0, 0.4, mirrored)
+    for y in (0.0, 0.4):
+        canvas.box("met1", -2.0, y - 0.07, -CROSSOVER, y + 0.07)
+        canvas.box("met1", CROSSOVER, y - 0.07, 2.0, y + 0.07)
+    nets = joined(layout, top, {"left low": (-1.9, 0.0), "left high": (-1.9, 0.4),
+                                "right low": (1.9, 0.0), "right high": (1.9, 0.4)})
+    assert nets["left low"] == nets["right high"]
+    assert nets["left high"] == nets["right low"]
+    assert nets["left low"] != nets["left high"]
+
+
+@pytest.mark.parametrize("number", [0, 1])
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_crossover_differs_from_its_mirror_image_only_where_the_nets_overlap(number, mirrored):
+    layout = new_layout()
+    top = layout.create_cell("crossover")
+    draw_crossover(Canvas(layout, top), number, 0.0, 0.4, mirrored)
+    flip = kdb.Trans(kdb.Trans.M90, kdb.Vector(0, 0))
+    for name, most in (("met1", 0.08), ("met2", 0.08), ("via", 0.0)):
+        shapes = kdb.Region(top.shapes(layout.layer(*LAYERS[name]))).merged()
+        assert (shapes ^ shapes.transformed(flip)).area() * layout.dbu ** 2 <= most + 1e-9, name

@@ -18,6 +18,10 @@ PLAN = {
         "mdum_p": "mout_p", "mdum_n": "mout_n",
     },
     "crossing": [("lp", "ln"), ("q", "qb")],
+    # q rises as lp falls, so a track of lp beside q kicks against a change of decision. The
+    # extracted latch showed 0.4 to 1.1 mV of hysteresis with lp beside q, 0.13 to 0.25 mV
+    # with lp beside qb
+    "beside": ("lp", "qb"),
 }
 
 

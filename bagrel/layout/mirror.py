@@ -153,6 +153,9 @@ def draw_mirrored(cell, plan):
     for own, other in crossing:
         if partner.get(own) != other:
             raise ValueError(f"{own} and {other} are not a pair")
+    beside = plan.get("beside", ())
+    if not set(beside) <= {net for pair in crossing for net in pair}:
+        raise ValueError(f"{' and '.join(beside)} do not both cross the axis")
     rows = [row_of(cell, spec, plan, partner, bool(crossing)) for spec in plan["rows"]]
     channels, assigned = left_half(cell, plan, rows, partner)
     half_width = snap(max(-strip.left for row in rows for strip in row.strips) + EDGE)
@@ -172,11 +175,12 @@ def draw_mirrored(cell, plan):
     draw_straps(plain, rows, origins, half_width)
     mirror_shapes(layout, top)
 
-    # crossovers on the axis
+    # crossovers on the axis, the first net of each pair on met2 where the pair overlaps
     for channel in channels:
-        pairs = sorted(sorted(channel.levels[net] for net in pair) for pair in channel.crossing)
-        for number, (low, high) in enumerate(pairs):
-            draw_crossover(plain, number, channel.y(low), channel.y(high))
+        pairs = sorted((channel.levels[own], channel.levels[other]) for own, other in channel.crossing)
+        for number, (own, other) in enumerate(pairs):
+            low, high = sorted((own, other))
+            draw_crossover(plain, number, channel.y(low), channel.y(high), mirrored=own > other)
 
     # taps, rails, implants and wells across the cell
     for row, canvas in zip(rows, canvases):

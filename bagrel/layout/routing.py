@@ -2,7 +2,7 @@
 
 from . import tech as t
 from .channel import REACH, Channel, Conflict, Pin, assign_levels, riser_constraints, track_spans
-from .crossover import CROSSOVER, GUARD, MARGIN, PASS, ZONE, block_options
+from .crossover import CROSSOVER, GUARD, MARGIN, PASS, ZONE, block_options, preferred_stacks
 from .mos import snap
 from .strips import RAILS, choose_contacts, place
 
@@ -134,7 +134,7 @@ def left_half(cell, plan, rows, partner):
         try:
             for number, channel in enumerate(channels):
                 channel.pins = [pin for pin in pins if pin.channel == number]
-                fill(channel, {net for where, net in reach if where == number})
+                fill(channel, {net for where, net in reach if where == number}, plan.get("beside"))
         except Conflict as conflict:
             pin = conflict.outer
             others = [other for other in pins if other.channel == pin.channel and other.side != pin.side]
@@ -251,8 +251,9 @@ def clear_axis(rows, pins, channels, partner):
     return moved
 
 
-def fill(channel, reach):
-    """Track spans and levels of one channel; the nets of reach run to the axis."""
+def fill(channel, reach, beside=None):
+    """Track spans and levels of one channel; the nets of reach run to the axis, and where the
+    crossing pairs meet the nets of beside lie side by side."""
     ends = {net: 0.0 for net in reach}
     for own, other in channel.crossing:
         ends[own] = ends[other] = snap(-CROSSOVER + REACH)
@@ -269,12 +270,19 @@ def fill(channel, reach):
         for member in members:
             upper, lower = (pin.net, member) if pin.side == "above" else (member, pin.net)
             below.setdefault(upper, {})[lower] = (MARGIN + 1, (pin, pin))
+    # the preferred stacks differ only in which way up each pair stands, so the one with the
+    # fewest levels is taken; after them, the first option that fits
+    options = block_options(channel.crossing, beside)
+    preferred = len(preferred_stacks(channel.crossing, beside))
+    fitted = []
     conflict = None
-    for blocks in block_options(channel.crossing):
+    for index, blocks in enumerate(options):
+        if fitted and index >= preferred:
+            break
         try:
-            channel.levels, channel.count = assign_levels(channel.spans, below, blocks, GUARD, MARGIN,
-                                                          channel.pins)
-            return
+            fitted.append(assign_levels(channel.spans, below, blocks, GUARD, MARGIN, channel.pins))
         except Conflict as error:
             conflict = error
-    raise conflict
+    if not fitted:
+        raise conflict
+    channel.levels, channel.count = min(fitted, key=lambda fit: fit[1])
