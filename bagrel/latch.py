@@ -323,8 +323,11 @@ PRINTED = {"lead": "lead_ns", "offset_odd": "offset_mv", "offset_even": "offset_
 
 def replica_lines(candidate):
     """The latch_cm bench's replica of the input device at the candidate's size."""
-    return {".param replica_w=2 replica_l=0.5":
-            f".param replica_w={candidate.input_width:g} replica_l={candidate.input_length:g}"}
+    lines = [line for line in (ROOT / "benches/latch_cm.sp").read_text().splitlines()
+             if line.startswith(".param replica_w=")]
+    if len(lines) != 1:
+        raise ValueError("benches/latch_cm.sp: expected one .param replica_w= line")
+    return {lines[0]: f".param replica_w={candidate.input_width:g} replica_l={candidate.input_length:g}"}
 
 
 def run_figures(candidate, run, corner, netlist, folder):

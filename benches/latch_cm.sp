@@ -28,7 +28,7 @@ xdut vdd 0 clk vbn tpa tna tpb tnb d flash4_latch
 bdrain_a drain_a 0 v=v(xdut.xp)
 bdrain_b drain_b 0 v=v(xdut.xn)
 bsource source 0 v=v(xdut.tail)
-.param replica_w=2 replica_l=0.5
+.param replica_w=2 replica_l=0.35
 xrep_a drain_a tpa source 0 sky130_fd_pr__nfet_01v8 L={replica_l} W={replica_w} m=1 ad={0.29*replica_w}
 + as={0.29*replica_w} pd={2*(replica_w+0.29)} ps={2*(replica_w+0.29)} mult=1
 xrep_b drain_b tnb source 0 sky130_fd_pr__nfet_01v8 L={replica_l} W={replica_w} m=1 ad={0.29*replica_w}
