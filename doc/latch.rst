@@ -115,44 +115,100 @@ range of this table.
 Sizes
 -----
 
-Widths are per finger. The sizes are in ``design/flash4.sizing.json``, from which
-``bagrel netlist`` writes ``cells/flash4_latch.spice``.
+Widths are per finger. The sizes are in ``design/flash4.sizing.json``, written by ``bagrel
+size --part latch --closest`` (Sizing below), from which ``bagrel netlist`` writes
+``cells/flash4_latch.spice``.
 
 ==================================  ====  ======  ======  =======
 Devices                             Type  W (um)  L (um)  Fingers
 ==================================  ====  ======  ======  =======
 mtail                               nfet  2.0     1.0     2
-mina_p, mina_n, minb_p, minb_n      nfet  2.0     0.5     2
-miso_p, miso_n                      nfet  0.42    0.15    1
-mdump_p, mdump_n                    nfet  0.42    0.15    1
+mina_p, mina_n, minb_p, minb_n      nfet  2.0     0.35    2
+miso_p, miso_n                      nfet  1.68    0.15    1
+mdump_p, mdump_n                    nfet  1.68    0.15    1
 mbleed_p, mbleed_n                  nfet  2.0     1.0     1
 mload_p, mload_n                    pfet  0.42    0.3     1
-mreg_np, mreg_nn                    nfet  2.0     0.3     1
-mreg_pp, mreg_pn                    pfet  1.0     0.15    1
-mhead_p, mhead_n                    pfet  2.0     0.15    1
-mreset_p, mreset_n                  pfet  1.0     0.15    1
-mfoot                               nfet  1.0     0.15    4
+mreg_np, mreg_nn                    nfet  2.0     0.15    1
+mreg_pp, mreg_pn                    pfet  0.42    0.15    1
+mhead_p, mhead_n                    pfet  0.42    0.15    1
+mreset_p, mreset_n                  pfet  0.42    0.15    1
+mfoot                               nfet  1.0     0.15    2
 msr_pq1, msr_pq2, msr_pb1, msr_pb2  pfet  0.42    0.15    1
 msr_nq1, msr_nb1                    nfet  1.0     0.15    1
 msr_nq2, msr_nb2                    nfet  0.64    0.15    1
-mout_p, mdum_p                      pfet  2.0     0.15    1
-mout_n, mdum_n                      nfet  1.0     0.15    1
-mclk_p                              pfet  0.42    0.5     1
-mclk_n                              nfet  0.5     0.15    1
-mdly_p                              pfet  1.0     0.15    1
-mdly_n                              nfet  0.42    0.5     1
+mout_p, mdum_p                      pfet  1.0     0.15    1
+mout_n, mdum_n                      nfet  0.5     0.15    1
+mclk_p                              pfet  0.42    0.15    2
+mclk_n                              nfet  0.42    0.15    2
+mdly_p                              pfet  0.5     0.15    2
+mdly_n                              nfet  0.42    0.15    2
 ==================================  ====  ======  ======  =======
 
-The isolation and dump switches are 0.15 um long because a short switch needs less gate
-drive for its current, so ``xp`` and ``xn`` swing less between the phases and recover
-faster. The former 1 um switches needed about 1.25 V of gate drive at ss. The weak
-``mclk_p`` turns the isolation switches on slowly to limit the current that an isolation
-switch pulls from ``xp`` or ``xn`` into a regenerating node that is still near ``vss``
-at the start of the reset phase. ``mdly_p`` is strong so that the dump switches take
-over soon after the isolation switches open, and the long ``mdly_n`` lengthens the
-overlap at the falling edge. The track load sets both the gain and the settling of
-``lp`` and ``ln`` within the track phase. The 0.3 um load settles faster than the former
-0.5 um load and halves the hysteresis at ss, at the cost of track gain.
+The 1.68 um isolation and dump switches need less gate drive for their current, so
+``xp`` and ``xn`` sit higher and the conducting inputs stay saturated from the
+preamplifier's common mode to 0.1 V above it. The switches are 0.15 um long for the same
+reason. The devices without a partner (``mtail``, ``mfoot``, ``mclk`` and ``mdly``) have
+two fingers, one each side of the layout's axis. The clock inverters are fast, so the dump
+switches take over from the isolation switches within a few tens of picoseconds at both
+edges. The track load sets both the gain and the settling of ``lp`` and ``ln`` within the
+track phase, and the 0.3 um load gives more track gain than a 0.15 um one, which keeps the
+offset without mismatch within 0.3 mV.
+
+Sizing
+------
+
+``bagrel size --part latch`` sizes the latch for least drawn area. A candidate sets the
+input devices (two fingers, width and length), the isolation and dump switches (one width
+for all four, 0.15 um long), the regenerating nfets, the cross-coupled pfets, the length of
+the track loads and the width of the foot. Every other device comes from the template in
+``bagrel/latch.py``. The search in ``bagrel/search.py``, which the preamplifier sizer
+shares, screens each candidate on the gm/ID tables, draws it with the latch generator for
+its area, and runs those that pass on the latch benches after extraction, in order of area,
+until one meets every limit.
+
+The model screens the input range. With the halves A0 x 37.5 mV from balance (A0 = 3.3),
+each conducting input device carries half of the 10 uA tail, and each switch that current
+with the 5 uA of its bleed sink. ``xp`` then sits one gate-source voltage of the switch
+below ``vdd``, with the switch's body effect, and the tail one gate-source voltage of the
+conducting input below its gate. The margin is the input's drain-source voltage less its
+saturation voltage, at the preamplifier's output common mode and 0.1 V above it, and must
+be at least 30 mV at tt, ss and ff. The common mode comes from
+``benches/common/preamp_cm.sp`` at each corner. The model also gives the input capacitance
+and the input devices' share of the offset sigma, which the report lists.
+
+Two figures of the model were compared once with a simulation. For the first drawn latch
+(0.42 um switches) at ss the model's margin at 1.15 V is -45.5 mV, against -38.9 mV from
+``benches/latch_cm.sp`` in the make characterise run of 8c07551. The model's gate
+capacitance of one input at ``vdd`` - 0.6 V and tt is 9.60 fF, against 9.52 fF from the ac
+run that the preamplifier sizer makes on the committed latch. Both comparisons are tests in
+``tests/test_latch_sizing.py``.
+
+Each candidate is drawn and netlisted in a folder of its own and extracted there by
+``signoff extract``. Its benches run at ss first, and at tt and ff when ss misses at most
+one limit. A candidate that meets every limit at the three corners then runs the offset
+bench over 40 mismatch samples at tt, at an odd and an even threshold. At most 30
+candidates are run. ``--closest`` writes the benched candidate with the fewest misses when
+none meets every limit, and the command still exits 1.
+
+================================================  =============  ===========
+Limit, extracted cell                             Corners        Value
+================================================  =============  ===========
+input margin above saturation, CM to CM + 0.1 V   tt, ss, ff     >= 30 mV
+offset without mismatch, odd and even threshold   tt, ss, ff     within 0.3 mV
+track lead                                        ss             <= 1.0 ns
+delay at 15 mV                                    ss             <= 0.9 ns
+charge per clock edge at each input               tt, ss, ff     <= 0.5 fC
+clocked current from vdd and clk                  ff             <= 12 uA
+hysteresis                                        tt, ss, ff     <= 1 mV
+offset sigma, 40 samples, odd and even            tt             <= 12 mV
+================================================  =============  ===========
+
+The template's clock inverters have two 0.15 um fingers each. With the 1 um ``mclk_p`` and
+``mdly_n`` of the first drawn latch, ``clkb`` rose and ``clkd`` fell slowly, the input
+drains lost their path while the switches changed over, and the charge per edge at ss was
+0.50 fC on the schematic of one candidate against 0.15 fC with the fast inverters (runs of
+``benches/latch.sp`` through ``bagrel.latch.run_figures`` on commit 6641868, outside the
+repository).
 
 Benches
 -------
@@ -234,10 +290,99 @@ reading of the schematic's devices within 2 mV at tt, ss and ff.
 Measured figures
 ----------------
 
-At the preamplifier's common mode
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Redrawn latch
+~~~~~~~~~~~~~
 
-The extracted latch of commit b4ba98f, unchanged since, at the common mode of
+The extracted latch of commit b61a8ea at the common mode of
+``benches/common/preamp_cm.sp``, from ``signoff sim signoff/flash4.toml latch latch_lead
+latch_cm latch_offset latch_hysteresis -j 2`` on that commit, beside the first drawn latch
+from the run described in the next section. The sigmas are of 40 samples at tt.
+
+=================================  ======================  ======================  =========
+Figure                             Redrawn, tt / ss / ff   First drawn             Limit
+=================================  ======================  ======================  =========
+area (um²)                         263.1                   746.98                  450
+headroom above the CM (mV)         256 / 140 / 244         88 / -86 / 110          100
+margin at the CM (mV)              248 / 147 / 240         105 / -39 / 125
+highest CM with 30 mV (V)          1.545 / 1.290 / 1.802   1.377 / 1.064 / 1.669
+offset, no mismatch, odd (mV)      -0.28 / -0.16 / -0.16   -2.34 / -2.66 / -2.66   ±0.3
+offset, no mismatch, even (mV)     -0.28 / +0.03 / -0.28   -2.66 / -6.16 / -2.66   ±0.3
+track lead (ns)                    0.60 / 0.84 / 0.48      1.52 / 1.56 / 1.24      1.0 at ss
+delay at 15 mV (ps)                602 / 877 / 416         1184 / 1764 / 808       900 at ss
+charge per edge (fC)               0.30 / 0.30 / 0.33      0.99 / 1.30 / 1.01      0.5
+clocked current (uA)               13.9 / 12.4 / 15.4      27.9 / 22.6 / 30.8      12 at ff
+hysteresis (mV)                    0.13 / 0.19 / 0.06      0.50 / 0.81 / 0.31      1
+offset sigma, odd (mV)             9.00                    7.59                    12
+offset sigma, even (mV)            10.19                   11.76                   12
+input capacitance, tt (fF)         6.55                    9.62
+=================================  ======================  ======================  =========
+
+The track lead is the same for both signs at ss and ff, and 0.58 and 0.60 ns up and down at
+tt, so the lean towards d = 1 of the first drawn latch is gone. The limits of 900 ps and
+1.0 ns are those of the sizing. The project's own rows ask for 300 ps of delay at every
+corner, which neither latch meets. The input capacitance is the model's gate capacitance of
+one input at the common mode. The clocked current misses 12 uA at ff. The wiring of
+``clk``, ``clkb`` and ``clkd``, 22.7 fF together, swings once a period, which is 4.5 uA of
+the 15.4 uA at 1.98 V and 100 MHz. In a
+copy of the extraction of one candidate (inputs 1.0/0.5 um, switches 1.26 um, regenerating
+nfets 1.5/0.15 um, commit 7328fda, outside the repository), with the dump switches on
+``clk``, ``mdly`` removed and the capacitors of ``clkd`` dropped, the clocked current at ff
+went from 14.1 to 10.6 uA, with the delay, charge, offset and track lead as before. That
+change of topology needs a review of its own and is not made here.
+
+The offset sigma grows from 7.59 to 9.00 mV at an odd threshold, since the input devices
+are 0.35 um long against 0.5 um, and falls from 11.76 to 10.19 mV at an even one. Behind
+A0 of 3.3 the even-threshold sigma is 3.1 mV at the input.
+
+Front end with the redrawn latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/front.sp`` at ss, on the ladder and on ideal taps, from each end of the range to
+3 mV either side of each threshold (``signoff sim signoff/characterise.toml front --corner
+ss --at ideal=1 --at start=-600m,600m --at past=3m,-3m -j 2``). The counts are the
+``correct = 0`` and ``correct_ideal = 0`` lines of the four run logs. The committed
+preamplifier has 24.5 um loads, and the copy has 19.1 um loads in a copy of the sizing
+file. The preamplifier is not changed here.
+
+===========================  ===================  ===================  ===================
+Latch                        Preamplifier loads   Wrong of 60, ladder  Wrong of 60, ideal
+===========================  ===================  ===================  ===================
+first drawn                  24.5 um              11                   9
+first drawn                  19.1 um              8                    2
+redrawn                      24.5 um              0                    0
+redrawn                      19.1 um              0                    0
+===========================  ===================  ===================  ===================
+
+The first row is from the make characterise run of 8c07551, the second from a run on a
+copy of commit 970e5e8 with 19.1 um loads, and the last two from runs on commit b61a8ea
+and a copy of it with 19.1 um loads. The worst ladder error of the same runs, referred over
+A0 = 4, is 1.93 mV with 24.5 um loads and 0.76 mV with 19.1 um loads for the redrawn
+latch, against 2.67 and 0.76 mV for the first drawn one.
+
+``benches/front_kick.sp`` holds the input through 200 ohm at T_1 and at T_15 (``signoff sim
+signoff/characterise.toml front_kick --corner tt,ss,ff -j 2``). The first drawn latch's
+figures are from the make characterise run of 8c07551, the redrawn latch's from commit
+b61a8ea.
+
+=========  ======  =====================  =====================
+Threshold  Corner  First drawn, INP / INN  Redrawn, INP / INN
+=========  ======  =====================  =====================
+T_1        tt      3.52 / 1.40 mV         2.82 / 1.47 mV
+T_1        ss      2.57 / 2.08 mV         2.26 / 1.62 mV
+T_1        ff      4.69 / 1.66 mV         3.97 / 1.71 mV
+T_15       tt      1.53 / 3.56 mV         1.49 / 3.25 mV
+T_15       ss      2.27 / 2.58 mV         1.64 / 2.34 mV
+T_15       ff      1.66 / 4.75 mV         1.71 / 3.97 mV
+=========  ======  =====================  =====================
+
+The charge per edge fell to about a third, and the kick at ff by 15% to 16%, to within the
+4 mV of the kickback row by 0.03 mV. The rest of the kick is therefore not the latches'
+charge, and the preamplifier step has to find it.
+
+First drawn latch at the preamplifier's common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted latch of commit b4ba98f at the common mode of
 ``benches/common/preamp_cm.sp``, from ``make characterise`` on commit 8c07551
 (``signoff run signoff/characterise.toml --only spec``). The right-hand columns are the
 same latch at ``vdd`` - 0.6 V from the run of b4ba98f described below. The time per
@@ -452,16 +597,68 @@ period on the extracted preamplifier and on the block will fix the count.
 Extracted latch
 ---------------
 
-``bagrel layout`` draws the latch with mirrored halves, the crossovers of ``lp``, ``ln``
-and ``q``, ``qb`` at the axis, and the clock inverters in an end block. The headers and
-reset devices stand as mirrored pairs beside the track loads. In the extraction of
-commit 262cc03 (``signoff extract signoff/flash4.toml flash4_latch``) ``clk`` couples
-1.798 fF to ``lp`` and 1.813 fF to ``ln``, ``clkb`` 1.439 fF to each, and ``clkd``
-0.746 fF and 0.728 fF. ``lp`` and ``ln`` couple 3.24 fF to each other. The wiring
-capacitance is 17.4 fF on ``lp``, 17.5 fF on ``ln``, 16.3 fF on ``q`` and 16.4 fF on
-``qb``.
+The redrawn latch is 19.42 x 13.55 um, 263.1 um² (signoff's bounding box), against
+746.98 um² as first drawn, in three rows mirrored about the axis (``doc/layout.rst``). Its
+extraction on commit b61a8ea (``signoff extract signoff/flash4.toml flash4_latch``) puts
+the wiring below on the nets that decide, against the first drawn latch of commit b4ba98f.
 
-The first layout coupled ``clk`` to ``lp`` with 4.06 fF against 1.19 fF to ``ln``, which
+==========  ==================  ===================
+Net         First drawn (fF)    Redrawn (fF)
+==========  ==================  ===================
+lp / ln     17.78 / 17.91       5.67 / 5.67
+xp / xn     9.55 / 9.55         2.21 / 2.21
+q / qb      16.62 / 16.73       6.49 / 6.49
+clk         19.74               5.57
+clkb        17.82               9.82
+clkd        18.61               7.29
+tail        16.68               3.19
+==========  ==================  ===================
+
+``bagrel coupling`` reads the extraction and compares each coupling of ``lp``, ``xp`` and
+``q`` with its mirror image: to ``clk``, ``clkb``, ``clkd``, ``vss`` and ``vdd``, to its
+own partner, and to the nodes of the other two pairs, whose mirror images also swap sides.
+It fails when any pair is more than 1% apart, when a node or its partner is missing, or on
+a line it cannot read. A pair whose values are both under 0.01 fF is printed as floor and
+not held to the limit. ``make test`` runs it after signoff. On commit b61a8ea it printed:
+
+==========  ========  =============  ========  ==========
+Coupling    fF        Mirror image   fF        Difference
+==========  ========  =============  ========  ==========
+lp to clk   0.34058   ln to clk      0.34078   -0.06 %
+lp to clkb  0.65096   ln to clkb     0.64871   +0.35 %
+lp to clkd  0.26788   ln to clkd     0.26791   -0.01 %
+lp to vss   0.89689   ln to vss      0.90213   -0.58 %
+lp to vdd   0.76009   ln to vdd      0.76227   -0.29 %
+lp to ln    1.14878   ln to lp       1.14878   0
+xp to clk   0.00357   xn to clk      0.00357   floor
+xp to clkb  0.16238   xn to clkb     0.16238   0
+xp to clkd  0.34148   xn to clkd     0.34148   0
+xp to vss   0.51906   xn to vss      0.51906   0
+xp to vdd   0.12269   xn to vdd      0.12269   0
+xp to xn    0.01320   xn to xp       0.01320   0
+q to clk    0.38023   qb to clk      0.38064   -0.11 %
+q to clkb   0.37417   qb to clkb     0.37190   +0.61 %
+q to clkd   0.38737   qb to clkd     0.38739   -0.01 %
+q to vss    1.13173   qb to vss      1.13767   -0.52 %
+q to vdd    0.64185   qb to vdd      0.64184   0
+q to qb     1.79667   qb to q        1.79667   0
+lp to xp    0.10818   ln to xn       0.10818   0
+lp to xn    0.00198   ln to xp       0.00198   floor
+lp to q     0.61072   ln to qb       0.60846   +0.37 %
+lp to qb    0.50656   ln to q        0.50655   0
+==========  ========  =============  ========  ==========
+
+Magic writes one capacitor for each pair of nets, so the hand sum of a pair is one line.
+``grep`` and ``awk`` over the C lines gave 3.4058e-16 F from ``lp`` to ``clk``, the tool's
+0.34058 fF. On the first drawn latch the tool found 8 of 18 pairs apart, with ``q`` to
+``clk`` 4.52% apart and 0.04 fF from ``clk`` to ``xn`` with none to ``xp``. The
+pairs to the other pairs came in with the redrawn layout, whose first crossovers gave
+``lp`` 0.888 fF to ``q`` against 0.785 fF from ``ln`` to ``qb`` and an offset without
+mismatch of +0.53 to +0.66 mV at every corner. The crossovers now run each net on met1 and
+met2 up to the short stretch where the two nets overlap, with ``q`` and ``qb`` under ``lp``
+and ``ln``.
+
+On the first drawn latch, its first layout coupled ``clk`` to ``lp`` with 4.06 fF against 1.19 fF to ``ln``, which
 gave -28 mV to -37 mV of offset on the extracted latch.
 
 The latch regenerates from the few tens of millivolts stored on ``lp`` and ``ln``, so

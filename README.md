@@ -10,11 +10,14 @@ Sharing Schemes", section III.2.
     make          # gm/ID tables and mismatch fit, netlists into cells/, layouts and LEF abstracts into build/
     make test     # the same, then pytest, the operating point check and signoff run signoff/flash4.toml
 
-`make size` sizes the preamplifier against the extracted latch and then the ladder, runs
-the candidates that each model passes on the preamplifier bench and the front-end bench, and
-rewrites doc/sizing_preamp.rst and doc/sizing_ladder.rst. It exits 1 and leaves
-design/flash4.sizing.json alone when no candidate passes. It takes about 12 minutes on 8
-cores, 9 of them in the preamplifier's model search on one core. `make figures` redraws the plots in doc/figures and installs matplotlib into .venv for them.
+`make size` sizes the latch on its benches after extraction, the preamplifier against the
+extracted latch and then the ladder, runs the candidates that each model passes on their
+benches, and rewrites doc/sizing_latch.rst, doc/sizing_preamp.rst and doc/sizing_ladder.rst.
+It exits 1 and leaves design/flash4.sizing.json alone when no candidate passes. The latch
+step alone took 24 min on 4 workers. `bagrel size --part latch --closest` writes the latch's
+closest candidate when none passes, which is how the committed latch was written.
+`bagrel coupling` prints the mirror couplings of the extracted latch, and `make test` runs it
+after signoff. `make figures` redraws the plots in doc/figures and installs matplotlib into .venv for them.
 
 `make test` needs the tools of the chip machine on PATH: ngspice, Magic, Netgen, KLayout and
 `signoff`, with the SKY130 kit in $PDK_ROOT. `.ci/run` installs the Python packages into
