@@ -67,8 +67,9 @@ switches are on and the track loads have lifted the low node to about 0.44 V at 
 ``clk`` falls and ``clkd`` falls 157 ps later. At the rising edge ``clkb`` falls 43 ps
 after ``clk`` and ``clkd`` rises 37 ps after ``clkb``, so the hand-over from the
 isolation to the dump switches takes about 40 ps. The levels and delays in this
-paragraph date from commit c955820, with the 1 um switches and no bleed sinks, and were
-not measured again on b4ba98f.
+paragraph date from commit c955820, with the 1 um switches, no bleed sinks and the slow
+``mclk_p`` and ``mdly_n`` of the first drawn latch, and were not measured again. The
+redrawn latch has fast clock inverters (Sizes).
 
 In each NAND the device gated by the regenerating node is the lower one, with its source
 on ``vss``. With that device on top, its channel charge depended on the held state,
