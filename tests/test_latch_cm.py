@@ -125,19 +125,22 @@ def test_truncated_and_missing_logs_fail(tmp_path):
 
 
 def replica_lines():
-    text = BENCH.read_text()
+    text = BENCH.read_text().replace("\n+ ", " ")
     return {name: re.search(rf"^{name} (\S+) (\S+) (\S+) 0 sky130_fd_pr__nfet_01v8 (.*)$", text, re.M)
             for name in REPLICAS}
 
 
 def test_replicas_have_the_input_device_finger():
+    # the replicas take their finger from one .param line, which the latch sizer rewrites for
+    # each candidate
     sizes = load_sizing(SIZING)["latch"]
     for name, match in replica_lines().items():
         device = sizes[REPLICAS[name]]
-        area = DIFFUSION * device["w"]
-        perimeter = 2 * (device["w"] + DIFFUSION)
-        assert match.group(4) == (f"L={device['l']:g} W={device['w']:g} m=1 ad={area:.4g} as={area:.4g}"
-                                  f" pd={perimeter:.4g} ps={perimeter:.4g} mult=1")
+        line = f".param replica_w={device['w']:g} replica_l={device['l']:g}"
+        assert BENCH.read_text().splitlines().count(line) == 1
+        assert match.group(4) == ("L={replica_l} W={replica_w} m=1 ad={%g*replica_w} as={%g*replica_w}"
+                                  " pd={2*(replica_w+%g)} ps={2*(replica_w+%g)} mult=1"
+                                  % (DIFFUSION, DIFFUSION, DIFFUSION, DIFFUSION))
     assert replica_lines()["xrep_a"].group(1, 2, 3) == ("drain_a", "tpa", "source")
     assert replica_lines()["xrep_b"].group(1, 2, 3) == ("drain_b", "tnb", "source")
 
