@@ -381,7 +381,7 @@ edited as stated (not committed).
      - The bench and the sizer run every threshold, and the preamplifier was sized
        again in commit aca169a (``doc/sizing.rst``): 1.40 mA and 709 um², with a least
        margin of 1.79 ns at ss and every decision right. The latch was sized by ``bagrel
-       size --part latch`` and drawn again in commit b61a8ea: its mirror couplings are
+       size --part latch`` and drawn again in commit e12c951: its mirror couplings are
        within 0.61%, its track lead is the same for both signs at ss, and the front end
        with the committed preamplifier decides all 60 steps right at ss on the ladder and
        on ideal taps, against 11 and 9 wrong with the first drawn latch
@@ -416,18 +416,18 @@ brings its fix.
      - The redrawn latch carries a charge target of 0.5 fC an edge at each input, and the
        held-input kick at T_1 and T_15 is read on the front-end bench.
      - ``benches/front_kick.sp`` with the rows front_kick_inp and front_kick_inn
-       (``doc/sizing.rst``, Held-input kick). The redrawn latch of commit b61a8ea draws
-       0.30 to 0.33 fC an edge, against 0.99 to 1.30 fC, and the kick at ff is 3.97 mV
-       at INP with the input held at T_1 and 3.97 mV at INN at T_15, against 4.69 and
-       4.75 mV, within the 4 mV row by a few hundredths of a millivolt (``doc/latch.rst``).
-       The kick fell far less than the charge.
+       (``doc/sizing.rst``, Held-input kick). The redrawn latch of commit e12c951 draws
+       0.29 to 0.32 fC an edge, against 0.99 to 1.30 fC, and the kick at ff is 3.83 mV
+       at INP with the input held at T_1 and 3.83 mV at INN at T_15, against 4.69 and
+       4.75 mV, 0.17 mV inside the 4 mV row (``doc/latch.rst``). The kick fell far less
+       than the charge.
    * - 18
      - The latches' clocked current puts the block over 2.0 mA at ff
      - One extracted latch at ff draws 49.3 uA clocked against 30.4 uA stopped, with
        81.6 fC a period into clk, so 15 latches add 0.41 mA and the block 2.18 mA.
      - A target of 12 uA a latch from vdd and clk at ff, and tails near 70 uA.
      - The row latch_clocked_current on ``benches/latch.sp`` (``doc/latch.rst``). The
-       redrawn latch of commit b61a8ea draws 15.4 uA at ff against 30.8 uA, and misses
+       redrawn latch of commit e12c951 draws 14.6 uA at ff against 30.8 uA, and misses
        12 uA. Dump switches on ``clk`` without the delay inverter gave 10.6 uA in an
        edited copy of one candidate's extraction, a change that needs its own review.
        The tail current comes with the preamplifier sized again.
@@ -440,9 +440,9 @@ brings its fix.
        every latch figure is measured at the preamplifier's common mode, and the sizer
        holds the common mode between the floor and the latch's ceiling.
      - Every latch bench takes its common mode from ``benches/common/preamp_cm.sp``, and
-       ``benches/latch_cm.sp`` gives the input range (row latch_cm_headroom). With 1.68 um
-       switches the redrawn latch of commit b61a8ea keeps 30 mV of margin up to 256, 140
-       and 244 mV above the common mode at tt, ss and ff, against 88, -86 and 110 mV, and
+       ``benches/latch_cm.sp`` gives the input range (row latch_cm_headroom). With 1.26 um
+       switches the redrawn latch of commit e12c951 keeps 30 mV of margin up to 228, 107
+       and 220 mV above the common mode at tt, ss and ff, against 88, -86 and 110 mV, and
        ``bagrel size --part latch`` screens the margin on the tables (``doc/latch.rst``).
        The window in the preamplifier's sizer is the next step.
    * - 20

@@ -125,15 +125,15 @@ Devices                             Type  W (um)  L (um)  Fingers
 ==================================  ====  ======  ======  =======
 mtail                               nfet  2.0     1.0     2
 mina_p, mina_n, minb_p, minb_n      nfet  2.0     0.35    2
-miso_p, miso_n                      nfet  1.68    0.15    1
-mdump_p, mdump_n                    nfet  1.68    0.15    1
+miso_p, miso_n                      nfet  1.26    0.15    1
+mdump_p, mdump_n                    nfet  1.26    0.15    1
 mbleed_p, mbleed_n                  nfet  2.0     1.0     1
 mload_p, mload_n                    pfet  0.42    0.3     1
 mreg_np, mreg_nn                    nfet  2.0     0.15    1
 mreg_pp, mreg_pn                    pfet  0.42    0.15    1
 mhead_p, mhead_n                    pfet  0.42    0.15    1
 mreset_p, mreset_n                  pfet  0.42    0.15    1
-mfoot                               nfet  1.0     0.15    2
+mfoot                               nfet  0.5     0.15    2
 msr_pq1, msr_pq2, msr_pb1, msr_pb2  pfet  0.42    0.15    1
 msr_nq1, msr_nb1                    nfet  1.0     0.15    1
 msr_nq2, msr_nb2                    nfet  0.64    0.15    1
@@ -145,7 +145,7 @@ mdly_p                              pfet  0.5     0.15    2
 mdly_n                              nfet  0.42    0.15    2
 ==================================  ====  ======  ======  =======
 
-The 1.68 um isolation and dump switches need less gate drive for their current, so
+The 1.26 um isolation and dump switches need less gate drive for their current, so
 ``xp`` and ``xn`` sit higher and the conducting inputs stay saturated from the
 preamplifier's common mode to 0.1 V above it. The switches are 0.15 um long for the same
 reason. The devices without a partner (``mtail``, ``mfoot``, ``mclk`` and ``mdly``) have
@@ -189,7 +189,9 @@ Each candidate is drawn and netlisted in a folder of its own and extracted there
 one limit. A candidate that meets every limit at the three corners then runs the offset
 bench over 40 mismatch samples at tt, at an odd and an even threshold. At most 30
 candidates are run. ``--closest`` writes the benched candidate with the fewest misses when
-none meets every limit, and the command still exits 1.
+none meets every limit, and the command still exits 1. ``doc/sizing_latch.rst`` is its
+report from ``bagrel size --part latch --closest --workers 4`` on commit b61a8ea, whose
+sizer and generator are those of e12c951, which committed the result.
 
 ================================================  =============  ===========
 Limit, extracted cell                             Corners        Value
@@ -294,45 +296,45 @@ Measured figures
 Redrawn latch
 ~~~~~~~~~~~~~
 
-The extracted latch of commit b61a8ea at the common mode of
+The extracted latch of commit e12c951 at the common mode of
 ``benches/common/preamp_cm.sp``, from ``signoff sim signoff/flash4.toml latch latch_lead
-latch_cm latch_offset latch_hysteresis -j 2`` on that commit, beside the first drawn latch
+latch_cm latch_offset latch_hysteresis -j 4`` on that commit, beside the first drawn latch
 from the run described in the next section. The sigmas are of 40 samples at tt.
 
 =================================  ======================  ======================  =========
 Figure                             Redrawn, tt / ss / ff   First drawn             Limit
 =================================  ======================  ======================  =========
 area (um²)                         263.1                   746.98                  450
-headroom above the CM (mV)         256 / 140 / 244         88 / -86 / 110          100
-margin at the CM (mV)              248 / 147 / 240         105 / -39 / 125
-highest CM with 30 mV (V)          1.545 / 1.290 / 1.802   1.377 / 1.064 / 1.669
-offset, no mismatch, odd (mV)      -0.28 / -0.16 / -0.16   -2.34 / -2.66 / -2.66   ±0.3
-offset, no mismatch, even (mV)     -0.28 / +0.03 / -0.28   -2.66 / -6.16 / -2.66   ±0.3
+headroom above the CM (mV)         228 / 107 / 220         88 / -86 / 110          100
+margin at the CM (mV)              223 / 119 / 219         105 / -39 / 125
+highest CM with 30 mV (V)          1.516 / 1.257 / 1.779   1.377 / 1.064 / 1.669
+offset, no mismatch, odd (mV)      -0.28 / +0.09 / -0.28   -2.34 / -2.66 / -2.66   ±0.3
+offset, no mismatch, even (mV)     -0.28 / +0.09 / -0.28   -2.66 / -6.16 / -2.66   ±0.3
 track lead (ns)                    0.60 / 0.84 / 0.48      1.52 / 1.56 / 1.24      1.0 at ss
-delay at 15 mV (ps)                602 / 877 / 416         1184 / 1764 / 808       900 at ss
-charge per edge (fC)               0.30 / 0.30 / 0.33      0.99 / 1.30 / 1.01      0.5
-clocked current (uA)               13.9 / 12.4 / 15.4      27.9 / 22.6 / 30.8      12 at ff
-hysteresis (mV)                    0.13 / 0.19 / 0.06      0.50 / 0.81 / 0.31      1
-offset sigma, odd (mV)             9.00                    7.59                    12
-offset sigma, even (mV)            10.19                   11.76                   12
-input capacitance, tt (fF)         6.55                    9.62
+delay at 15 mV (ps)                607 / 898 / 420         1184 / 1764 / 808       900 at ss
+charge per edge (fC)               0.29 / 0.31 / 0.32      0.99 / 1.30 / 1.01      0.5
+clocked current (uA)               13.2 / 11.9 / 14.6      27.9 / 22.6 / 30.8      12 at ff
+hysteresis (mV)                    0.13 / 0.06 / 0.06      0.50 / 0.81 / 0.31      1
+offset sigma, odd (mV)             8.90                    7.59                    12
+offset sigma, even (mV)            10.14                   11.76                   12
+input capacitance, tt (fF)         6.56                    9.62
 =================================  ======================  ======================  =========
 
 The track lead is the same for both signs at ss and ff, and 0.58 and 0.60 ns up and down at
 tt, so the lean towards d = 1 of the first drawn latch is gone. The limits of 900 ps and
 1.0 ns are those of the sizing. The project's own rows ask for 300 ps of delay at every
-corner, which neither latch meets. The input capacitance is the model's gate capacitance of
-one input at the common mode. The clocked current misses 12 uA at ff. The wiring of
-``clk``, ``clkb`` and ``clkd``, 22.7 fF together, swings once a period, which is 4.5 uA of
-the 15.4 uA at 1.98 V and 100 MHz. In a
+corner, which neither latch meets. The delay at ss is 2 ps inside its limit. The input
+capacitance is the model's gate capacitance of one input at the common mode. The clocked
+current misses 12 uA at ff. The wiring of ``clk``, ``clkb`` and ``clkd``, 23.1 fF together,
+swings once a period, which is 4.6 uA of the 14.6 uA at 1.98 V and 100 MHz. In a
 copy of the extraction of one candidate (inputs 1.0/0.5 um, switches 1.26 um, regenerating
 nfets 1.5/0.15 um, commit 7328fda, outside the repository), with the dump switches on
 ``clk``, ``mdly`` removed and the capacitors of ``clkd`` dropped, the clocked current at ff
 went from 14.1 to 10.6 uA, with the delay, charge, offset and track lead as before. That
 change of topology needs a review of its own and is not made here.
 
-The offset sigma grows from 7.59 to 9.00 mV at an odd threshold, since the input devices
-are 0.35 um long against 0.5 um, and falls from 11.76 to 10.19 mV at an even one. Behind
+The offset sigma grows from 7.59 to 8.90 mV at an odd threshold, since the input devices
+are 0.35 um long against 0.5 um, and falls from 11.76 to 10.14 mV at an even one. Behind
 A0 of 3.3 the even-threshold sigma is 3.1 mV at the input.
 
 Front end with the redrawn latch
@@ -355,29 +357,29 @@ redrawn                      19.1 um              0                    0
 ===========================  ===================  ===================  ===================
 
 The first row is from the make characterise run of 8c07551, the second from a run on a
-copy of commit 970e5e8 with 19.1 um loads, and the last two from runs on commit b61a8ea
+copy of commit 970e5e8 with 19.1 um loads, and the last two from runs on commit e12c951
 and a copy of it with 19.1 um loads. The worst ladder error of the same runs, referred over
-A0 = 4, is 1.93 mV with 24.5 um loads and 0.76 mV with 19.1 um loads for the redrawn
+A0 = 4, is 1.94 mV with 24.5 um loads and 0.76 mV with 19.1 um loads for the redrawn
 latch, against 2.67 and 0.76 mV for the first drawn one.
 
 ``benches/front_kick.sp`` holds the input through 200 ohm at T_1 and at T_15 (``signoff sim
 signoff/characterise.toml front_kick --corner tt,ss,ff -j 2``). The first drawn latch's
 figures are from the make characterise run of 8c07551, the redrawn latch's from commit
-b61a8ea.
+e12c951.
 
 =========  ======  =====================  =====================
 Threshold  Corner  First drawn, INP / INN  Redrawn, INP / INN
 =========  ======  =====================  =====================
-T_1        tt      3.52 / 1.40 mV         2.82 / 1.47 mV
-T_1        ss      2.57 / 2.08 mV         2.26 / 1.62 mV
-T_1        ff      4.69 / 1.66 mV         3.97 / 1.71 mV
-T_15       tt      1.53 / 3.56 mV         1.49 / 3.25 mV
-T_15       ss      2.27 / 2.58 mV         1.64 / 2.34 mV
-T_15       ff      1.66 / 4.75 mV         1.71 / 3.97 mV
+T_1        tt      3.52 / 1.40 mV         2.93 / 1.39 mV
+T_1        ss      2.57 / 2.08 mV         2.09 / 1.59 mV
+T_1        ff      4.69 / 1.66 mV         3.83 / 1.69 mV
+T_15       tt      1.53 / 3.56 mV         1.39 / 2.93 mV
+T_15       ss      2.27 / 2.58 mV         1.59 / 2.09 mV
+T_15       ff      1.66 / 4.75 mV         1.69 / 3.83 mV
 =========  ======  =====================  =====================
 
-The charge per edge fell to about a third, and the kick at ff by 15% to 16%, to within the
-4 mV of the kickback row by 0.03 mV. The rest of the kick is therefore not the latches'
+The charge per edge fell to about a third, and the kick at ff by 18% to 19%, to 0.17 mV
+inside the 4 mV of the kickback row. The rest of the kick is therefore not the latches'
 charge, and the preamplifier step has to find it.
 
 First drawn latch at the preamplifier's common mode
@@ -600,18 +602,18 @@ Extracted latch
 
 The redrawn latch is 19.42 x 13.55 um, 263.1 um² (signoff's bounding box), against
 746.98 um² as first drawn, in three rows mirrored about the axis (``doc/layout.rst``). Its
-extraction on commit b61a8ea (``signoff extract signoff/flash4.toml flash4_latch``) puts
+extraction on commit e12c951 (``signoff extract signoff/flash4.toml flash4_latch``) puts
 the wiring below on the nets that decide, against the first drawn latch of commit b4ba98f.
 
 ==========  ==================  ===================
 Net         First drawn (fF)    Redrawn (fF)
 ==========  ==================  ===================
-lp / ln     17.78 / 17.91       5.67 / 5.67
-xp / xn     9.55 / 9.55         2.21 / 2.21
+lp / ln     17.78 / 17.91       5.66 / 5.66
+xp / xn     9.55 / 9.55         2.13 / 2.13
 q / qb      16.62 / 16.73       6.49 / 6.49
-clk         19.74               5.57
-clkb        17.82               9.82
-clkd        18.61               7.29
+clk         19.74               5.69
+clkb        17.82               9.96
+clkd        18.61               7.40
 tail        16.68               3.19
 ==========  ==================  ===================
 
@@ -620,38 +622,40 @@ tail        16.68               3.19
 own partner, and to the nodes of the other two pairs, whose mirror images also swap sides.
 It fails when any pair is more than 1% apart, when a node or its partner is missing, or on
 a line it cannot read. A pair whose values are both under 0.01 fF is printed as floor and
-not held to the limit. ``make test`` runs it after signoff. On commit b61a8ea it printed:
+not held to the limit. ``make test`` runs it after signoff. On commit e12c951 it printed:
 
 ==========  ========  =============  ========  ==========
 Coupling    fF        Mirror image   fF        Difference
 ==========  ========  =============  ========  ==========
-lp to clk   0.34058   ln to clk      0.34078   -0.06 %
-lp to clkb  0.65096   ln to clkb     0.64871   +0.35 %
-lp to clkd  0.26788   ln to clkd     0.26791   -0.01 %
-lp to vss   0.89689   ln to vss      0.90213   -0.58 %
-lp to vdd   0.76009   ln to vdd      0.76227   -0.29 %
+lp to clk   0.35004   ln to clk      0.35023   -0.05 %
+lp to clkb  0.65166   ln to clkb     0.64940   +0.35 %
+lp to clkd  0.27034   ln to clkd     0.27037   -0.01 %
+lp to vss   0.90553   ln to vss      0.91077   -0.58 %
+lp to vdd   0.76453   ln to vdd      0.76671   -0.28 %
 lp to ln    1.14878   ln to lp       1.14878   0
-xp to clk   0.00357   xn to clk      0.00357   floor
-xp to clkb  0.16238   xn to clkb     0.16238   0
-xp to clkd  0.34148   xn to clkd     0.34148   0
-xp to vss   0.51906   xn to vss      0.51906   0
-xp to vdd   0.12269   xn to vdd      0.12269   0
+xp to clk   0.00423   xn to clk      0.00423   floor
+xp to clkb  0.15652   xn to clkb     0.15652   0
+xp to clkd  0.33581   xn to clkd     0.33581   0
+xp to vss   0.52476   xn to vss      0.52476   0
+xp to vdd   0.08039   xn to vdd      0.08039   0
 xp to xn    0.01320   xn to xp       0.01320   0
-q to clk    0.38023   qb to clk      0.38064   -0.11 %
-q to clkb   0.37417   qb to clkb     0.37190   +0.61 %
-q to clkd   0.38737   qb to clkd     0.38739   -0.01 %
-q to vss    1.13173   qb to vss      1.13767   -0.52 %
-q to vdd    0.64185   qb to vdd      0.64184   0
+q to clk    0.37937   qb to clk      0.38156   -0.58 %
+q to clkb   0.37413   qb to clkb     0.37186   +0.61 %
+q to clkd   0.38880   qb to clkd     0.38883   -0.01 %
+q to vss    1.13016   qb to vss      1.13625   -0.54 %
+q to vdd    0.64209   qb to vdd      0.64208   0
 q to qb     1.79667   qb to q        1.79667   0
-lp to xp    0.10818   ln to xn       0.10818   0
-lp to xn    0.00198   ln to xp       0.00198   floor
-lp to q     0.61072   ln to qb       0.60846   +0.37 %
-lp to qb    0.50656   ln to q        0.50655   0
+lp to xp    0.07157   ln to xn       0.07157   0
+lp to xn    0.00223   ln to xp       0.00223   floor
+lp to q     0.61059   ln to qb       0.60833   +0.37 %
+lp to qb    0.50653   ln to q        0.50652   0
+xp to q     0.00167   xn to qb       0.00167   floor
+xp to qb    0         xn to q        0         0
 ==========  ========  =============  ========  ==========
 
 Magic writes one capacitor for each pair of nets, so the hand sum of a pair is one line.
-``grep`` and ``awk`` over the C lines gave 3.4058e-16 F from ``lp`` to ``clk``, the tool's
-0.34058 fF. On the first drawn latch the tool found 8 of 18 pairs apart, with ``q`` to
+``grep`` and ``awk`` over the C lines gave 3.5004e-16 F from ``lp`` to ``clk``, the tool's
+0.35004 fF. On the first drawn latch the tool found 8 of 18 pairs apart, with ``q`` to
 ``clk`` 4.52% apart and 0.04 fF from ``clk`` to ``xn`` with none to ``xp``. The
 pairs to the other pairs came in with the redrawn layout, whose first crossovers gave
 ``lp`` 0.888 fF to ``q`` against 0.785 fF from ``ln`` to ``qb`` and an offset without

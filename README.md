@@ -14,7 +14,7 @@ Sharing Schemes", section III.2.
 extracted latch and then the ladder, runs the candidates that each model passes on their
 benches, and rewrites doc/sizing_latch.rst, doc/sizing_preamp.rst and doc/sizing_ladder.rst.
 It exits 1 and leaves design/flash4.sizing.json alone when no candidate passes. The latch
-step alone took about 25 min with 4 workers on a machine shared with other runs. `bagrel size --part latch --closest` writes the latch's
+step alone took 39 min with 4 workers on a machine shared with other runs. `bagrel size --part latch --closest` writes the latch's
 closest candidate when none passes, which is how the committed latch was written.
 `bagrel coupling` prints the mirror couplings of the extracted latch, and `make test` runs it
 after signoff. `make figures` redraws the plots in doc/figures and installs matplotlib into .venv for them.
