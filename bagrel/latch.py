@@ -11,7 +11,7 @@ from pathlib import Path
 from .corners import load_corners
 from .gmid import load_tables
 from .mismatch import load_mismatch
-from .preamp import printed_values, vgs_on_curve
+from .preamp import printed_values, table_lines, vgs_on_curve
 from .search import bench_in_order, least_area
 from .spice import INCLUDE, ROOT, corner_deck, corner_header, run_ngspice
 
@@ -487,19 +487,6 @@ def describe(candidate):
             f"{candidate.switch_width:g}/0.15 um, regenerating nfets {candidate.regen_width:g}/{candidate.regen_length:g} um and "
             f"pfets {candidate.pull_width:g}/0.15 um, "
             f"track loads 0.42/{candidate.load_length:g} um, foot 2 x {candidate.foot_width:g}/0.15 um")
-
-
-def table_lines(header, rows):
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(text).ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
-
-
-def figure_text(bench, corner, run, name, form):
-    value = bench.get(corner, {}).get(run, {}).get(name)
-    return "n/a" if value is None else format(value, form)
 
 
 def constraint_rows(candidate):
