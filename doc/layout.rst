@@ -48,8 +48,9 @@ left half holds one device of each pair and half the fingers of each device with
 partner, and its mirror image about the axis gives the other side. A device without a
 partner must therefore have an even finger count, and the generator refuses an odd one.
 Nets that cross the axis as a cross-coupled pair change places at a crossover on the axis
-(``bagrel/layout/crossover.py``), where one net runs on met2 and the other on met1. The
-met1 net carries a small pad that balances its coupling against the met2 net's, and other
+(``bagrel/layout/crossover.py``). Each net of the pair runs on met1 and met2 together, with
+via stacks at its ends, and the two nets take mirror-image paths up to a short stretch
+where one runs on met2 over the other on met1, the one unequal piece of the cell. Other
 columns keep clear of the axis and of the crossovers. ``tests/test_mirror.py`` checks that
 every shape outside the crossovers equals its mirror image.
 
@@ -67,8 +68,8 @@ channel A                     ``xp``, ``xn``, the inputs, ``vbn``, the crossings
                               ``clkb`` and ``clkd``
 middle                 nfet   ``msr_nq1``, ``mdum_n``, ``msr_nq2``, ``mdly_n``, ``mclk_n``,
                               ``mdump``, ``miso``, ``mreg_n``, ``mfoot`` on the axis
-channel B                     the clocks, then the crossovers of ``lp`` and ``ln`` and of
-                              ``q`` and ``qb`` on the axis
+channel B                     the clocks, then the crossover of ``q`` and ``qb`` under that
+                              of ``lp`` and ``ln``, on the axis
 top                    pfet   ``mdum_p``, ``msr_pq1``, ``msr_pq2``, ``mdly_p``, ``mhead``,
                               ``mclk_p``, ``mload``, ``mreset``, ``mreg_pp``
 =====================  =====  ===========================================================
