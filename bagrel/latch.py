@@ -393,41 +393,42 @@ def sample_sigmas(netlist, corner, folder, workers, samples=SAMPLES):
     return sigmas
 
 
+# each limit of the bench: miss label, report row, run, printed name, format, unit, limit,
+# sense (1 a least value, -1 a greatest, 0 a magnitude) and the corners it holds at
+ALL = ("tt", "ss", "ff")
+LIMITS = (
+    ("headroom", "input headroom (mV)", "cm", "headroom_mv", ".0f", "mV", HEADROOM_MIN_MV, 1, ALL),
+    ("offset odd", "offset, odd threshold (mV)", "offset_odd", "offset_mv", "+.2f", "mV", OFFSET_MAX_MV, 0, ALL),
+    ("offset even", "offset, even threshold (mV)", "offset_even", "offset_mv", "+.2f", "mV", OFFSET_MAX_MV, 0,
+     ALL),
+    ("charge", "charge per edge (fC)", "latch", "charge_fc", ".2f", "fC", CHARGE_MAX_FC, -1, ALL),
+    ("hysteresis", "hysteresis (mV)", "hysteresis", "hysteresis_mv", ".2f", "mV", HYSTERESIS_MAX_MV, -1, ALL),
+    ("delay", "delay at 15 mV (ps)", "latch", "delay_ps", ".0f", "ps", DELAY_MAX_PS, -1, ("ss",)),
+    ("track lead", "track lead (ns)", "lead", "lead_ns", ".2f", "ns", LEAD_MAX_NS, -1, ("ss",)),
+    ("clocked current", "clocked current (uA)", "latch", "clocked_ua", ".1f", "uA", CLOCKED_MAX_UA, -1, ("ff",)),
+)
+
+
+def outside(value, limit, sense):
+    if sense > 0:
+        return value < limit
+    if sense < 0:
+        return value > limit
+    return abs(value) > limit
+
+
 def bench_misses(figures):
     """The limits that the bench figures miss, by corner and run; a run not made is a miss."""
     missed = []
-
-    def need(corner, run, name):
-        value = figures.get(corner, {}).get(run, {}).get(name)
-        if value is None:
-            missed.append(f"{run} {name} not measured at {corner}")
-        return value
-
     for corner in [name for name in figures if name != "sigma"]:
-        charge = need(corner, "latch", "charge_fc")
-        if charge is not None and charge > CHARGE_MAX_FC:
-            missed.append(f"charge {charge:.2f} fC at {corner}")
-        headroom = need(corner, "cm", "headroom_mv")
-        if headroom is not None and headroom < HEADROOM_MIN_MV:
-            missed.append(f"headroom {headroom:.0f} mV at {corner}")
-        for run in ("offset_odd", "offset_even"):
-            offset = need(corner, run, "offset_mv")
-            if offset is not None and abs(offset) > OFFSET_MAX_MV:
-                missed.append(f"{run.replace('_', ' ')} {offset:+.2f} mV at {corner}")
-        hysteresis = need(corner, "hysteresis", "hysteresis_mv")
-        if hysteresis is not None and hysteresis > HYSTERESIS_MAX_MV:
-            missed.append(f"hysteresis {hysteresis:.2f} mV at {corner}")
-        if corner == "ss":
-            delay = need(corner, "latch", "delay_ps")
-            if delay is not None and delay > DELAY_MAX_PS:
-                missed.append(f"delay {delay:.0f} ps at ss")
-            lead = need(corner, "lead", "lead_ns")
-            if lead is not None and lead > LEAD_MAX_NS:
-                missed.append(f"track lead {lead:.2f} ns at ss")
-        if corner == "ff":
-            clocked = need(corner, "latch", "clocked_ua")
-            if clocked is not None and clocked > CLOCKED_MAX_UA:
-                missed.append(f"clocked current {clocked:.1f} uA at ff")
+        for label, _, run, name, form, unit, limit, sense, where in LIMITS:
+            if corner not in where:
+                continue
+            value = figures[corner].get(run, {}).get(name)
+            if value is None:
+                missed.append(f"{run} {name} not measured at {corner}")
+            elif outside(value, limit, sense):
+                missed.append(f"{label} {value:{form}} {unit} at {corner}")
     for corner in ("tt", "ss", "ff"):
         if corner not in figures:
             missed.append(f"not run at {corner}")
@@ -493,23 +494,13 @@ def constraint_rows(candidate):
     """Constraint, value, limit and margin of a benched candidate, one row a corner where it applies."""
     bench = candidate.figures.get("bench", {})
     rows = []
-    checks = (("input headroom (mV)", "cm", "headroom_mv", ".0f", HEADROOM_MIN_MV, 1, ("tt", "ss", "ff")),
-              ("offset, odd threshold (mV)", "offset_odd", "offset_mv", "+.2f", OFFSET_MAX_MV, 0,
-               ("tt", "ss", "ff")),
-              ("offset, even threshold (mV)", "offset_even", "offset_mv", "+.2f", OFFSET_MAX_MV, 0,
-               ("tt", "ss", "ff")),
-              ("charge per edge (fC)", "latch", "charge_fc", ".2f", CHARGE_MAX_FC, -1, ("tt", "ss", "ff")),
-              ("hysteresis (mV)", "hysteresis", "hysteresis_mv", ".2f", HYSTERESIS_MAX_MV, -1, ("tt", "ss", "ff")),
-              ("delay at 15 mV (ps)", "latch", "delay_ps", ".0f", DELAY_MAX_PS, -1, ("ss",)),
-              ("track lead (ns)", "lead", "lead_ns", ".2f", LEAD_MAX_NS, -1, ("ss",)),
-              ("clocked current (uA)", "latch", "clocked_ua", ".1f", CLOCKED_MAX_UA, -1, ("ff",)))
     sigma = bench.get("sigma", {})
     for threshold in SPREADS:
         value = sigma.get(threshold)
         rows.append((f"offset sigma, {threshold} threshold, {SAMPLES} samples at tt (mV)",
                      "n/a" if value is None else f"{value:.2f}", f"<= {SIGMA_MAX_MV:g}",
                      "" if value is None else f"{SIGMA_MAX_MV - value:+.2f}"))
-    for label, run, name, form, limit, sense, where in checks:
+    for _, label, run, name, form, _, limit, sense, where in LIMITS:
         for corner in where:
             value = bench.get(corner, {}).get(run, {}).get(name)
             if value is None:
