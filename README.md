@@ -21,9 +21,9 @@ after signoff. `make figures` redraws the plots in doc/figures and installs matp
 
 `make test` needs the tools of the chip machine on PATH: ngspice, Magic, Netgen, KLayout and
 `signoff`, with the SKY130 kit in $PDK_ROOT. `.ci/run` installs the Python packages into
-.venv and calls `make test`. On a fresh clone of commit 0c568f4, `.ci/run` held to two
-cores (`taskset -c 0,1`) used 29.1 min of CPU, user and system together, and ended after
-16.6 min. On all 8 cores, commit d645cb5 used 34.7 min of CPU and ended after 9.6 min. The
+.venv and calls `make test`. On a fresh clone of commit f865c90, `.ci/run` held to two
+cores (`taskset -c 0,1`) used 25.6 min of CPU, user and system together, and ended after
+14.5 min. On all 8 cores, commit d645cb5 used 34.7 min of CPU and ended after 9.6 min. The
 budget is 100 min of CPU, so that CI ends within 60 min on a 2-core machine.
 
 CI runs the design benches of `signoff/flash4.toml`, in which the preamplifier's margins
