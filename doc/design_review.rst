@@ -415,12 +415,9 @@ brings its fix.
        budget said about 1 mV.
      - The redrawn latch carries a charge target of 0.5 fC an edge at each input, and the
        held-input kick at T_1 and T_15 is read on the front-end bench.
-     - ``benches/front_kick.sp`` with the rows front_kick_inp and front_kick_inn
-       (``doc/sizing.rst``, Held-input kick). The redrawn latch of commit e12c951 draws
-       0.29 to 0.32 fC an edge, against 0.99 to 1.30 fC, and the kick at ff is 3.83 mV
-       at INP with the input held at T_1 and 3.83 mV at INN at T_15, against 4.69 and
-       4.75 mV, 0.17 mV inside the 4 mV row (``doc/latch.rst``). The kick fell far less
-       than the charge.
+     - ``benches/front_kick.sp`` (``doc/sizing.rst``, Held-input kick). The redrawn latch
+       of commit e12c951 draws 0.29 to 0.32 fC an edge against 0.99 to 1.30 fC, but the
+       held-input kick at ff still misses the 4 mV row.
    * - 18
      - The latches' clocked current puts the block over 2.0 mA at ff
      - One extracted latch at ff draws 49.3 uA clocked against 30.4 uA stopped, with

@@ -378,9 +378,11 @@ T_15       ss      2.27 / 2.58 mV         1.59 / 2.09 mV
 T_15       ff      1.66 / 4.75 mV         1.69 / 3.83 mV
 =========  ======  =====================  =====================
 
-The charge per edge fell to about a third, and the kick at ff by 18% to 19%, to 0.17 mV
-inside the 4 mV of the kickback row. The rest of the kick is therefore not the latches'
-charge, and the preamplifier step has to find it.
+The charge per edge fell to about a third, and the kick at ff only by 18% to 19%. The rest
+of the kick is therefore not the latches' charge, and the preamplifier step has to find it.
+The table was read with a longest step of 100 ps, which cuts off the peak that comes about
+0.2 ns after the falling clock edge, and the held-input kick at ff still misses the 4 mV of
+the kickback row.
 
 First drawn latch at the preamplifier's common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,16 +13,20 @@ on each output. The tails are mirror units (W = 2 um, L = 1 um) of a bias diode 
 preamplifiers' own, fed with 10 uA (``doc/design_review.rst``, finding 13). The topology is
 in ``bagrel/circuits/preamp.py``, the sizes in ``design/flash4.sizing.json``.
 
-==========  =========  ========================================================
+==========  =========  ============================================================
 Port        Direction  Description
-==========  =========  ========================================================
+==========  =========  ============================================================
 vdd, vss    supply
 vbn         input      gate of the preamplifiers' bias diode
-inp, inn    input      differential input
+inp, inn    input      differential input, 1.2 V p-p about a common mode of 1.1 V,
+                       the middle of REFTOP and REFBOT
 reft, refc  input      ladder taps V_k and V_(16-k)
 tp, tn      output     to the latches
 clk         input      only with the equaliser way
-==========  =========  ========================================================
+==========  =========  ============================================================
+
+The thresholds are set at that common mode only, because away from it the two pairs of a
+preamplifier are off balance at its threshold.
 
 Sizing
 ------
@@ -377,9 +381,10 @@ Held-input kick
 source voltages, on the front end of ``benches/common/front_end.sp`` and the ladder, with
 the clock running, and prints the peak deviation of INP and of INN from their sources over
 the last three of six periods. The second and third periods after the start from the
-operating point still lay up to 7% and 2.4% above the settled peak at ss.
-``tests/test_front_kick.py`` holds the deviation against 200 ohm times the current that a
-stand-in preamplifier draws from its inputs.
+operating point still lay up to 7% and 2.4% above the settled peak at ss. The figures are
+for 50 ps clock edges at the clk pins, and slower edges give more kick. The deck's longest
+step of 100 ps under-reads the peak. ``tests/test_front_kick.py`` holds the deviation
+against 200 ohm times the current that a stand-in preamplifier draws from its inputs.
 
 From ``make characterise`` on commit 8c07551, with the extracted latch of b4ba98f and the
 committed preamplifier:
